@@ -1,0 +1,31 @@
+KOKSA settled output DC
+.include ip/koksa.spice
+.include benches/mic_jfet.spice
+.param imic=30u
+
+vsupply vdd 0 {vdd}
+.include benches/fixture.spice
+xmic drain tone 0 mic_jfet imic={imic} rgate=100meg
+vtone tone 0 0
+
+.options reltol=1e-4 abstol=1e-14 rshunt=1e12
+.control
+* Fall back on a 600 ms transient if Newton fails. The gate's 100 Mohm settles the
+* microphone's bias within it, and moves nothing at the frequencies these benches judge.
+optran 1 1 1 50u 600m 0
+op
+
+* void the run unless the sense node and the microphone bias are where they belong
+let sense_err = abs(v(mic) - v(vref))
+let imic_err = abs(i(vmeter) - imic)/imic
+if sense_err gt 20m or imic_err gt 0.05
+  echo "void: sense off by $&sense_err V, microphone current off by $&imic_err"
+  quit 1
+end
+
+let vout_err_mv = 1000*abs(v(out) - v(vref))
+echo "vout_err_mv = $&vout_err_mv"
+let sense_err_mv = 1000*sense_err
+echo "sense_err_mv = $&sense_err_mv"
+.endc
+.end

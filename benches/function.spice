@@ -1,0 +1,42 @@
+KOKSA function, supply ramp and 1 kHz tone
+.include ip/koksa.spice
+.include benches/mic_jfet.spice
+.param imic=30u
+.param vg_settled={-(120p*1.2 + 160p*imic*20k)/1n}
+.param vg_start=0 tone_amp=0 tone_start=0.45
+.csparam vg_settled={vg_settled}
+
+* supply and reference ramp from 0 V
+vsupply vdd 0 pwl(0 0 1m {vdd})
+vreference vref_in 0 pwl(0 0 1m 1.2)
+rreference vref_in vref 1k
+
+* preamplifier, microphone and load
+xdut vdd 0 vref mic out koksa
+vmeter mic drain 0
+xmic drain tone 0 mic_jfet imic={imic} vg0={vg_start}
+vtone tone 0 sin(0 {tone_amp} 1k {tone_start})
+cload out 0 100p
+
+.options method=gear reltol=1e-4 abstol=1e-14 rshunt=1e12
+.control
+set wr_singlescale
+set wr_vecnames
+
+* start from a discharged microphone, gate at 0 V
+tran 50u 0.6 0 100u
+let out = v(out)
+wrdata cold.txt out
+destroy all
+
+* start again with the gate charged to its settled bias, then play the tone
+alterparam vg_start = $&vg_settled
+alterparam tone_amp = 16m
+reset
+tran 20u 0.6 0.57 20u
+let out = v(out)
+let source = v(xmic.s)
+let imic = i(vmeter)
+wrdata warm.txt out source imic
+.endc
+.end

@@ -1,0 +1,45 @@
+KOKSA fast-loop gain, Tian's probe at the op-amp's sensing input
+.include ip/koksa.spice
+.include benches/mic_jfet.spice
+.param imic=30u
+.csparam imic={imic}
+
+vsupply vdd 0 {vdd}
+vreference vref_in 0 1.2
+rreference vref_in vref 1k
+
+* blocks as the top level joins them, opened between the pad and the sense input
+xcore vdd 0 vref mic sense out ctl iop icas koksa_core
+xota vdd 0 vref out ctl itail iboost koksa_ota
+xbias vdd 0 iop icas itail iboost koksa_bias
+vprobe sense mic dc 0 ac 0
+iprobe 0 sense dc 0 ac 0
+
+* microphone and load
+vmeter mic drain 0
+xmic drain tone 0 mic_jfet imic={imic} rgate=100meg
+vtone tone 0 0
+cload out 0 100p
+
+.options reltol=1e-4 abstol=1e-14 rshunt=1e12
+.control
+set probe_driver = mic
+set probe_load = sense
+set tian_start = 100
+set tian_stop = 100meg
+* Fall back on a 600 ms transient if Newton fails. The gate's 100 Mohm settles the
+* microphone's bias within it, and moves nothing at the frequencies these benches judge.
+optran 1 1 1 50u 600m 0
+op
+.endc
+.include benches/guard.spice
+.include benches/tian.spice
+.control
+meas ac ugf_hz when loop_db=0 fall=1
+meas ac loop_phase find loop_phase_deg at=ugf_hz
+let pm_deg = 180 + loop_phase
+let ugf_khz = ugf_hz/1000
+echo "pm_deg = $&pm_deg"
+echo "ugf_khz = $&ugf_khz"
+.endc
+.end

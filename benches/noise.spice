@@ -1,0 +1,24 @@
+KOKSA output noise, linear microphone
+.include ip/koksa.spice
+.include benches/mic_linear.spice
+.param imic=30u
+
+vsupply vdd 0 {vdd}
+.include benches/fixture.spice
+xmic drain tone 0 mic_linear imic={imic} rgate=100meg
+vtone tone 0 0 ac 1
+
+.options reltol=1e-4 abstol=1e-14 rshunt=1e12
+.control
+* Fall back on a 600 ms transient if Newton fails. The gate's 100 Mohm settles the
+* microphone's bias within it, and moves nothing at the frequencies these benches judge.
+optran 1 1 1 50u 600m 0
+op
+.endc
+.include benches/guard.spice
+.control
+noise v(out) vtone dec 25 100 10k
+let vn_uvrms = 1e6*onoise_total
+echo "vn_uvrms = $&vn_uvrms"
+.endc
+.end

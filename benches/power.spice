@@ -1,0 +1,28 @@
+KOKSA supply power, settled
+.include ip/koksa.spice
+.include benches/mic_jfet.spice
+.param imic=30u
+.csparam supply={vdd}
+
+vsupply vdd 0 {vdd}
+.include benches/fixture.spice
+xmic drain tone 0 mic_jfet imic={imic} rgate=100meg
+vtone tone 0 0
+
+.options method=gear reltol=1e-4 abstol=1e-14 rshunt=1e12
+.control
+* Fall back on a 600 ms transient if Newton fails. The gate's 100 Mohm settles the
+* microphone's bias within it, and moves nothing at the frequencies these benches judge.
+optran 1 1 1 50u 600m 0
+op
+.endc
+.include benches/guard.spice
+.control
+* average the supply current less the microphone current it delivers
+tran 10u 2m 0 20u
+meas tran supply_current avg i(vsupply) from=1m to=2m
+meas tran mic_current avg i(vmeter) from=1m to=2m
+let p_uw = 1e6*supply*(-supply_current - mic_current)
+echo "p_uw = $&p_uw"
+.endc
+.end

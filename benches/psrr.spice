@@ -1,0 +1,28 @@
+KOKSA supply-to-output attenuation
+.include ip/koksa.spice
+.include benches/mic_jfet.spice
+.param imic=30u
+
+vsupply vdd 0 dc {vdd} ac 1
+.include benches/fixture.spice
+xmic drain tone 0 mic_jfet imic={imic} rgate=100meg
+vtone tone 0 0
+
+.options reltol=1e-4 abstol=1e-14 rshunt=1e12
+.control
+* Fall back on a 600 ms transient if Newton fails. The gate's 100 Mohm settles the
+* microphone's bias within it, and moves nothing at the frequencies these benches judge.
+optran 1 1 1 50u 600m 0
+op
+.endc
+.include benches/guard.spice
+.control
+ac dec 40 100 25meg
+meas ac gain_1k find vdb(out) at=1k
+meas ac gain_hf max vdb(out) from=2meg to=25meg
+let atten_1k_db = -gain_1k
+let atten_hf_db = -gain_hf
+echo "atten_1k_db = $&atten_1k_db"
+echo "atten_hf_db = $&atten_hf_db"
+.endc
+.end

@@ -1,0 +1,56 @@
+KOKSA servo loop, low corner and Tian's probe at the OTA's sensing input
+.include ip/koksa.spice
+.include benches/mic_jfet.spice
+.param imic=30u
+.csparam imic={imic}
+
+vsupply vdd 0 {vdd}
+vreference vref_in 0 1.2
+rreference vref_in vref 1k
+
+* blocks as the top level joins them, opened at the OTA's input
+xcore vdd 0 vref mic mic out ctl iop icas koksa_core
+xota vdd 0 vref sensed ctl itail iboost koksa_ota
+xbias vdd 0 iop icas bias_tail iboost koksa_bias
+vtail bias_tail itail 0
+vprobe sensed out dc 0 ac 0
+iprobe 0 sensed dc 0 ac 0
+
+* microphone and load
+vmeter mic drain 0
+xmic drain tone 0 mic_jfet imic={imic} rgate=100meg
+vtone tone 0 dc 0 ac 0
+cload out 0 100p
+
+.options reltol=1e-4 abstol=1e-14 rshunt=1e12
+.control
+set probe_driver = out
+set probe_load = sensed
+set tian_start = 0.1
+set tian_stop = 100k
+* Fall back on a 600 ms transient if Newton fails. The gate's 100 Mohm settles the
+* microphone's bias within it, and moves nothing at the frequencies these benches judge.
+optran 1 1 1 50u 600m 0
+op
+.endc
+.include benches/guard.spice
+.control
+let i_tail_pa = 1e12*i(vtail)
+echo "i_tail_pa = $&i_tail_pa"
+.endc
+.include benches/tian.spice
+.control
+meas ac ugf_hz when loop_db=0 fall=1
+meas ac loop_phase find loop_phase_deg at=ugf_hz
+let pm_deg = 180 + loop_phase
+echo "pm_deg = $&pm_deg"
+
+* closed-loop response from the buffer's source voltage to the output
+alter @vtone[acmag] = 1
+ac dec 40 0.1 100k
+let response_db = db(v(out)/v(xmic.s))
+meas ac gain_1k find response_db at=1k
+let corner_db = gain_1k - 3
+meas ac f_low_hz when response_db=$&corner_db rise=1
+.endc
+.end

@@ -1,0 +1,34 @@
+KOKSA THD at 300 mVrms, linear microphone
+.include ip/koksa.spice
+.include benches/mic_linear.spice
+.param imic=30u
+
+vsupply vdd 0 {vdd}
+.include benches/fixture.spice
+xmic drain tone 0 mic_linear imic={imic} rgate=100meg
+vtone tone 0 dc 0 ac 1 sin(0 10m 1k)
+
+.options method=gear reltol=1e-4 abstol=1e-14 rshunt=1e12
+.control
+* Fall back on a 600 ms transient if Newton fails. The gate's 100 Mohm settles the
+* microphone's bias within it, and moves nothing at the frequencies these benches judge.
+optran 1 1 1 50u 600m 0
+op
+.endc
+.include benches/guard.spice
+.control
+* set the tone for 310 mVrms at the output
+ac lin 1 1k 1k
+let gain = mag(v(out))
+let amplitude = 0.31*sqrt(2)/gain
+echo "tone_v = $&amplitude"
+alter @vtone[sin] = [ 0 $&amplitude 1k ]
+
+* record the last ten periods after five to settle
+tran 1u 15m 4m 2u
+let out = v(out)
+set wr_singlescale
+set wr_vecnames
+wrdata thd.txt out
+.endc
+.end

@@ -1,0 +1,108 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was designed, by reviewers who were given only the
+requirements and the plan. They worked cases by hand and ran no simulation. Each finding below
+names the case that failed, how serious it was, what changed, and the row or recorded run that
+now covers it. A second set of cases was raised later from the plan and the specification alone
+and is listed after the first.
+
+Rows are those of ``signoff/koksa.toml``. Recorded runs are make targets whose output is quoted
+in ``doc/recorded_runs.rst`` with the command that made it.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 10 30 16
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Capacitance from ctl to vss divides against C_int, so the gate of M_c lags vdd and out
+       moves by Rf·G_c·C_p/C_int. About 30 fF of route and junction gives −49 dB at ff_hot and
+       30 µA, and C_int's bottom plate on ctl (0.4 pF to substrate) gives −28 dB in silicon while
+       the schematic passes.
+     - blocks psrr
+     - C_int has its top plate on ctl and its bottom plate on vdd. The plate's substrate
+       parasitic sits on the vdd side (cw_cint_plate). ctl's wire load returns to vdd because it
+       runs over a vdd shield, with at most 10 fF to vss.
+     - psrr row at every corner and bias; the planted fault that returns C_int to vss
+   * - 2
+     - A bypass capacitor from the node between M_c and M_cas to vss draws jωC·v_dd, because
+       that node follows vdd (2 pF gives −51 dB at ss_cold).
+     - blocks psrr
+     - No capacitor to vss on ctl, on M_c's source or on the node between M_c and M_cas.
+     - psrr and psrr_hf rows
+   * - 3
+     - The 1 kHz rejection paths add in phase, and the op-amp's share is multiplied by a noise
+       gain of 2, so the plan's 60 dB design summed to 48 to 56 dB.
+     - blocks psrr
+     - Coherent budget: cancellation output resistance at least 1 GΩ, ctl capacitance to vss at
+       most 10 fF, op-amp open-loop rejection at least 80 dB with cascoded vdd-referenced PMOS
+       loads. The sum is 1.2 mV/V (58 dB).
+     - psrr row; ``make psrr-paths`` prints each path's share at tt
+   * - 4
+     - An OTA with a nA output gives G_m = 14 nS and f_L of 170 to 200 Hz, failing the low
+       corner and adding about 31 µV of servo noise.
+     - blocks low_corner, noise
+     - OTA tail of about 75 pA at tt from a PTAT line over rppd, so f_L scales as 1/(R·C_int).
+     - servo bench prints i_tail_pa and f_low_hz at every corner
+   * - 5
+     - Below the boost threshold the OTA slews out at 4π·n·U_T·f_L whatever C_int is, so settling
+       from 0.7 V takes about 1.45/f_L, up to 250 ms at ss_cold. The plan's 50 ms target and a
+       100 ms bench fail the start-up row.
+     - blocks startup
+     - f_L between 12 and 22 Hz, start-up target 300 ms, a 0.6 s function bench whose tone starts
+       after the servo has settled, a whole-period DFT over the last ten periods, and a void run
+       when the mean output drifts by more than 2 mV over the last 20 ms.
+     - function bench prints t_settle_ms; startup row
+   * - 6
+     - With its gate at 0 V at power-up the bench microphone's gate charges to +0.27 V, and the
+       JFET draws 40 µA instead of 30 µA until the 10 GΩ discharges it (τ about 9 s).
+     - blocks startup and function at ss_cold
+     - The function bench's gain run starts the gate at −(Cgd·vref + Cgs·imic·Rs)/C_T, so that it
+       settles at 0 V, and voids a run whose microphone current ends more than 2 % from imic.
+       The same bench also starts once from a discharged gate (second review, case 2).
+     - function bench prints imic_ua and vout_err_mv for both starts
+   * - 7
+     - The microphone drives its own degenerated gm through Cgd/C_T, so the op-amp's noise gain
+       is 1.6 to 2 in band, and with f_L up to 50 Hz the noise budget reaches 29 to 30 µV. A
+       0.5 µm wide R_deg adds about 28 µV of 1/f noise.
+     - degrades noise
+     - Noise budget with the real noise gain, f_L at most 22 Hz, op-amp pair at 8 µA, R_deg at
+       least 3 µm wide.
+     - noise row at every corner; ``make noise-contributors`` at ff_hot
+   * - 8
+     - The DC error omits the OTA's finite gain: ctl moves about 1.25 V from the OTA's
+       zero-current point, and with 50 pS of output conductance the error is 53 to 100 mV.
+     - blocks dc_error
+     - OTA output conductance at most 10 pS at every corner, and mismatch samples at every
+       corner.
+     - dc_error row, 30 samples at each corner
+   * - 9
+     - A failed operating point silently becomes the power-up state, in which .noise reads low,
+       so the noise row passes on a dead circuit.
+     - wrong measurement
+     - Every bench that starts from an operating point checks sense within 20 mV of vref, out
+       within 100 mV of vref and the microphone current within 5 % of imic, and voids the run
+       otherwise.
+     - ``make void-check``, the noise bench with the OTA's tail opened
+   * - 10
+     - ngspice's JFET CGS and CGD are depletion capacitances, about 81 pF and 130 pF at bias,
+       so the loop bench read the phase margin 3.5° low and the two microphone files disagreed.
+     - wrong measurement
+     - CGS = CGD = 0 in the JFET model, with linear 160 pF, 120 pF and 720 pF capacitors in both
+       microphone files.
+     - ``make mic-check`` prints the JFET's own capacitances as zero
+   * - 11
+     - g_m2 of 270 µS puts the second pole at 2.2 times the crossover only up to 150 kHz, and a
+       1 MHz GBW gives 52° before the mirror pole and extraction.
+     - degrades phase_margin
+     - GBW at most 0.6 MHz at every corner, g_m2 at least 300 µS at the corner with the highest
+       crossover.
+     - phase_margin row at every corner; the loop bench prints ugf_khz

@@ -1,0 +1,19 @@
+* KOKSA preamplifier
+.include koksa_core.spice
+.include koksa_ota.spice
+.include koksa_bias.spice
+
+.subckt koksa vdd vss vref mic out
+* fast loop and cancellation source, sensed at the pad
+xcore vdd vss vref mic mic out ctl iop icas koksa_core
+
+* servo
+xota vdd vss vref out ctl itail iboost koksa_ota
+
+* bias
+xbias vdd vss iop icas itail iboost koksa_bias
+
+* estimated routes between blocks
+cw_vref vref vss 30f
+cw_out_ota out vss 20f
+.ends koksa

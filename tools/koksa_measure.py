@@ -1,0 +1,195 @@
+#!/usr/bin/env python3
+"""KOKSA record measurements"""
+
+import math
+import os
+import sys
+
+import numpy as np
+
+
+class RecordError(Exception):
+    pass
+
+
+def read_record(path, columns):
+    """Read an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+    if not os.path.isfile(path):
+        raise RecordError(f"{path}: no such record")
+    with open(path) as handle:
+        header = handle.readline().split()
+        rows = []
+        for number, line in enumerate(handle, start=2):
+            fields = line.split()
+            if not fields:
+                continue
+            if len(fields) != len(header):
+                raise RecordError(f"{path}:{number}: {len(fields)} fields, header has {len(header)}")
+            try:
+                rows.append([float(field) for field in fields])
+            except ValueError:
+                raise RecordError(f"{path}:{number}: not a number: {line.strip()}") from None
+    missing = [name for name in columns if name not in header]
+    if missing:
+        raise RecordError(f"{path}: no column {', '.join(missing)} (has {' '.join(header)})")
+    if len(rows) < 16:
+        raise RecordError(f"{path}: only {len(rows)} rows")
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise RecordError(f"{path}: non-finite value")
+    time = data[:, 0]
+    if np.any(np.diff(time) <= 0):
+        raise RecordError(f"{path}: time does not increase")
+    return {name: data[:, header.index(name)] for name in header}
+
+
+def window(time, values, frequency, periods, points_per_period=256):
+    """Resample the last whole periods of a record onto a uniform grid."""
+    span = periods / frequency
+    end = time[-1]
+    start = end - span
+    if start < time[0] - 1e-12 * span:
+        raise RecordError(f"record spans {time[-1] - time[0]:.4g} s, {periods} periods need {span:.4g} s")
+    count = periods * points_per_period
+    grid = start + span * np.arange(count) / count
+    return grid, np.interp(grid, time, values)
+
+
+def phasor(time, values, frequency, periods, harmonic=1):
+    """Complex amplitude of one harmonic over the last whole periods."""
+    grid, samples = window(time, values, frequency, periods)
+    rotation = np.exp(-2j * math.pi * harmonic * frequency * grid)
+    return 2.0 * np.mean(samples * rotation)
+
+
+def gain_db(time, output, source, frequency, periods):
+    """Gain from source to output at the tone, in dB."""
+    denominator = abs(phasor(time, source, frequency, periods))
+    if denominator == 0.0:
+        raise RecordError("source record carries no tone")
+    return 20.0 * math.log10(abs(phasor(time, output, frequency, periods)) / denominator)
+
+
+def thd_pct(time, values, frequency, periods, harmonics=9):
+    """Total harmonic distortion over harmonics 2 to N, in percent of the fundamental."""
+    fundamental = abs(phasor(time, values, frequency, periods))
+    if fundamental == 0.0:
+        raise RecordError("record carries no tone")
+    power = sum(abs(phasor(time, values, frequency, periods, order)) ** 2
+                for order in range(2, harmonics + 1))
+    return 100.0 * math.sqrt(power) / fundamental
+
+
+def tone_rms(time, values, frequency, periods):
+    """RMS of the fundamental."""
+    return abs(phasor(time, values, frequency, periods)) / math.sqrt(2.0)
+
+
+def mean_between(time, values, start, end):
+    """Time average over [start, end] by the trapezoid rule."""
+    if start < time[0] or end > time[-1] or end <= start:
+        raise RecordError(f"window {start:.4g} to {end:.4g} s lies outside the record")
+    inside = (time > start) & (time < end)
+    grid = np.concatenate(([start], time[inside], [end]))
+    samples = np.interp(grid, time, values)
+    return np.trapezoid(samples, grid) / (end - start)
+
+
+def settle_time(time, values, target, band):
+    """First time after which the record stays within band of target; None if it never does."""
+    outside = np.nonzero(np.abs(values - target) > band)[0]
+    if outside.size == 0:
+        return time[0]
+    last = outside[-1]
+    if last == time.size - 1:
+        return None
+    return time[last + 1]
+
+
+def function_figures(run_dir, vref=1.2, imic=None, frequency=1e3, periods=10):
+    """Figures of the function bench from its cold-start and warm records."""
+    figures = {}
+    errors = []
+
+    # judge the cold start
+    cold = read_record(os.path.join(run_dir, "cold.txt"), ["out"])
+    end = cold["time"][-1]
+    cold_mean = mean_between(cold["time"], cold["out"], end - 0.02, end)
+    figures["vout_err_mv"] = [abs(cold_mean - vref) * 1e3]
+    settled = settle_time(cold["time"], cold["out"], vref, 0.1)
+    if settled is None:
+        print("koksa_measure: the output ends more than 100 mV from vref after the cold start", file=sys.stderr)
+    else:
+        figures["t_settle_ms"] = settled * 1e3
+
+    # measure the gain on the warm run
+    warm = read_record(os.path.join(run_dir, "warm.txt"), ["out", "source", "imic"])
+    time = warm["time"]
+    end = time[-1]
+    period = 1.0 / frequency
+    first = mean_between(time, warm["out"], end - 20 * period, end - 10 * period)
+    last = mean_between(time, warm["out"], end - 10 * period, end)
+    drift_mv = abs(last - first) * 1e3
+    figures["drift_mv"] = drift_mv
+    figures["vout_err_mv"].append(abs(last - vref) * 1e3)
+    figures["gain_db"] = gain_db(time, warm["out"], warm["source"], frequency, periods)
+    current = abs(mean_between(time, warm["imic"], end - 10 * period, end))
+    figures["imic_ua"] = current * 1e6
+
+    # void the run on a wrong bias or a moving output
+    if imic is not None and abs(current - imic) > 0.02 * imic:
+        errors.append(f"microphone current {current * 1e6:.3f} uA is more than 2 % from {imic * 1e6:.3f} uA")
+    if drift_mv > 2.0:
+        errors.append(f"mean output drifts {drift_mv:.3f} mV over the last 20 periods")
+    return figures, errors
+
+
+def thd_figures(run_dir, frequency=1e3, periods=10):
+    """Figures of the THD bench from its record."""
+    record = read_record(os.path.join(run_dir, "thd.txt"), ["out"])
+    return {
+        "thd_pct": thd_pct(record["time"], record["out"], frequency, periods),
+        "vout_mvrms": tone_rms(record["time"], record["out"], frequency, periods) * 1e3,
+    }, []
+
+
+def print_figures(figures):
+    for name, value in figures.items():
+        for item in (value if isinstance(value, list) else [value]):
+            print(f"{name} = {item:.6g}")
+
+
+def main(argv):
+    if len(argv) < 2 or argv[1] not in ("function", "thd"):
+        print("usage: koksa_measure.py function|thd [RUN_DIR]", file=sys.stderr)
+        return 2
+    run_dir = argv[2] if len(argv) > 2 else os.environ.get("SIGNOFF_DIR", ".")
+    try:
+        if argv[1] == "function":
+            imic = os.environ.get("SIGNOFF_IMIC")
+            figures, errors = function_figures(run_dir, imic=parse_si(imic) if imic else None)
+        else:
+            figures, errors = thd_figures(run_dir)
+    except RecordError as error:
+        print(f"koksa_measure: {error}", file=sys.stderr)
+        return 1
+    if errors:
+        for error in errors:
+            print(f"koksa_measure: void run: {error}", file=sys.stderr)
+        return 1
+    print_figures(figures)
+    return 0
+
+
+def parse_si(text):
+    """Read a SPICE number such as 30u."""
+    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+    lowered = text.strip().lower()
+    for suffix in ("meg", "f", "p", "n", "u", "m", "k", "g"):
+        if lowered.endswith(suffix):
+            return float(lowered[: -len(suffix)]) * scale[suffix]
+    return float(lowered)
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
