@@ -21,7 +21,7 @@ xmic drain tone 0 mic_jfet imic={imic} rgate=100meg
 vtone tone 0 0
 cload out 0 100p
 
-.options reltol=1e-4 abstol=1e-14 rshunt=1e12
+.options reltol=1e-4 abstol=1e-14 rshunt=1e14
 .control
 set probe_driver = mic
 set probe_load = sense

@@ -8,7 +8,7 @@ vsupply vdd 0 dc {vdd} ac 1
 xmic drain tone 0 mic_jfet imic={imic} rgate=100meg
 vtone tone 0 0
 
-.options reltol=1e-4 abstol=1e-14 rshunt=1e12
+.options reltol=1e-4 abstol=1e-14 rshunt=1e14
 .control
 * Fall back on a 600 ms transient if Newton fails. The gate's 100 Mohm settles the
 * microphone's bias within it, and moves nothing at the frequencies these benches judge.
