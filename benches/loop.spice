@@ -9,7 +9,7 @@ vreference vref_in 0 1.2
 rreference vref_in vref 1k
 
 * blocks as the top level joins them, opened between the pad and the sense input
-xcore vdd 0 vref mic sense out ctl iop icas koksa_core
+xcore vdd 0 vref mic sense out ctl iop icas vdd koksa_core
 xota vdd 0 vref out ctl itail iboost koksa_ota
 xbias vdd 0 iop icas itail iboost koksa_bias
 vprobe sense mic dc 0 ac 0

@@ -17,8 +17,10 @@ op
 .endc
 .include benches/guard.spice
 .control
-noise v(out) vtone dec 25 100 10k
+* integrate 100 Hz to 10 kHz, and keep each generator's share for the post
+noise v(out) vtone dec 25 100 10k 1000
 let vn_uvrms = 1e6*onoise_total
 echo "vn_uvrms = $&vn_uvrms"
+print all > contributors.txt
 .endc
 .end

@@ -9,7 +9,7 @@ vreference vref_in 0 1.2
 rreference vref_in vref 1k
 
 * blocks as the top level joins them, opened at the OTA's input
-xcore vdd 0 vref mic mic out ctl iop icas koksa_core
+xcore vdd 0 vref mic mic out ctl iop icas vdd koksa_core
 xota vdd 0 vref sensed ctl itail iboost koksa_ota
 xbias vdd 0 iop icas bias_tail iboost koksa_bias
 vtail bias_tail itail 0

@@ -5,7 +5,7 @@
 
 .subckt koksa vdd vss vref mic out
 * fast loop and cancellation source, sensed at the pad
-xcore vdd vss vref mic mic out ctl iop icas koksa_core
+xcore vdd vss vref mic mic out ctl iop icas vdd koksa_core
 
 * servo
 xota vdd vss vref out ctl itail iboost koksa_ota

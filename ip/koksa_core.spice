@@ -3,11 +3,12 @@
 .include koksa_opamp.spice
 .include koksa_cancel.spice
 
-.subckt koksa_core vdd vss vref mic sense out ctl iop icas
+.subckt koksa_core vdd vss vref mic sense out ctl iop icas vdd_amp
 
 * close the loop around the op-amp
-* The op-amp senses the pad on a pin of its own, which the top level ties to mic, so benches can open the loop there.
-xopamp vdd vss vref sense out iop koksa_opamp
+* The op-amp senses the pad on a pin of its own and takes its supply on another. The top
+* level ties them to mic and vdd, so benches can open the loop and split the supply paths.
+xopamp vdd_amp vss vref sense out iop koksa_opamp
 
 * feed back through 200 kohm in four segments
 xr_feedback1 out     rf_1    vss rppd w=1u l=193.4u   ; rppd spreads +-10 %, rhigh would move the gain by 2.5 dB

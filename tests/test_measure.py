@@ -102,3 +102,33 @@ def test_spice_numbers():
     assert measure.parse_si("30u") == pytest.approx(30e-6)
     assert measure.parse_si("1.5meg") == pytest.approx(1.5e6)
     assert measure.parse_si("15") == 15.0
+
+
+@pytest.mark.parametrize("name", ["noise_rising", "noise_falling"])
+def test_noise_contributors_rank_devices_in_either_order(name):
+    values = measure.read_assignments(case(name, "contributors.txt"))
+    ranked, total = measure.noise_contributors(values)
+    assert [device for device, _ in ranked] == ["x2.m3", "x1.r2", "x1.m1"]
+    assert ranked[0][1] == pytest.approx(12.0)
+    assert total == pytest.approx(math.sqrt(12.0 ** 2 + 5.0 ** 2 + 2.0 ** 2))
+
+
+def test_noise_contributors_that_do_not_add_up_fail():
+    values = measure.read_assignments(case("noise_rising", "contributors.txt"))
+    values["onoise_total"] *= 2
+    with pytest.raises(measure.RecordError, match="add up"):
+        measure.noise_contributors(values)
+
+
+def test_noise_record_without_total_fails():
+    values = measure.read_assignments(case("noise_rising", "contributors.txt"))
+    del values["onoise_total"]
+    with pytest.raises(measure.RecordError, match="no onoise_total"):
+        measure.noise_contributors(values)
+
+
+def test_garbled_noise_record_fails(tmp_path):
+    path = tmp_path / "contributors.txt"
+    path.write_text("onoise_total = 1e-6\nonoise_total_x1.m1 = one\n")
+    with pytest.raises(measure.RecordError, match="not a name = number"):
+        measure.read_assignments(str(path))

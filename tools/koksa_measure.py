@@ -153,6 +153,44 @@ def thd_figures(run_dir, frequency=1e3, periods=10):
     }, []
 
 
+def read_assignments(path):
+    """Read the name = value lines that ngspice's print writes."""
+    if not os.path.isfile(path):
+        raise RecordError(f"{path}: no such record")
+    values = {}
+    with open(path) as handle:
+        for number, line in enumerate(handle, start=1):
+            if not line.strip():
+                continue
+            name, equals, text = line.partition("=")
+            try:
+                if not equals:
+                    raise ValueError
+                values[name.strip()] = float(text)
+            except ValueError:
+                raise RecordError(f"{path}:{number}: not a name = number line: {line.strip()}") from None
+    return values
+
+
+def noise_contributors(values, count=10):
+    """Largest output noise generators, one total for each device, in uVrms."""
+    if "onoise_total" not in values:
+        raise RecordError("no onoise_total in the noise record")
+    prefix = "onoise_total_"
+    names = [name for name in values if name.startswith(prefix)]
+
+    # keep device totals, whose names head their mechanisms' names
+    devices = [name for name in names if any(other.startswith(name + "_") for other in names)]
+    if not devices:
+        raise RecordError("the noise record names no device")
+    ranked = sorted(devices, key=lambda name: values[name], reverse=True)
+    summed = math.sqrt(sum(values[name] ** 2 for name in devices))
+    total = values["onoise_total"]
+    if abs(summed - total) > 0.05 * total:
+        raise RecordError(f"device totals add up to {summed:.4g} V, onoise_total is {total:.4g} V")
+    return [(name[len(prefix):], values[name] * 1e6) for name in ranked[:count]], total * 1e6
+
+
 def print_figures(figures):
     for name, value in figures.items():
         for item in (value if isinstance(value, list) else [value]):
@@ -160,12 +198,17 @@ def print_figures(figures):
 
 
 def main(argv):
-    if len(argv) < 2 or argv[1] not in ("function", "thd"):
-        print("usage: koksa_measure.py function|thd [RUN_DIR]", file=sys.stderr)
+    if len(argv) < 2 or argv[1] not in ("function", "thd", "contributors"):
+        print("usage: koksa_measure.py function|thd|contributors [RUN_DIR]", file=sys.stderr)
         return 2
     run_dir = argv[2] if len(argv) > 2 else os.environ.get("SIGNOFF_DIR", ".")
     try:
-        if argv[1] == "function":
+        if argv[1] == "contributors":
+            ranked, total = noise_contributors(read_assignments(os.path.join(run_dir, "contributors.txt")))
+            for rank, (name, microvolts) in enumerate(ranked, start=1):
+                print(f"contributor {rank}: {name} {microvolts:.3f} uVrms")
+            figures, errors = {"largest_uvrms": ranked[0][1], "devices_uvrms": total}, []
+        elif argv[1] == "function":
             imic = os.environ.get("SIGNOFF_IMIC")
             figures, errors = function_figures(run_dir, imic=parse_si(imic) if imic else None)
         else:

@@ -15,7 +15,7 @@ vref vref 0 dc {vref} ac 0
 iop iop 0 dc 1u
 icas icas 0 dc 1u
 
-xcore vdd 0 vref mic mic out ctl iop icas koksa_core
+xcore vdd 0 vref mic mic out ctl iop icas vdd koksa_core
 
 * model the microphone, noiseless conductance around vref
 imic mic 0 dc {imic}

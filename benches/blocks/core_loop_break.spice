@@ -16,7 +16,7 @@ iop iop 0 dc 1u
 icas icas 0 dc 1u
 
 * open the loop for AC at the core's sense pin
-xcore vdd 0 vref mic inn out ctl iop icas koksa_core
+xcore vdd 0 vref mic inn out ctl iop icas vdd koksa_core
 lbreak mic inn 1g
 cbreak inn drive 1
 vdrive drive 0 dc 0 ac 1

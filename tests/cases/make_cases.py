@@ -70,6 +70,21 @@ def garbled():
     print("garbled line 101 of garbled/thd.txt")
 
 
+def noise_record(name, devices):
+    # device totals in V with their thermal and flicker parts, and the total they add up to
+    lines = [f"onoise_total = {np.sqrt(sum(value ** 2 for value in devices.values())):.10e}"]
+    for device, value in devices.items():
+        lines.append(f"onoise_total_{device} = {value:.10e}")
+        lines.append(f"onoise_total_{device}_thermal = {value * 0.8:.10e}")
+        lines.append(f"onoise_total_{device}_flicker = {value * 0.6:.10e}")
+    lines.append("inoise_total = 1.0e-06")
+    path = os.path.join(HERE, name, "contributors.txt")
+    os.makedirs(os.path.dirname(path), exist_ok=True)
+    with open(path, "w") as handle:
+        handle.write("\n".join(lines) + "\n")
+    print(f"wrote {name}/contributors.txt ({len(lines)} lines)")
+
+
 if __name__ == "__main__":
     distorted_sine()
     function_run("function_good")
@@ -78,3 +93,5 @@ if __name__ == "__main__":
     function_run("function_drift", drift=0.01)
     function_run("function_bias", imic=30.9e-6)
     garbled()
+    noise_record("noise_rising", {"x1.m1": 2e-6, "x1.r2": 5e-6, "x2.m3": 12e-6})
+    noise_record("noise_falling", {"x2.m3": 12e-6, "x1.r2": 5e-6, "x1.m1": 2e-6})

@@ -1,0 +1,65 @@
+KOKSA supply rejection split by block supply
+.include ip/koksa.spice
+.include benches/mic_jfet.spice
+.param imic=30u
+.csparam imic={imic}
+
+* Split the supply three ways, all at the same DC. The cancellation source and the servo
+* share one, because C_int ties M_c's gate to the supply that its source sees.
+vsupply_amp vdd_amp 0 dc {vdd} ac 0
+vsupply_servo vdd_servo 0 dc {vdd} ac 0
+vsupply_bias vdd_bias 0 dc {vdd} ac 0
+vreference vref_in 0 1.2
+rreference vref_in vref 1k
+
+* blocks as the top level joins them
+xcore vdd_servo 0 vref mic mic out ctl iop icas vdd_amp koksa_core
+xota vdd_servo 0 vref out ctl itail iboost koksa_ota
+xbias vdd_bias 0 iop icas itail iboost koksa_bias
+
+* microphone and load
+vmeter mic drain 0
+xmic drain tone 0 mic_jfet imic={imic} rgate=100meg
+vtone tone 0 0
+cload out 0 100p
+
+.options reltol=1e-4 abstol=1e-14 rshunt=1e14
+.control
+* Fall back on a 600 ms transient if Newton fails. The gate's 100 Mohm settles the
+* microphone's bias within it, and moves nothing at the frequencies these benches judge.
+optran 1 1 1 50u 600m 0
+op
+.endc
+.include benches/guard.spice
+.control
+* drive each supply alone, at 1 kHz
+alter @vsupply_amp[acmag] = 1
+ac lin 1 1k 1k
+let path_amp = v(out)
+set amp_plot = $curplot
+alter @vsupply_amp[acmag] = 0
+alter @vsupply_servo[acmag] = 1
+ac lin 1 1k 1k
+let path_servo = v(out)
+set servo_plot = $curplot
+alter @vsupply_servo[acmag] = 0
+alter @vsupply_bias[acmag] = 1
+ac lin 1 1k 1k
+let path_bias = v(out)
+
+* report each share and their complex sum in mV/V
+let path_amp = {$amp_plot}.path_amp
+let path_servo = {$servo_plot}.path_servo
+let total = path_amp + path_servo + path_bias
+let amp_mv_per_v = 1000*mag(path_amp)
+let servo_mv_per_v = 1000*mag(path_servo)
+let bias_mv_per_v = 1000*mag(path_bias)
+let total_mv_per_v = 1000*mag(total)
+let total_atten_db = -db(total)
+echo "amp_mv_per_v = $&amp_mv_per_v"
+echo "servo_mv_per_v = $&servo_mv_per_v"
+echo "bias_mv_per_v = $&bias_mv_per_v"
+echo "total_mv_per_v = $&total_mv_per_v"
+echo "total_atten_db = $&total_atten_db"
+.endc
+.end
