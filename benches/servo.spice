@@ -23,14 +23,12 @@ vtone tone 0 dc 0 ac 0
 cload out 0 100p
 
 .options reltol=1e-4 abstol=1e-14 rshunt=1e14
+.include benches/optran.spice
 .control
 set probe_driver = out
 set probe_load = sensed
 set tian_start = 0.1
 set tian_stop = 100k
-* Fall back on a 600 ms transient if Newton fails. The gate's 100 Mohm settles the
-* microphone's bias within it, and moves nothing at the frequencies these benches judge.
-optran 1 1 1 50u 600m 0
 op
 .endc
 .include benches/guard.spice

@@ -9,10 +9,8 @@ xmic drain tone 0 mic_linear imic={imic} rgate=100meg
 vtone tone 0 dc 0 ac 1 sin(0 10m 10k)
 
 .options method=gear reltol=1e-4 abstol=1e-14 rshunt=1e14
+.include benches/optran.spice
 .control
-* Fall back on a 600 ms transient if Newton fails. The gate's 100 Mohm settles the
-* microphone's bias within it, and moves nothing at the frequencies these benches judge.
-optran 1 1 1 50u 600m 0
 op
 let out_settled = v(out)
 .endc

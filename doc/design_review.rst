@@ -7,8 +7,8 @@ names the case that failed, how serious it was, what changed, and the row or rec
 now covers it. A second set of cases was raised later from the plan and the specification alone
 and is listed after the first.
 
-Rows are those of ``signoff/koksa.toml``. Recorded runs are make targets whose output is quoted
-in ``doc/recorded_runs.rst`` with the command that made it.
+Rows are those of the sign-off configuration. Recorded runs are make targets whose output is quoted
+in Recorded runs with the command that made it.
 
 First review
 ------------
@@ -106,3 +106,35 @@ First review
      - GBW at most 0.6 MHz at every corner, g_m2 at least 300 µS at the corner with the highest
        crossover.
      - phase_margin row at every corner; the loop bench prints ugf_khz
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 10 30 16
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - A 10 kHz tone at 300 mVrms lifts the OTA pair's common source on each positive
+       half-cycle, and 75 pA can pull that node down at only 7.5 V/ms against 26.6 V/ms needed.
+       The pair rectifies the tone and the servo settles with the mean output about 0.13 V off.
+     - blocks dc_error under loud treble
+     - A 250 Hz low-pass (28 MΩ of rhigh, 20 pF of cap_cmim) feeds the OTA's linear pair. The
+       boost still sees out directly.
+     - treble_dc row at every corner and bias; the planted fault that wires the pair to out
+       unfiltered
+   * - 2
+     - The function bench precharged the microphone's gate to −0.24 V, a state that a
+       discharged microphone does not have. From 0 V the gate charges to +0.27 V at power-up
+       and the JFET draws 40 µA at 30 µA bias, which a 34 µA cancellation source cannot carry
+       at ss_cold, so out would clip for seconds.
+     - blocks startup at ss_cold
+     - The function bench starts twice: once from a discharged gate, judged by the startup row
+       without the current check, and once from the settled gate for the gain. The cancellation
+       source delivers 48.5 µA at ss_cold with ctl pulled low by the boost.
+     - startup row, which reads vout_err_mv of both starts at every corner and bias

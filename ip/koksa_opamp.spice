@@ -8,20 +8,20 @@ xm_bias_cas  ibias    ibias bias_mid vdd sg13_hv_pmos w=32u  l=1u  ng=4    ; wid
 
 * filter the gate line to vdd
 xr_gate ibias pgate vss rhigh w=0.5u l=150u                                 ; about 400 kohm
-xc_gate1 pgate vdd cap_cmim w=36u l=36u
-xc_gate2 pgate vdd cap_cmim w=36u l=36u
+xc_gate1 pgate vdd cap_cmim w=36u l=36u                                     ; 3.9 pF in all, corner near 100 kHz
+xc_gate2 pgate vdd cap_cmim w=36u l=36u                                     ; second half
 
 * mirror 8 uA into the tail
 xm_tail_top  tail_mid pgate vdd      vdd sg13_hv_pmos w=32u  l=16u ng=8    ; 8 units
-xm_tail_cas  tail     pgate tail_mid vdd sg13_hv_pmos w=256u l=1u  ng=32
+xm_tail_cas  tail     pgate tail_mid vdd sg13_hv_pmos w=256u l=1u  ng=32   ; wide and short, so it takes little of the tail's headroom
 
 * sense with the input pair
 xm_in_p  drain_p inp tail tail sg13_hv_pmos w=160u l=10u ng=8   ; bulk on the tail for headroom at ss_cold, 1600 um2 for 1/f noise
-xm_in_n  drain_n inn tail tail sg13_hv_pmos w=160u l=10u ng=8
+xm_in_n  drain_n inn tail tail sg13_hv_pmos w=160u l=10u ng=8   ; equal to its partner, drawn in common centroid
 
 * load the pair with the mirror
 xm_mirror_d  drain_n drain_n vss vss sg13_hv_nmos w=4u l=20u ng=1   ; low gm keeps its noise off the input, pole near 3 MHz
-xm_mirror_o  drain_p drain_n vss vss sg13_hv_nmos w=4u l=20u ng=1
+xm_mirror_o  drain_p drain_n vss vss sg13_hv_nmos w=4u l=20u ng=1   ; equal to the diode for zero systematic offset
 
 * drive the output with 25 uA
 xm_drive     out      drain_p vss      vss sg13_hv_nmos w=100u l=1u  ng=10    ; g_m2 above 420 uS at every corner
@@ -31,6 +31,6 @@ xm_load_cas  out      pgate   load_mid vdd sg13_hv_pmos w=800u l=1u  ng=100   ; 
 * compensate with a nulled Miller capacitor
 xr_null drain_p comp vss rppd w=1u l=30u                      ; about 7.8 kohm, zero well above the crossover
 xc_comp1 comp out cap_cmim w=66u l=66u                        ; 13 pF in all, GBW about 0.45 MHz
-xc_comp2 comp out cap_cmim w=66u l=66u
+xc_comp2 comp out cap_cmim w=66u l=66u                        ; second half of the 13 pF
 
 .ends koksa_opamp

@@ -1,0 +1,149 @@
+Design notes
+============
+
+Each note records a failure met while the first cut was designed, with its cause and the fix
+that was kept. Every figure is from the schematic. Whole-circuit figures come from
+``signoff run signoff/koksa.toml``, block figures from the block benches in benches/blocks/,
+run by hand with ngspice at the corner named.
+
+Whole circuit and benches
+-------------------------
+
+Operating point lands on the power-up state at ff_hot
+   At ff_hot with 30 µA, Newton, gmin stepping and source stepping all failed on the whole
+   circuit, and ngspice's default transient operating point (10 µs) returned the power-up
+   state: mic at −2.2 V, out at −0.6 V, ctl at vdd. The operating-point guard voided every such
+   run, as intended. The cause is the servo and the bias, whose pA nodes leave Newton without a
+   usable Jacobian (the OTA alone fails the same way). Each bench that starts from an operating
+   point now sets ``optran 1 1 1 50u 600m 0``, so that a failed Newton falls back on a 600 ms
+   transient, long enough for the servo to settle. The guard still judges the result, and
+   signoff notes each run that needed the fallback.
+
+The transient operating point holds the microphone's gate charge
+   ngspice's transient operating point keeps its sources at DC, so the gate of the bench
+   microphone charged through Cgd and Cgs to +0.4 V and stayed there behind 10 GΩ, and the
+   microphone drew 46 µA instead of 30 µA. A charge pulse on the gate does not help, because
+   the sources do not move. The benches that start from an operating point give the gate
+   100 MΩ instead, which settles it within the 600 ms and moves nothing at 10 Hz and above. The
+   function bench, which judges start-up, keeps 10 GΩ.
+
+A 1 pS shunt moves the output DC by 10 mV
+   ``rshunt=1e12`` let the OTA alone converge, but it put about 1 pS on every node. On a servo
+   whose tail is 75 pA that is several pA of error current, and the output DC moved from about
+   1 mV to about 10 mV from the reference at tt. The benches use ``rshunt=1e14`` (0.01 pS).
+
+The fast loop cannot be opened inside the core
+   The op-amp's input, Rf and Cf all join the sense node inside koksa_core, so a bench had no
+   wire to open for Tian's method. The op-amp now senses the pad through a pin of its own
+   (sense), which the top level ties to mic. The loop bench opens the loop there.
+
+The block supplies cancel each other in the supply-path split
+   With the core and the OTA on separate supplies, each alone moved the output by 6.8 V/V
+   because C_int ties M_c's gate to the OTA's supply, and the two shares cancelled to 0.6 mV/V.
+   The core now takes the op-amp's supply on a pin of its own (vdd_amp), and the split keeps
+   the cancellation source and the servo on one supply.
+
+The bench microphone's current reads 2.3 % high at DC
+   ngspice adds gmin (1 pS) across each JFET junction, which lifts the gate to 18 mV through
+   10 GΩ at DC. The function bench, which starts from a supply ramp, lands within 0.3 % of
+   imic, and the benches with 100 MΩ on the gate within 0.1 %.
+
+ngspice's control language
+   ``>`` and ``<`` in an ``if`` are redirections, so the guard uses ``gt``. Vectors of a
+   ``meas`` vanish with the next analysis's plot, so figures are printed before the next
+   analysis. The THD record must start before the ten periods that the DFT reads, because the
+   first stored point lies after tstart.
+
+Op-amp and cancellation source
+------------------------------
+
+Cascode gate below the bias compliance
+   With its well on vdd, M_cas's threshold rises to about 1.2 V, so its gate must sit between
+   0.2 V and 0.9 V, below the 1.2 V compliance of the bias sink. The 1 µA bias is mirrored at a
+   quarter into an NMOS diode, and an NMOS sink pulls 0.25 µA through a vdd-referred PMOS diode
+   stack, filtered to vdd.
+
+ctl too low at ss_cold
+   Both wells stay on vdd, because a well tied to a source would put capacitance to vss on a
+   node that follows vdd. The body effect then raised M_c's threshold, and the first sizing
+   (W/L = 40, 19.1 kΩ) put ctl at 0.74 V at 30 µA. M_c is now 800/5 µm and R_deg 18.0 kΩ,
+   which gives 0.93 V.
+
+Sink in triode broke supply rejection
+   At ss_cold the cascode-gate NMOS sink was in triode, so the gate line was partly
+   vss-referred and gave 1.4 mV/V from vdd to out. A 4/4 µm NMOS in weak inversion and a
+   shorter stack diode give 0.09 mV/V.
+
+Bias unit near the edge of saturation
+   The self-cascoded bias unit at W/L = 0.5 had 20 mV of saturation margin. W/L = 0.25 gives
+   40 to 50 mV at every corner.
+
+Ideal integrator in the core bench
+   With an ideal integrator standing in for the servo, ngspice landed on a railed state with
+   ctl at 1e13 V. The core bench holds the integrator's DC gain near 100 and presets it by a DC
+   sweep, so that out equals vref before the operating point is taken.
+
+Servo OTA
+---------
+
+pA currents lost in the solver
+   With the default abstol (1 pA), current readings were noisy at the 0.1 pA level and the
+   output conductance read about 40 pS. The OTA benches use ``reltol=1e-4 abstol=1e-14
+   rshunt=1e14`` and 10 mV DC steps, and every log is checked for failed stepping.
+
+ctl floor
+   ctl cannot go below the pair's tail node, because the out-side device then conducts
+   backwards. With a 4/10 µm pair the floor at ff_hot was 0.85 V and the output conductance at
+   0.9 V was 43 pS. A 2/40 µm pair lowers the tail node by about 0.1 V, for a floor of 0.63 to
+   0.80 V.
+
+Boost threshold spread
+   A plain V_GS level shift put the low-side trip at 0.41 V at ff_hot against 0.76 V at
+   ss_cold, and leaked 1.3 nA at −424 mV. The PMOS shift diode has its body on vdd, with wide
+   and short devices, which gives 0.70 to 0.76 V. The dead-zone mirror keeps the output device
+   off below the trip.
+
+f_L at ff_hot
+   With the tail at 1:1, f_L was 22.5 Hz at ff_hot. A 19:20 tail mirror gives 21.3 Hz there
+   and 14.1 Hz at ss_cold with an ideal cancellation source. With the real source, whose
+   G_c is below 1/R_deg and whose M_c adds 10.7 pF to ctl, the whole circuit reads 8.5 Hz at
+   ss_cold and 14.2 Hz at ff_hot.
+
+Start-up with the OTA alone
+   From power-up, ctl must move about 1.7 V on 100 pF, which takes over 2 s at a 75 pA tail. The
+   boost delivers 6.4 to 10.9 nA from a 1 nA bias line, and the worst start-up of the whole
+   circuit settles in 197 ms (ss_cold, 30 µA, discharged microphone).
+
+Bias
+----
+
+Operating point lands on the dead state
+   Op-based runs of the bias alone fell back on a transient operating point with the
+   reference off, because of the pA nodes of the tail chain and the start-up. The bias block
+   benches use transients from a supply ramp, and the DC bench checks that the reference runs.
+
+Start-up stuck in a DC sweep at ss_cold
+   The first start-up pulled its kick node up through three PMOS diodes and down through an
+   NMOS sense device. At ss_cold the stack gave about 1 pA, and the sense device held kick at
+   0.56 V, so the bias did not start below 2.7 V. A diode stack's current spans about 300
+   times over corners, so no sizing fitted both ends. The sense is inverted: a 25 nA PMOS copy
+   of the reference raises kick, and a long NMOS stack only has to hold it low.
+
+Line regulation of 2.3 %/V
+   Drain-induced barrier lowering in the ratio device, whose drain follows vdd, moved the
+   reference. A cascode on the ratio device, biased from a diode stacked on the diode branch,
+   gives 0.35 %/V.
+
+icas cascode out of compliance
+   A strong-inversion cascode line put the sink drains near 1 V and icas in triode. A
+   separate high-density NMOS diode fed with 57 nA from the first tail stage puts them at
+   about 0.18 V.
+
+itail mismatch of about 8 %
+   1 µm wide tail mirrors matched poorly. 2 µm × 20 µm units and L = 8 µm on the NMOS
+   mirrors give 5.4 % (10 seeds at tt). The longer L moved the reference, because the ratio is
+   not fully in weak inversion, and R was trimmed again.
+
+First cut over the current budget
+   Two 1 µA branches and the outputs came to 3.9 µA at tt. A 4:1 PMOS ratio with K = 16 gives
+   3.4 µA at tt. At ff_hot the bias takes 4.3 µA, because every current follows U_T/R.

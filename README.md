@@ -1,0 +1,88 @@
+# KOKSA
+
+KOKSA is a current-mode preamplifier for a JFET-buffered electret microphone, a hard macro in IHP SG13G2 for a 2.6 to 3.0 V supply and 0 to 70 °C. The microphone's drain sits on a sense node that a two-stage op-amp holds at the 1.2 V reference. The op-amp's feedback, 200 kΩ of rppd in parallel with 40 pF of cap_cmim, turns the microphone's signal current into the output voltage, so the gain from the buffer's source voltage is Rf/Rs = 20 dB up to a 20 kHz corner. A slow servo cancels the microphone's 15 to 30 µA of DC current with a source-degenerated PMOS current source, so the feedback resistor carries signal only and the output sits at the reference. Every bias line of a current source is filtered to the rail it refers to, and the servo's integrating capacitor returns to vdd, so the supply does not reach the output (Baker and Sarpeshkar, "A Low-Power High-PSRR Current-Mode Microphone Preamplifier", Sections III and IV).
+
+```
+ vdd ──────┬───────────────────────────┬──────────────────────────────
+           │ C_int 100 pF              │
+           │                     koksa_cancel
+ vref ──┐  │ ctl                 R_deg 18 kΩ ─ M_c ─ M_cas
+        ├─ koksa_ota ──────────── gate of M_c  │ cancels I_mic
+ out ───┘  75 pA servo, 250 Hz input filter,   │
+           boost beyond ±0.7 V                 ▼
+ mic (JFET drain) ─────────────── sense ───────┴──┬── Rf ∥ Cf ──┐
+                                                  │             │
+                                    vref ── (+) koksa_opamp (−) ┘
+                                                   └─────────────── out ── 100 pF
+ koksa_bias: beta multiplier with start-up, 1 µA sinks to the op-amp and the cascode bias,
+             75 pA and 1 nA PTAT lines to the servo
+```
+
+## Results
+
+Every figure below comes from run S1, `signoff run signoff/koksa.toml` on the schematic (no block is drawn yet), at corners tt (2.8 V, 27 °C), ss_cold (ss, 2.6 V, 0 °C, resistors and capacitors at wcs) and ff_hot (ff, 3.0 V, 70 °C, bcs), each at microphone bias 15 and 30 µA. The worst value over corners and biases is shown, with where it occurred. The verdict of S1 is SIGNOFF OPEN: every transistor row is met, and what is not built yet stands in signoff/pending.
+
+| row | limit | worst | where | source | run |
+|---|---|---|---|---|---|
+| gain at 1 kHz, typical | 19 to 21 dB | 19.971 dB | tt, 30 µA | schematic | S1 |
+| gain at 1 kHz, every corner | 18 to 22 dB | 19.146 dB (up to 20.750 dB) | ff_hot, 15 µA | schematic | S1 |
+| output DC after start-up from 0 V | at most 100 mV | 2.43 mV | tt, 30 µA | schematic | S1 |
+| output DC, 30 mismatch samples | at most 100 mV | 3.93 mV | tt, 30 µA, sample 13 | schematic | S1 |
+| THD at 300 mVrms, 1 kHz | at most 1 % | 0.025 % | ff_hot, 30 µA | schematic (extraction pending) | S1 |
+| output level of the THD row | at least 300 mVrms | 309.3 mVrms | ff_hot, 15 µA | schematic | S1 |
+| output noise, 100 Hz to 10 kHz | at most 30 µVrms | 23.9 µVrms | ff_hot, 30 µA | schematic (extraction pending) | S1 |
+| supply attenuation at 1 kHz | at least 50 dB | 63.3 dB | ss_cold, 30 µA | schematic | S1 |
+| fast-loop phase margin | at least 50° | 70.4° | ff_hot, 15 µA | schematic | S1 |
+| servo low corner | at most 80 Hz | 14.2 Hz (8.5 Hz least) | ff_hot, 30 µA | schematic | S1 |
+| servo phase margin | at least 50° | 86.5° | ss_cold, 30 µA | schematic | S1 |
+| power less the microphone current | at most 200 µW | 103.2 µW | tt | schematic | S1 |
+| output DC under a 10 kHz tone at 300 mVrms | at most 100 mV | 12.1 mV | ff_hot, 30 µA | schematic | S1 |
+| supply attenuation 2 to 25 MHz (stretch) | at least 40 dB | 53.4 dB | ss_cold, 15 µA | schematic (extraction pending) | S1 |
+| dynamic range (stretch) | at least 83 dB | not measured | | model not built | S1 |
+| model against transistors | at most 0.5 dB | not measured | | model not built | S1 |
+
+The last row of the table is the project's own. It guards the servo's input filter against loud treble, which the specification's rows do not exercise.
+
+## Use
+
+You need the `signoff` command, which is installed on the project's machines and is the project's sign-off: only a run that ends in SIGNOFF PASS is signed off. You also need ngspice 45 and the IHP SG13G2 kit under `$PDK_ROOT`.
+
+Run the whole preamplifier at typical with the bench microphone, from a supply ramp, at both microphone biases:
+
+    make typ
+
+Run the tests, every sign-off check and the list of open items, as CI does:
+
+    make check
+
+| target | what it runs |
+|---|---|
+| `make typ` | the function bench at tt, 15 and 30 µA |
+| `make corners` | the function bench at tt, ss_cold and ff_hot |
+| `make mc` | the settled output DC with 30 fixed-seed mismatch samples at every corner |
+| `make test` | the tests of the measurement scripts |
+| `make check` | the tests, the operating-point guard check, `signoff run signoff/koksa.toml` and the pending list |
+| `make mic-check`, `make psrr-paths`, `make noise-contributors`, `make void-check` | the recorded runs of the design review |
+
+## Ports
+
+| port | kind | description |
+|---|---|---|
+| vdd | supply | 2.6 to 3.0 V |
+| vss | ground | 0 V, substrate |
+| vref | input | 1.2 V reference from the platform, drives gates only |
+| mic | analog | sense node, connects to the microphone buffer's drain |
+| out | output | vref plus the signal current times Rf, drives 100 pF |
+
+## Files
+
+| folder | contents |
+|---|---|
+| ip/ | one hand-written SPICE subcircuit a block: koksa (top), koksa_core, koksa_opamp, koksa_cancel, koksa_ota, koksa_bias |
+| benches/ | the sign-off benches, the two bench microphones, and benches/blocks/ with each block's own benches |
+| signoff/ | koksa.toml, the locked limits, and pending |
+| tools/ | the record measurements (DFT gain, THD, settling, noise contributors) |
+| tests/ | their tests, cases/ with the records they read, faults/ with the planted bugs |
+| doc/ | design_review.rst, design_notes.rst, recorded_runs.rst |
+
+The real-number model, the drawn core and the datasheet are not built yet. signoff/pending lists them with every other open item, and CI prints that list.
