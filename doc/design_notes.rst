@@ -112,7 +112,7 @@ f_L at ff_hot
 Start-up with the OTA alone
    From power-up, ctl must move about 1.7 V on 100 pF, which takes over 2 s at a 75 pA tail. The
    boost delivers 6.4 to 10.9 nA from a 1 nA bias line, and the worst start-up of the whole
-   circuit settles in 197 ms (ss_cold, 30 µA, discharged microphone).
+   circuit settles within 100 mV in 214 ms (ss_cold, 15 µA, discharged microphone).
 
 Bias
 ----

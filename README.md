@@ -20,13 +20,13 @@ KOKSA is a current-mode preamplifier for a JFET-buffered electret microphone, a 
 
 ## Results
 
-Every figure below comes from run S1, `signoff run signoff/koksa.toml` on the schematic (no block is drawn yet), at corners tt (2.8 V, 27 °C), ss_cold (ss, 2.6 V, 0 °C, resistors and capacitors at wcs) and ff_hot (ff, 3.0 V, 70 °C, bcs), each at microphone bias 15 and 30 µA. The worst value over corners and biases is shown, with where it occurred. The verdict of S1 is SIGNOFF OPEN: every transistor row is met, and what is not built yet stands in signoff/pending.
+Every figure below comes from run S1, the `signoff run signoff/koksa.toml` inside `.ci/run` on a clean clone of this design on 2026-12-24, on the schematic (no block is drawn yet), at corners tt (2.8 V, 27 °C), ss_cold (ss, 2.6 V, 0 °C, resistors and capacitors at wcs) and ff_hot (ff, 3.0 V, 70 °C, bcs), each at microphone bias 15 and 30 µA. The worst value over corners and biases is shown, with where it occurred. The verdict of S1 is SIGNOFF OPEN: every transistor row is met, and what is not built yet stands in signoff/pending.
 
 | row | limit | worst | where | source | run |
 |---|---|---|---|---|---|
 | gain at 1 kHz, typical | 19 to 21 dB | 19.971 dB | tt, 30 µA | schematic | S1 |
 | gain at 1 kHz, every corner | 18 to 22 dB | 19.146 dB (up to 20.750 dB) | ff_hot, 15 µA | schematic | S1 |
-| output DC after start-up from 0 V | at most 100 mV | 2.43 mV | tt, 30 µA | schematic | S1 |
+| output DC after start-up from 0 V | at most 100 mV | 2.43 mV (slowest settling 214 ms, ss_cold, 15 µA) | tt, 30 µA | schematic | S1 |
 | output DC, 30 mismatch samples | at most 100 mV | 3.93 mV | tt, 30 µA, sample 13 | schematic | S1 |
 | THD at 300 mVrms, 1 kHz | at most 1 % | 0.025 % | ff_hot, 30 µA | schematic (extraction pending) | S1 |
 | output level of the THD row | at least 300 mVrms | 309.3 mVrms | ff_hot, 15 µA | schematic | S1 |
