@@ -5,7 +5,6 @@
 vreference vref_in 0 1.2
 rreference vref_in vref 1k
 
-* preamplifier, microphone current meter and load
-xdut vdd 0 vref mic out koksa
+* microphone current meter and load
 vmeter mic drain 0
 cload out 0 100p

@@ -6,6 +6,7 @@ KOKSA supply power, settled
 
 vsupply vdd 0 {vdd}
 .include benches/fixture.spice
+xdut vdd 0 vref mic out koksa
 xmic drain tone 0 mic_jfet imic={imic} rgate=100meg
 vtone tone 0 0
 

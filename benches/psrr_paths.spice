@@ -2,26 +2,22 @@ KOKSA supply rejection split by block supply
 .include ip/koksa.spice
 .include benches/mic_jfet.spice
 .param imic=30u
-.csparam imic={imic}
 
 * Split the supply three ways, all at the same DC. The cancellation source and the servo
 * share one, because C_int ties M_c's gate to the supply that its source sees.
 vsupply_amp vdd_amp 0 dc {vdd} ac 0
 vsupply_servo vdd_servo 0 dc {vdd} ac 0
 vsupply_bias vdd_bias 0 dc {vdd} ac 0
-vreference vref_in 0 1.2
-rreference vref_in vref 1k
+.include benches/fixture.spice
 
-* blocks as the top level joins them
+* blocks as the top level joins them, less its 50 fF of estimated route
 xcore vdd_servo 0 vref mic mic out ctl iop icas vdd_amp koksa_core
 xota vdd_servo 0 vref out ctl itail iboost koksa_ota
 xbias vdd_bias 0 iop icas itail iboost koksa_bias
 
-* microphone and load
-vmeter mic drain 0
+* microphone
 xmic drain tone 0 mic_jfet imic={imic} rgate=100meg
 vtone tone 0 0
-cload out 0 100p
 
 .options reltol=1e-4 abstol=1e-14 rshunt=1e14
 .include benches/optran.spice

@@ -2,13 +2,11 @@ KOKSA servo loop, low corner and Tian's probe at the OTA's sensing input
 .include ip/koksa.spice
 .include benches/mic_jfet.spice
 .param imic=30u
-.csparam imic={imic}
 
 vsupply vdd 0 {vdd}
-vreference vref_in 0 1.2
-rreference vref_in vref 1k
+.include benches/fixture.spice
 
-* blocks as the top level joins them, opened at the OTA's input
+* blocks as the top level joins them, less its 50 fF of estimated route, opened at the OTA's input
 xcore vdd 0 vref mic mic out ctl iop icas vdd koksa_core
 xota vdd 0 vref sensed ctl itail iboost koksa_ota
 xbias vdd 0 iop icas bias_tail iboost koksa_bias
@@ -16,11 +14,9 @@ vtail bias_tail itail 0
 vprobe sensed out dc 0 ac 0
 iprobe 0 sensed dc 0 ac 0
 
-* microphone and load
-vmeter mic drain 0
+* microphone
 xmic drain tone 0 mic_jfet imic={imic} rgate=100meg
 vtone tone 0 dc 0 ac 0
-cload out 0 100p
 
 .options reltol=1e-4 abstol=1e-14 rshunt=1e14
 .include benches/optran.spice
