@@ -20,8 +20,8 @@ xm_in_p  drain_p inp tail tail sg13_hv_pmos w=160u l=10u ng=8   ; bulk on the ta
 xm_in_n  drain_n inn tail tail sg13_hv_pmos w=160u l=10u ng=8   ; equal to its partner, drawn in common centroid
 
 * load the pair with the mirror
-xm_mirror_d  drain_n drain_n vss vss sg13_hv_nmos w=4u l=20u ng=1   ; low gm keeps its noise off the input, pole near 3 MHz
-xm_mirror_o  drain_p drain_n vss vss sg13_hv_nmos w=4u l=20u ng=1   ; equal to the diode for zero systematic offset
+xm_mirror_d  drain_n drain_n vss vss sg13_hv_nmos w=8u l=20u ng=1   ; saturation voltage 0.39 V, keeps drain_p 170 mV clear at ff_hot
+xm_mirror_o  drain_p drain_n vss vss sg13_hv_nmos w=8u l=20u ng=1   ; equal to the diode for zero systematic offset
 
 * drive the output with 25 uA
 xm_drive     out      drain_p vss      vss sg13_hv_nmos w=100u l=1u  ng=10    ; g_m2 above 420 uS at every corner

@@ -1,15 +1,11 @@
 * KOKSA op-amp open loop
-.lib cornerMOShv.lib mos_tt
-.lib cornerRES.lib res_typ
-.lib cornerCAP.lib cap_typ
-.temp 27
-.param vsupply=2.8 vref=1.2 cload=130p
+.param vref=1.2 cload=130p
 
 .include ip/koksa_opamp.spice
 .options method=gear reltol=1e-4
 
 * set supplies and bias
-vdd vdd 0 dc {vsupply} ac 0
+vdd vdd 0 dc {vdd} ac 0
 vref inp 0 dc {vref}
 ibias ibias 0 dc 1u
 
@@ -21,7 +17,7 @@ vdrive drive 0 dc 0 ac 1
 cload out 0 {cload}
 
 * open the loop for the DC sweep
-vdd_sweep vdd_sweep 0 dc {vsupply}
+vdd_sweep vdd_sweep 0 dc {vdd}
 xsweep vdd_sweep 0 sweep_p inp out_sweep ibias_sweep koksa_opamp
 isweep ibias_sweep 0 dc 1u
 vsweep sweep_p 0 dc {vref}
@@ -44,6 +40,14 @@ echo "vout_op = $&vout_op"
 echo "gm1_us = $&gm1_us"
 echo "gm2_us = $&gm2_us"
 echo "idd_ua = $&idd_ua"
+
+* report the mirror's saturation margin at drain_p
+let mirror_margin_mv = 1000*(@n.xamp.xm_mirror_o.nsg13_hv_nmos[vds] - @n.xamp.xm_mirror_o.nsg13_hv_nmos[vdss])
+let mirror_vdss_mv = 1000*@n.xamp.xm_mirror_o.nsg13_hv_nmos[vdss]
+let drain_p_mv = 1000*v(xamp.drain_p)
+echo "mirror_margin_mv = $&mirror_margin_mv"
+echo "mirror_vdss_mv = $&mirror_vdss_mv"
+echo "drain_p_mv = $&drain_p_mv"
 
 echo "opamp_open_loop: gain and phase"
 ac dec 40 1 100meg
