@@ -6,10 +6,14 @@ KOKSA fast-loop gain, Tian's probe at the op-amp's sensing input
 vsupply vdd 0 {vdd}
 .include benches/fixture.spice
 
-* blocks as the top level joins them, less its 50 fF of estimated route, opened between the pad and the sense input
+* blocks as the top level joins them, with its estimated routes, opened between the pad and the sense input
 xcore vdd 0 vref mic sense out ctl iop icas vdd koksa_core
 xota vdd 0 vref out ctl itail iboost koksa_ota
 xbias vdd 0 iop icas itail iboost koksa_bias
+cw_vref vref 0 30f
+cw_mic mic 0 40f
+cw_out_ota out 0 20f
+cw_ctl ctl vdd 15f
 vprobe sense mic dc 0 ac 0
 iprobe 0 sense dc 0 ac 0
 

@@ -10,10 +10,14 @@ vsupply_servo vdd_servo 0 dc {vdd} ac 0
 vsupply_bias vdd_bias 0 dc {vdd} ac 0
 .include benches/fixture.spice
 
-* blocks as the top level joins them, less its 50 fF of estimated route
+* blocks as the top level joins them, with its estimated routes
 xcore vdd_servo 0 vref mic mic out ctl iop icas vdd_amp koksa_core
 xota vdd_servo 0 vref out ctl itail iboost koksa_ota
 xbias vdd_bias 0 iop icas itail iboost koksa_bias
+cw_vref vref 0 30f
+cw_mic mic 0 40f
+cw_out_ota out 0 20f
+cw_ctl ctl vdd_servo 15f
 
 * microphone
 xmic drain tone 0 mic_jfet imic={imic} rgate=100meg

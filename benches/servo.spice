@@ -6,10 +6,14 @@ KOKSA servo loop, low corner and Tian's probe at the OTA's sensing input
 vsupply vdd 0 {vdd}
 .include benches/fixture.spice
 
-* blocks as the top level joins them, less its 50 fF of estimated route, opened at the OTA's input
+* blocks as the top level joins them, with its estimated routes, opened at the OTA's input
 xcore vdd 0 vref mic mic out ctl iop icas vdd koksa_core
 xota vdd 0 vref sensed ctl itail iboost koksa_ota
 xbias vdd 0 iop icas bias_tail iboost koksa_bias
+cw_vref vref 0 30f
+cw_mic mic 0 40f
+cw_out_ota out 0 20f
+cw_ctl ctl vdd 15f
 vtail bias_tail itail 0
 vprobe sensed out dc 0 ac 0
 iprobe 0 sensed dc 0 ac 0

@@ -15,5 +15,8 @@ xbias vdd vss iop icas itail iboost koksa_bias
 
 * estimated routes between blocks
 cw_vref vref vss 30f
+cw_mic mic vss 40f
 cw_out_ota out vss 20f
+* Return the ctl route to vdd because it runs over a vdd shield; any part of it on vss breaks the supply rejection.
+cw_ctl ctl vdd 15f
 .ends koksa

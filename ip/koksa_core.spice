@@ -26,11 +26,4 @@ xc_feedback5 mic out cap_cmim w=73u l=73u
 * cancel the microphone current
 xcancel vdd vss ctl mic icas koksa_cancel
 
-* add estimated wire loads
-cw_mic mic vss 40f
-cw_sense sense vss 10f
-cw_out out vss 30f
-* Return the ctl route to vdd because it runs over a vdd shield; any part of it on vss breaks the supply rejection.
-cw_ctl ctl vdd 15f
-
 .ends koksa_core
