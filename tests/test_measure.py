@@ -26,6 +26,26 @@ def test_thd_of_known_harmonics():
     assert figures["vout_mvrms"] == pytest.approx(500 / math.sqrt(2), rel=1e-4)
 
 
+@pytest.mark.parametrize("name, ramp_mv", [("thd_rising", 1.9), ("thd_falling", -1.9)])
+def test_thd_of_known_harmonics_on_a_ramp_in_either_sign(name, ramp_mv):
+    figures, errors = measure.thd_figures(case(name))
+    assert not errors
+    assert figures["thd_pct"] == pytest.approx(0.02, abs=0.001)
+    assert figures["drift_mv"] == pytest.approx(ramp_mv, abs=0.01)
+
+    # a plain DFT over the same record reads the ramp as distortion
+    record = measure.read_record(case(name, "thd.txt"), ["out"])
+    plain = [abs(measure.phasor(record["time"], record["out"], 1e3, 10, order)) for order in range(1, 10)]
+    plain_pct = 100 * math.sqrt(sum(value ** 2 for value in plain[1:])) / plain[0]
+    assert abs(plain_pct - 0.02) > 0.004
+
+
+def test_drifting_thd_record_voids_the_run():
+    figures, errors = measure.thd_figures(case("thd_drifting"))
+    assert figures["drift_mv"] == pytest.approx(-4.0, abs=0.01)
+    assert any("drifts -4.000 mV" in error for error in errors)
+
+
 def test_gain_of_known_tone_and_its_swap():
     record = measure.read_record(case("function_good", "warm.txt"), ["out", "source"])
     forward = measure.gain_db(record["time"], record["out"], record["source"], 1e3, 10)
@@ -84,9 +104,10 @@ def test_short_record_fails():
         measure.phasor(time, np.sin(2 * np.pi * 1e3 * time), 1e3, 10)
 
 
-@pytest.mark.parametrize("name, code", [("function_good", 0), ("function_drift", 1), ("garbled", 1)])
+@pytest.mark.parametrize("name, code", [("function_good", 0), ("function_drift", 1), ("garbled", 1),
+                                        ("thd_drifting", 1)])
 def test_command_line_exit_codes(name, code):
-    mode = "thd" if name == "garbled" else "function"
+    mode = "function" if name.startswith("function") else "thd"
     result = subprocess.run([sys.executable, os.path.join(ROOT, "tools", "koksa_measure.py"), mode, case(name)],
                             capture_output=True, text=True, env={**os.environ, "SIGNOFF_IMIC": "30u"})
     print(result.stdout, result.stderr)

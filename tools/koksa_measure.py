@@ -70,13 +70,30 @@ def gain_db(time, output, source, frequency, periods):
     return 20.0 * math.log10(abs(phasor(time, output, frequency, periods)) / denominator)
 
 
+def fit_tone(time, values, frequency, periods, harmonics=9):
+    """Least-squares fit of an offset, a ramp and harmonics 1 to N over the last whole periods.
+
+    Returns the ramp's change across the window and the complex amplitude of each harmonic.
+    """
+    grid, samples = window(time, values, frequency, periods)
+    centred = grid - grid.mean()
+    columns = [np.ones_like(grid), centred]
+    for order in range(1, harmonics + 1):
+        angle = 2 * math.pi * order * frequency * grid
+        columns += [np.cos(angle), np.sin(angle)]
+    solution, *_ = np.linalg.lstsq(np.column_stack(columns), samples, rcond=None)
+    ramp = solution[1] * (grid[-1] - grid[0] + (grid[1] - grid[0]))
+    amplitudes = [complex(solution[2 * order], -solution[2 * order + 1]) for order in range(1, harmonics + 1)]
+    return ramp, amplitudes
+
+
 def thd_pct(time, values, frequency, periods, harmonics=9):
-    """Total harmonic distortion over harmonics 2 to N, in percent of the fundamental."""
-    fundamental = abs(phasor(time, values, frequency, periods))
+    """Total harmonic distortion over harmonics 2 to N, in percent of the fundamental, with the ramp removed."""
+    _, amplitudes = fit_tone(time, values, frequency, periods, harmonics)
+    fundamental = abs(amplitudes[0])
     if fundamental == 0.0:
         raise RecordError("record carries no tone")
-    power = sum(abs(phasor(time, values, frequency, periods, order)) ** 2
-                for order in range(2, harmonics + 1))
+    power = sum(abs(amplitude) ** 2 for amplitude in amplitudes[1:])
     return 100.0 * math.sqrt(power) / fundamental
 
 
@@ -144,13 +161,19 @@ def function_figures(run_dir, vref=1.2, imic=None, frequency=1e3, periods=10):
     return figures, errors
 
 
-def thd_figures(run_dir, frequency=1e3, periods=10):
-    """Figures of the THD bench from its record."""
+def thd_figures(run_dir, frequency=1e3, periods=10, drift_limit=2e-3):
+    """Figures of the THD bench from its record; a record whose mean moves more than drift_limit is void."""
     record = read_record(os.path.join(run_dir, "thd.txt"), ["out"])
-    return {
+    ramp, _ = fit_tone(record["time"], record["out"], frequency, periods)
+    figures = {
         "thd_pct": thd_pct(record["time"], record["out"], frequency, periods),
         "vout_mvrms": tone_rms(record["time"], record["out"], frequency, periods) * 1e3,
-    }, []
+        "drift_mv": ramp * 1e3,
+    }
+    errors = []
+    if abs(ramp) > drift_limit:
+        errors.append(f"mean output drifts {ramp * 1e3:.3f} mV over the {periods} periods that THD reads")
+    return figures, errors
 
 
 def read_assignments(path):

@@ -32,12 +32,13 @@ def write(path, columns):
     print(f"wrote {os.path.relpath(path, HERE)} ({len(rows)} rows)")
 
 
-def distorted_sine():
-    # 0.5 V tone with 1 % second and 0.5 % third harmonic: THD 1.1180 %
+def distorted_sine(name="thd_known", second=0.005, third=0.0025, ramp=0.0):
+    # 0.5 V tone with 1 % second and 0.5 % third harmonic by default (THD 1.1180 %), plus a ramp over the last ten periods
     time = jittered_time(0.0, 0.015, 4e-6, seed=1)
     phase = 2 * np.pi * FREQUENCY * time
-    out = 1.2 + 0.5 * np.sin(phase) + 0.005 * np.sin(2 * phase + 0.3) + 0.0025 * np.cos(3 * phase)
-    write(os.path.join(HERE, "thd_known", "thd.txt"), {"time": time, "out": out})
+    out = 1.2 + 0.5 * np.sin(phase) + second * np.sin(2 * phase + 0.3) + third * np.cos(3 * phase)
+    out += ramp * (time - 0.005) / 0.01
+    write(os.path.join(HERE, name, "thd.txt"), {"time": time, "out": out})
 
 
 def function_run(name, imic=30e-6, drift=0.0, cold_excursions=((0.0, 0.8),)):
@@ -87,6 +88,9 @@ def noise_record(name, devices):
 
 if __name__ == "__main__":
     distorted_sine()
+    distorted_sine("thd_rising", second=1e-4, third=0.0, ramp=1.9e-3)
+    distorted_sine("thd_falling", second=1e-4, third=0.0, ramp=-1.9e-3)
+    distorted_sine("thd_drifting", ramp=-4e-3)
     function_run("function_good")
     function_run("function_late", cold_excursions=((0.0, 0.8), (0.3, -0.5)))
     function_run("function_early", cold_excursions=((0.0, -0.5), (0.3, 0.8)))
