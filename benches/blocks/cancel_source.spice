@@ -1,15 +1,11 @@
 * KOKSA cancellation source
-.lib cornerMOShv.lib mos_tt
-.lib cornerRES.lib res_typ
-.lib cornerCAP.lib cap_typ
-.temp 27
-.param vsupply=2.8 vsense=1.2 rf=200k
+.param vsense=1.2 rf=200k
 
 .include ip/koksa_cancel.spice
 .options method=gear reltol=1e-4
 
 * set supplies and bias
-vdd vdd 0 dc {vsupply} ac 0
+vdd vdd 0 dc {vdd} ac 0
 ibias ibias 0 dc 1u
 
 * refer ctl to vdd, as C_int holds it

@@ -1,16 +1,12 @@
 * KOKSA core closed loop
-.lib cornerMOShv.lib mos_tt
-.lib cornerRES.lib res_typ
-.lib cornerCAP.lib cap_typ
-.temp 27
-.param vsupply=2.8 vref=1.2 imic=30u gmic=5u cmic=105p cpad=5p cload=100p
+.param vref=1.2 imic=30u gmic=5u cmic=105p cpad=5p cload=100p
 .param servo_gain=12
 
 .include ip/koksa_core.spice
 .options method=gear reltol=1e-4
 
 * set supplies and bias sinks
-vdd vdd 0 dc {vsupply} ac 0
+vdd vdd 0 dc {vdd} ac 0
 vref vref 0 dc {vref} ac 0
 iop iop 0 dc 1u
 icas icas 0 dc 1u
@@ -32,7 +28,7 @@ gservo 0 integ out vref {servo_gain}
 cservo integ 0 1
 rservo integ 0 1
 iservo 0 integ dc 1.5
-bservo ctl vdd v = -min(max(v(integ), 0), {vsupply})
+bservo ctl vdd v = -min(max(v(integ), 0), {vdd})
 
 .control
 echo "core_closed_loop: integrator preset"
