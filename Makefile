@@ -3,10 +3,15 @@
 SIGNOFF ?= signoff
 PYTHON ?= python3
 CONFIG := signoff/koksa.toml
+CORE := signoff/koksa_core.toml
+BLOCKS := benches/blocks/corners.toml
 CORNERS := tt ss_cold ff_hot
 BIASES := imic=15u,30u
+GDS := build/layout/koksa_core.gds
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: typ corners mc test check pending mic-check psrr-paths noise-contributors void-check
+.PHONY: typ corners mc test check pending gds layout drc lvs pex layout-png crossings restart \
+	mic-check psrr-paths noise-contributors void-check
 
 # function bench at typical, both microphone biases
 typ:
@@ -18,14 +23,50 @@ corners:
 	  $(SIGNOFF) sim $(CONFIG) function --corner $$corner --at $(BIASES) || exit 1; \
 	done
 
-# settled output DC with 30 mismatch samples at every corner
+# settled output DC with 30 mismatch samples at every corner, then supply rejection,
+# fast-loop margin and the output DC under loud bass and a lopsided signal at the extremes
 mc:
 	for corner in $(CORNERS); do \
-	  $(SIGNOFF) sim $(CONFIG) dc --corner $$corner --samples 30 --at $(BIASES) || exit 1; \
+	  $(SIGNOFF) sim $(CONFIG) dc --corner $$corner --samples 30 --at $(BIASES) --out build/runs/mc/dc_$$corner || exit 1; \
 	done
+	for corner in ss_cold ff_hot; do \
+	  for bench in psrr loop bass vowel; do \
+	    $(SIGNOFF) sim $(BLOCKS) $$bench --corner $$corner --samples 30 --at imic=30u --out build/runs/mc/$${bench}_$$corner || exit 1; \
+	  done; \
+	done
+
+# draw the core
+gds:
+	mkdir -p build/layout
+	$(KLAYOUT) -r layout/koksa_core.py
+
+# draw the core, then check and extract it
+layout: gds
+	$(MAKE) --no-print-directory drc lvs pex
+
+drc:
+	$(SIGNOFF) run $(CORE) --only drc --out build/signoff/koksa_core.drc
+	$(PYTHON) tools/check_lu_b.py $(GDS)
+	$(PYTHON) tools/check_wide_spacing.py $(GDS)
+
+lvs:
+	$(SIGNOFF) run $(CORE) --only lvs --out build/signoff/koksa_core.lvs
+
+pex:
+	$(SIGNOFF) run $(CORE) --only pex --out build/signoff/koksa_core.pex
+
+layout-png: gds
+	$(KLAYOUT) -r layout/plot_layout.py
 
 test:
 	$(PYTHON) -m pytest -v tests
+
+# recorded runs outside CI: crossings of the specification's ranges, and start-up beyond the 1 ms ramp
+crossings:
+	benches/blocks/crossings.sh | tools/run_sims.sh crossings 6
+
+restart:
+	benches/blocks/restart.sh | tools/run_sims.sh restart 6
 
 # recorded runs of the design review
 mic-check:
@@ -45,6 +86,9 @@ pending:
 	@echo "signoff/pending, what is not met or not built yet:"
 	@cat signoff/pending
 
-check: test void-check
+check: test void-check gds
+	$(SIGNOFF) run $(CORE)
+	$(PYTHON) tools/check_lu_b.py $(GDS)
+	$(PYTHON) tools/check_wide_spacing.py $(GDS)
 	$(SIGNOFF) run $(CONFIG)
 	@$(MAKE) --no-print-directory pending
