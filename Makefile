@@ -10,7 +10,7 @@ BIASES := imic=15u,30u
 GDS := build/layout/koksa_core.gds
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: typ corners mc test check pending gds layout drc lvs pex layout-png crossings restart \
+.PHONY: typ corners mc test check pending gds layout drc lvs pex layout-png crossings restart levels \
 	mic-check psrr-paths noise-contributors void-check
 
 # function bench at typical, both microphone biases
@@ -67,6 +67,10 @@ crossings:
 
 restart:
 	benches/blocks/restart.sh | tools/run_sims.sh restart 6
+
+# output DC and THD against level at 100 Hz and 1 kHz, and recovery from a burst at twice BURST_LEVEL
+levels:
+	benches/blocks/levels.sh | tools/run_sims.sh levels 6
 
 # recorded runs of the design review
 mic-check:

@@ -221,8 +221,8 @@ def print_figures(figures):
 
 
 def main(argv):
-    if len(argv) < 2 or argv[1] not in ("function", "thd", "contributors"):
-        print("usage: koksa_measure.py function|thd|contributors [RUN_DIR]", file=sys.stderr)
+    if len(argv) < 2 or argv[1] not in ("function", "thd", "level", "contributors"):
+        print("usage: koksa_measure.py function|thd|level|contributors [RUN_DIR]", file=sys.stderr)
         return 2
     run_dir = argv[2] if len(argv) > 2 else os.environ.get("SIGNOFF_DIR", ".")
     try:
@@ -234,8 +234,12 @@ def main(argv):
         elif argv[1] == "function":
             imic = os.environ.get("SIGNOFF_IMIC")
             figures, errors = function_figures(run_dir, imic=parse_si(imic) if imic else None)
+        elif argv[1] == "level" and parse_si(os.environ.get("SIGNOFF_BURST", "0")) > 0:
+            print("koksa_measure: a burst run records no tone to measure")
+            figures, errors = {}, []
         else:
-            figures, errors = thd_figures(run_dir)
+            frequency = os.environ.get("SIGNOFF_FREQ")
+            figures, errors = thd_figures(run_dir, frequency=parse_si(frequency) if frequency else 1e3)
     except RecordError as error:
         print(f"koksa_measure: {error}", file=sys.stderr)
         return 1
