@@ -147,3 +147,31 @@ itail mismatch of about 8 %
 First cut over the current budget
    Two 1 µA branches and the outputs came to 3.9 µA at tt. A 4:1 PMOS ratio with K = 16 gives
    3.4 µA at tt. At ff_hot the bias takes 4.3 µA, because every current follows U_T/R.
+
+Bias block benches stopped at "Too few parameters"
+   The bias block benches instantiated koksa_bias with five nodes, but it has six since the
+   servo's boost took a bias line of its own (iboost), so ngspice stopped before any analysis
+   and none of the bias figures could be run again. The benches now connect iboost,
+   take the supply from signoff's ``{vdd}`` and run through ``signoff sim
+   benches/blocks/corners.toml`` at any corner. Each output drives the block that uses it:
+   the op-amp as a follower, the cancellation source with ctl on vdd (as at power-up), and the
+   servo OTA with its input at the reference. The compliance bench still holds its outputs with
+   the swept sources. In the start-up bench, every ``meas`` that a figure uses is preset to a
+   value it cannot take and checked, because a failed ``meas`` keeps the value of the previous
+   pass through the loop.
+
+The servo's tail diode needs about 20 ms
+   With the OTA's own tail diode as the load of itail, the diode carried 7.3 pA of the 75 pA
+   at 5 ms (tt), because its 780 µm² of gate charges at 75 pA. bias_dc now runs 40 ms, and the
+   diode's channel current then agrees with itail within 0.01 % at every corner. itail itself
+   reaches 90 % of its final value in 1.2 to 2.6 ms from a 1 µs ramp.
+
+Layout rule scripts
+-------------------
+
+Two wide lines hid the gap between them
+   KLayout's separation check shields by default. Where both lines are wide, the wide part of
+   each line lies on its own edge and shields the gap, so two 0.5 µm Metal2 lines at 0.2 µm
+   gave no violation. tools/check_wide_spacing.py turns shielding off. A pair seen through
+   another line can then appear only where the nearer gap already violates, because a line
+   that fits between the two sits closer than the limit itself.

@@ -1,27 +1,22 @@
 * koksa_bias output compliance
 
-.lib cornerMOShv.lib mos_tt
-.lib cornerRES.lib res_typ
-.lib cornerCAP.lib cap_typ
-.temp 27
-.param vsupply=2.8
-
 .include ip/koksa_bias.spice
 
-vdd vdd 0 {vsupply}
-xbias vdd 0 iop icas itail koksa_bias
+vsupply vdd 0 {vdd}
+xbias vdd 0 iop icas itail iboost koksa_bias
 
 * hold each output at a swept voltage
-v_iop iop 0 {vsupply-0.9}
-v_icas icas 0 {vsupply-1.8}
+v_iop iop 0 {vdd-0.9}
+v_icas icas 0 {vdd-1.8}
 v_itail itail 0 0.4
+v_iboost iboost 0 0.4
 
 * Guide the operating point to the running state, because otherwise it falls
 * back to a transient operating point on the unstarted state.
-.nodeset v(xbias.ngate)=0.56 v(xbias.nstack)=1.28 v(xbias.pgate)={vsupply-0.86}
-+ v(xbias.ratio_drain)=0.56 v(xbias.ratio_source)=0.044 v(xbias.kick)={vsupply}
+.nodeset v(xbias.ngate)=0.56 v(xbias.nstack)=1.28 v(xbias.pgate)={vdd-0.86}
++ v(xbias.ratio_drain)=0.56 v(xbias.ratio_source)=0.044 v(xbias.kick)={vdd}
 + v(xbias.nbias)=0.56 v(xbias.cas_line)=0.8 v(xbias.cbias)=0.8
-+ v(xbias.tail1)={vsupply-0.65} v(xbias.tail2)=0.43 v(xbias.tail3)={vsupply-0.47}
++ v(xbias.tail1)={vdd-0.65} v(xbias.tail2)=0.43 v(xbias.tail3)={vdd-0.47}
 + v(xbias.iop_mid)=0.18 v(xbias.icas_mid)=0.18
 .options method=gear reltol=1e-4 itl1=1000
 
@@ -29,7 +24,7 @@ v_itail itail 0 0.4
 echo "solving the operating point"
 op
 let iref = @n.xbias.xmn_ratio.nsg13_hv_nmos[ids]
-if iref < 0.5e-6
+if iref lt 0.5e-6
   echo "bias_compliance void: operating point is not the running state (iref = $&iref)"
   quit 1
 end
@@ -72,6 +67,17 @@ let itail_change_pct = 100*(i_hi-i_lo)/i_lo
 echo "itail_at_0v2_pa = $&itail_lo_pa"
 echo "itail_at_1v0_pa = $&itail_hi_pa"
 echo "itail_change_pct = $&itail_change_pct"
+
+* sweep iboost from 0.2 V to 1.0 V
+dc v_iboost 0.2 1.0 0.02
+let i_lo = i(v_iboost)[0]
+let i_hi = i(v_iboost)[length(i(v_iboost))-1]
+let iboost_lo_na = 1e9*i_lo
+let iboost_hi_na = 1e9*i_hi
+let iboost_change_pct = 100*(i_hi-i_lo)/i_lo
+echo "iboost_at_0v2_na = $&iboost_lo_na"
+echo "iboost_at_1v0_na = $&iboost_hi_na"
+echo "iboost_change_pct = $&iboost_change_pct"
 .endc
 
 .end

@@ -1,34 +1,35 @@
 * koksa_bias supply rejection of iop
-
-.lib cornerMOShv.lib mos_tt
-.lib cornerRES.lib res_typ
-.lib cornerCAP.lib cap_typ
-.temp 27
-.param vsupply=2.8
-
 .include ip/koksa_bias.spice
+.include ip/koksa_opamp.spice
+.include ip/koksa_cancel.spice
+.include ip/koksa_ota.spice
 
-vdd vdd 0 {vsupply} ac 1
-xbias vdd 0 iop icas itail koksa_bias
+vsupply vdd 0 {vdd} ac 1
+xbias vdd 0 iop icas itail iboost koksa_bias
+
+* reference through its source resistance
+vreference vref_in 0 1.2
+rreference vref_in vref 1k    ; source resistance of the bench reference
 
 * load each output with its next stage
+* The op-amp runs as a follower and the servo sees its output at the reference. ctl is tied to vdd,
+* as at power-up, which turns the cancellation source off and leaves its bias input as in use.
 vm_iop iop_load iop 0
-xload_iop iop_load iop_load vdd vdd sg13_hv_pmos w=8u l=4u
+xamp vdd 0 vref amp_out amp_out iop_load koksa_opamp
 vm_icas icas_load icas 0
-xload_icas1 icas_load icas_load icas_mid icas_mid sg13_hv_pmos w=2u l=4u
-xload_icas2 icas_mid icas_mid vdd vdd sg13_hv_pmos w=2u l=4u
+xcancel vdd 0 vdd vref icas_load koksa_cancel
 vm_itail itail itail_load 0
-xload_itail itail_load itail_load 0 0 sg13_hv_nmos w=1u l=20u
+vm_iboost iboost iboost_load 0
+xota vdd 0 vref amp_out vdd itail_load iboost_load koksa_ota
 
 * Guide the operating point to the running state. Without the hints and the
 * longer iteration limit it falls back to a transient operating point, which
 * lands on the unstarted state.
-.nodeset v(xbias.ngate)=0.56 v(xbias.nstack)=1.28 v(xbias.pgate)={vsupply-0.86}
-+ v(xbias.ratio_drain)=0.56 v(xbias.ratio_source)=0.044 v(xbias.kick)={vsupply}
+.nodeset v(xbias.ngate)=0.56 v(xbias.nstack)=1.28 v(xbias.pgate)={vdd-0.86}
++ v(xbias.ratio_drain)=0.56 v(xbias.ratio_source)=0.044 v(xbias.kick)={vdd}
 + v(xbias.nbias)=0.56 v(xbias.cas_line)=0.8 v(xbias.cbias)=0.8
-+ v(xbias.tail1)={vsupply-0.65} v(xbias.tail2)=0.43 v(xbias.tail3)={vsupply-0.47}
-+ v(xbias.iop_mid)=0.18 v(xbias.icas_mid)=0.18 v(iop)={vsupply-0.83} v(icas)={vsupply-2.05}
-+ v(icas_mid)={vsupply-1.02} v(itail)=0.4
++ v(xbias.tail1)={vdd-0.65} v(xbias.tail2)=0.43 v(xbias.tail3)={vdd-0.47}
++ v(xbias.iop_mid)=0.18 v(xbias.icas_mid)=0.18
 .options method=gear reltol=1e-4 itl1=1000
 
 .control
@@ -36,7 +37,7 @@ echo "solving the operating point"
 op
 let iref = @n.xbias.xmn_ratio.nsg13_hv_nmos[ids]
 let iop_ua = 1e6*i(vm_iop)
-if iref < 0.5e-6
+if iref lt 0.5e-6
   echo "bias_psrr void: operating point is not the running state (iref = $&iref)"
   quit 1
 end
@@ -45,7 +46,7 @@ echo "iop_ua = $&iop_ua"
 
 * sweep the supply for line regulation
 echo "sweeping vdd 2.6 to 3.0 V"
-dc vdd 2.6 3.0 0.05
+dc vsupply 2.6 3.0 0.05
 meas dc iop_lo find i(vm_iop) at=2.6
 meas dc iop_hi find i(vm_iop) at=2.99999
 meas dc itail_lo find i(vm_itail) at=2.6
