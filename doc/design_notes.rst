@@ -175,3 +175,25 @@ Two wide lines hid the gap between them
    gave no violation. tools/check_wide_spacing.py turns shielding off. A pair seen through
    another line can then appear only where the nearer gap already violates, because a line
    that fits between the two sits closer than the limit itself.
+
+Layout
+------
+
+The extracted core sticks at 15 µA
+   The loop bench voided the extracted core at tt and ss_cold with 15 µA. Newton, gmin
+   stepping and source stepping failed, and the transient fallback ended with out 0.70 V
+   below vref and ctl at 1.61 V. A 2 s fallback ends in the same state. The schematic fails
+   the same way once it is written finger by finger, as every extraction is, and converges
+   with M_c as one 40-finger device. The cause is ngspice's gmin of 1 pS, which
+   each of M_c's 40 fingers puts on ctl. At 1.6 V the 40 pS draw 69 pA, nearly all of the
+   servo OTA's 75 pA tail, so the servo cannot pull out back to vref. With ``gmin=1e-15`` in
+   the bench options, beside ``rshunt=1e14``, the same extraction reads 70.7° at tt and 71.9°
+   at ss_cold (15 µA). The loop bench needs that option before core_phase_margin can be
+   judged at those two points.
+
+A floating shield in the extraction
+   The first extraction of the whole core held ten nets with capacitance alone. Nine were
+   resistor bodies, which the extraction always leaves floating. The tenth was the Metal1
+   shield under ctl at the top level, which got no via because the ctl and vdd tracks there
+   were a single point each. Both tracks now run to the left edge of the core, where ctl
+   enters, and the shield is tied to the vdd track every 10 µm.

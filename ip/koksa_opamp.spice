@@ -16,8 +16,15 @@ xm_tail_top  tail_mid pgate vdd      vdd sg13_hv_pmos w=32u  l=16u ng=8    ; 8 u
 xm_tail_cas  tail     pgate tail_mid vdd sg13_hv_pmos w=256u l=1u  ng=32   ; wide and short, so it takes little of the tail's headroom
 
 * sense with the input pair
-xm_in_p  drain_p inp tail tail sg13_hv_pmos w=160u l=10u ng=8   ; bulk on the tail for headroom at ss_cold, 1600 um2 for 1/f noise
-xm_in_n  drain_n inn tail tail sg13_hv_pmos w=160u l=10u ng=8   ; equal to its partner, drawn in common centroid
+* Each side is four 40/10 um quarters, as drawn in common centroid. LVS merges the quarters and drops the shorted dummies.
+xm_in_p1 drain_p inp tail tail sg13_hv_pmos w=40u l=10u ng=2    ; bulk on the tail for headroom at ss_cold, 1600 um2 in all for 1/f noise
+xm_in_p2 drain_p inp tail tail sg13_hv_pmos w=40u l=10u ng=2    ; second quarter
+xm_in_p3 drain_p inp tail tail sg13_hv_pmos w=40u l=10u ng=2    ; third quarter
+xm_in_p4 drain_p inp tail tail sg13_hv_pmos w=40u l=10u ng=2    ; fourth quarter
+xm_in_n1 drain_n inn tail tail sg13_hv_pmos w=40u l=10u ng=2    ; equal to its partner, quarter by quarter
+xm_in_n2 drain_n inn tail tail sg13_hv_pmos w=40u l=10u ng=2    ; second quarter
+xm_in_n3 drain_n inn tail tail sg13_hv_pmos w=40u l=10u ng=2    ; third quarter
+xm_in_n4 drain_n inn tail tail sg13_hv_pmos w=40u l=10u ng=2    ; fourth quarter
 
 * load the pair with the mirror
 xm_mirror_d  drain_n drain_n vss vss sg13_hv_nmos w=8u l=20u ng=1   ; saturation voltage 0.39 V, keeps drain_p 170 mV clear at ff_hot
