@@ -18,7 +18,7 @@ xmic drain tone 0 mic_jfet imic={imic} vg0={vg_start}
 vtone tone 0 sin(0 {tone_amp} 1k {tone_start})
 cload out 0 100p
 
-.options method=gear reltol=1e-4 abstol=1e-14 rshunt=1e14
+.options method=gear reltol=1e-4 abstol=1e-14 rshunt=1e14 gmin=1e-15
 .control
 set wr_singlescale
 set wr_vecnames

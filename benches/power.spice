@@ -10,7 +10,7 @@ xdut vdd 0 vref mic out koksa
 xmic drain tone 0 mic_jfet imic={imic} rgate=100meg
 vtone tone 0 0
 
-.options method=gear reltol=1e-4 abstol=1e-14 rshunt=1e14
+.options method=gear reltol=1e-4 abstol=1e-14 rshunt=1e14 gmin=1e-15
 .include benches/optran.spice
 .control
 op

@@ -20,7 +20,7 @@ xmic drain tone 0 mic_jfet imic={imic} vg0={vg_settled}
 vtone tone 0 0
 cload out 0 100p
 
-.options method=gear reltol=1e-4 abstol=1e-14 rshunt=1e14
+.options method=gear reltol=1e-4 abstol=1e-14 rshunt=1e14 gmin=1e-15
 .control
 tran 50u $&t_stop 0 100u
 let error = abs(v(out) - v(vref))

@@ -28,12 +28,12 @@ echo "opamp_open_loop: operating point"
 op
 let idd = -i(vdd)
 print v(out) v(xamp.tail) v(xamp.drain_p) v(xamp.drain_n) v(xamp.pgate) v(xamp.bias_mid) v(xamp.load_mid) v(xamp.tail_mid) idd
-print @n.xamp.xm_in_n.nsg13_hv_pmos[gm] @n.xamp.xm_drive.nsg13_hv_nmos[gm] @n.xamp.xm_mirror_d.nsg13_hv_nmos[gm]
+print @n.xamp.xm_in_n1.nsg13_hv_pmos[gm] @n.xamp.xm_drive.nsg13_hv_nmos[gm] @n.xamp.xm_mirror_d.nsg13_hv_nmos[gm]
 print @n.xamp.xm_tail_top.nsg13_hv_pmos[vds] @n.xamp.xm_tail_top.nsg13_hv_pmos[vdss] @n.xamp.xm_tail_cas.nsg13_hv_pmos[vds] @n.xamp.xm_tail_cas.nsg13_hv_pmos[vdss]
 print @n.xamp.xm_load_top.nsg13_hv_pmos[vds] @n.xamp.xm_load_top.nsg13_hv_pmos[vdss] @n.xamp.xm_bias_top.nsg13_hv_pmos[vds] @n.xamp.xm_bias_top.nsg13_hv_pmos[vdss]
-print @n.xamp.xm_in_n.nsg13_hv_pmos[vds] @n.xamp.xm_in_n.nsg13_hv_pmos[vdss] @n.xamp.xm_in_n.nsg13_hv_pmos[vgs] @n.xamp.xm_in_n.nsg13_hv_pmos[vth]
+print @n.xamp.xm_in_n1.nsg13_hv_pmos[vds] @n.xamp.xm_in_n1.nsg13_hv_pmos[vdss] @n.xamp.xm_in_n1.nsg13_hv_pmos[vgs] @n.xamp.xm_in_n1.nsg13_hv_pmos[vth]
 let vout_op = v(out)
-let gm1_us = 1e6*@n.xamp.xm_in_n.nsg13_hv_pmos[gm]
+let gm1_us = 4e6*@n.xamp.xm_in_n1.nsg13_hv_pmos[gm]
 let gm2_us = 1e6*@n.xamp.xm_drive.nsg13_hv_nmos[gm]
 let idd_ua = 1e6*idd
 echo "vout_op = $&vout_op"
