@@ -188,8 +188,8 @@ The extracted core sticks at 15 µA
    each of M_c's 40 fingers puts on ctl. At 1.6 V the 40 pS draw 69 pA, nearly all of the
    servo OTA's 75 pA tail, so the servo cannot pull out back to vref. With ``gmin=1e-15`` in
    the bench options, beside ``rshunt=1e14``, the same extraction reads 70.7° at tt and 71.9°
-   at ss_cold (15 µA). The loop bench needs that option before core_phase_margin can be
-   judged at those two points.
+   at ss_cold (15 µA). Every whole-circuit bench now sets ``gmin=1e-15``, because each of them
+   simulates the extracted core.
 
 A floating shield in the extraction
    The first extraction of the whole core held ten nets with capacitance alone. Nine were
