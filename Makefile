@@ -68,7 +68,7 @@ crossings:
 restart:
 	benches/blocks/restart.sh | tools/run_sims.sh restart 6
 
-# output DC and THD against level at 100 Hz and 1 kHz, and recovery from a burst at twice BURST_LEVEL
+# output DC and THD against level at 100 Hz and 1 kHz, and recovery from a burst at twice each 1 % THD level in BURST_LEVELS
 levels:
 	benches/blocks/levels.sh | tools/run_sims.sh levels 6
 

@@ -19,7 +19,7 @@ vm_itail_fast itail_fast itail_load_fast 0
 vm_iboost_fast iboost_fast iboost_load_fast 0
 xamp_fast vdd_fast 0 vref_fast amp_fast amp_fast iop_load_fast koksa_opamp
 xcancel_fast vdd_fast 0 vdd_fast vref_fast icas_load_fast koksa_cancel
-xota_fast vdd_fast 0 vref_fast amp_fast vdd_fast itail_load_fast iboost_load_fast koksa_ota
+xota_fast vdd_fast 0 vref_fast amp_fast vref_fast vdd_fast itail_load_fast iboost_load_fast koksa_ota
 
 * 10 ms ramp
 xbias_slow vdd_slow 0 iop_slow icas_slow itail_slow iboost_slow koksa_bias
@@ -30,7 +30,7 @@ vm_itail_slow itail_slow itail_load_slow 0
 vm_iboost_slow iboost_slow iboost_load_slow 0
 xamp_slow vdd_slow 0 vref_slow amp_slow amp_slow iop_load_slow koksa_opamp
 xcancel_slow vdd_slow 0 vdd_slow vref_slow icas_load_slow koksa_cancel
-xota_slow vdd_slow 0 vref_slow amp_slow vdd_slow itail_load_slow iboost_load_slow koksa_ota
+xota_slow vdd_slow 0 vref_slow amp_slow vref_slow vdd_slow itail_load_slow iboost_load_slow koksa_ota
 
 * Steer the operating point to the running state, because the unstarted state is a solution too.
 .nodeset v(xbias_fast.ngate)=0.56 v(xbias_fast.nstack)=1.28 v(xbias_fast.pgate)={vdd-0.86}

@@ -8,7 +8,7 @@ vsupply vdd 0 {vdd}
 
 * blocks as the top level joins them, with its estimated routes, opened between the pad and the sense input
 xcore vdd 0 vref mic sense out ctl iop icas vdd koksa_core
-xota vdd 0 vref out ctl itail iboost koksa_ota
+xota vdd 0 vref out mic ctl itail iboost koksa_ota
 xbias vdd 0 iop icas itail iboost koksa_bias
 cw_vref vref 0 30f
 cw_mic mic 0 40f

@@ -12,7 +12,7 @@ vsupply_bias vdd_bias 0 dc {vdd} ac 0
 
 * blocks as the top level joins them, with its estimated routes
 xcore vdd_servo 0 vref mic mic out ctl iop icas vdd_amp koksa_core
-xota vdd_servo 0 vref out ctl itail iboost koksa_ota
+xota vdd_servo 0 vref out mic ctl itail iboost koksa_ota
 xbias vdd_bias 0 iop icas itail iboost koksa_bias
 cw_vref vref 0 30f
 cw_mic mic 0 40f

@@ -8,7 +8,7 @@ vsupply vdd 0 {vdd}
 
 * blocks as the top level joins them, with its estimated routes, opened at the OTA's input
 xcore vdd 0 vref mic mic out ctl iop icas vdd koksa_core
-xota vdd 0 vref sensed ctl itail iboost koksa_ota
+xota vdd 0 vref sensed mic ctl itail iboost koksa_ota
 xbias vdd 0 iop icas bias_tail iboost koksa_bias
 cw_vref vref 0 30f
 cw_mic mic 0 40f
@@ -33,7 +33,7 @@ op
 .endc
 .include benches/guard.spice
 .control
-let i_tail_pa = 1e12*i(vtail)
+let i_tail_pa = 1e12*@n.xota.xm_tail_ref.nsg13_hv_nmos[ids]
 echo "i_tail_pa = $&i_tail_pa"
 .endc
 .include benches/tian.spice

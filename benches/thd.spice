@@ -23,8 +23,8 @@ let amplitude = 0.31*sqrt(2)/gain
 echo "tone_v = $&amplitude"
 alter @vtone[sin] = [ 0 $&amplitude 1k ]
 
-* record the last ten periods after five to settle
-tran 1u 15m 4m 2u
+* record the last ten periods after fifty, once the servo has settled from the tone's onset
+tran 1u 60m 49m 2u
 let out = v(out)
 set wr_singlescale
 set wr_vecnames

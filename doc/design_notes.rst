@@ -1,10 +1,11 @@
 Design notes
 ============
 
-Each note records a failure met while the first cut was designed, with its cause and the fix
-that was kept. Every figure is from the schematic. Whole-circuit figures come from
-``signoff run signoff/koksa.toml``, block figures from the block benches in benches/blocks/,
-run by hand with ngspice at the corner named.
+Each note records a failure met while the circuit was designed, with its cause and the fix
+that was kept. Figures are from the schematic unless a note says extracted. Whole-circuit
+figures come from ``signoff sim signoff/koksa.toml BENCH --schematic`` at the corner named
+(``signoff run signoff/koksa.toml`` for the extracted core), and block figures from
+``signoff sim benches/blocks/corners.toml BENCH --corner CORNER``.
 
 Whole circuit and benches
 -------------------------
@@ -97,22 +98,53 @@ ctl floor
    0.9 V was 43 pS. A 2/40 µm pair lowers the tail node by about 0.1 V, for a floor of 0.63 to
    0.80 V.
 
-Boost threshold spread
-   A plain V_GS level shift put the low-side trip at 0.41 V at ff_hot against 0.76 V at
-   ss_cold, and leaked 1.3 nA at −424 mV. The PMOS shift diode has its body on vdd, with wide
-   and short devices, which gives 0.70 to 0.76 V. The dead-zone mirror keeps the output device
-   off below the trip.
+The boost acted inside the output swing
+   The first boost compared out with vref through a V_GS level shift, which trips near 0.6 V
+   at ff_hot. A 300 mVrms tone at 100 Hz peaks at 0.42 V, so the boost conducted on its peaks
+   and pulled the mean output 95 mV low. The boost now looks at the sense node instead. Sense
+   leaves vref only when the op-amp has lost regulation (out at a rail at power-up, or a
+   clipped peak), so no output that the op-amp still drives can trip it. Each side is a pair
+   with a 16:1 W/L ratio on a 4 nA tail, which trips where the vref branch takes half of the
+   tail, U_T ln 16 from vref. The block bench ota_dc reads the trips at 86 to 100 mV below and
+   105 to 128 mV above vref, with 7.0 to 10.9 nA of pull and 8.4 to 13.7 nA of push, and at most
+   0.5 pA into ctl for sense within 50 mV of vref (ss_cold, tt, ff_hot).
 
-f_L at ff_hot
-   With the tail at 1:1, f_L was 22.5 Hz at ff_hot. A 19:20 tail mirror gives 21.3 Hz there
-   and 14.1 Hz at ss_cold with an ideal cancellation source. With the real source, whose
-   G_c is below 1/R_deg and whose M_c adds 10.7 pF to ctl, the whole circuit reads 8.5 Hz at
-   ss_cold and 14.2 Hz at ff_hot.
+The servo nulled the median of out
+   The OTA's pair is linear over about ±65 mV, and its 250 Hz input filter passed 100 and
+   200 Hz almost whole. A loud lopsided signal drove the pair into clipping, and the servo
+   settled where the clipped current averaged zero, which is the median of out and not its
+   mean (+117 mV at tt). A wider pair costs noise, because at a fixed f_L the OTA's output
+   noise grows with the square root of its linear range. The fix keeps the pair and shrinks
+   the signal it sees. A divider halves the excursion of out from vref, and two RC sections
+   (3 × 14 MΩ of rhigh and 60 pF each) filter it. Pair offset and every DC error still reach
+   out, because the divider returns to vref. ota_dc reads the low-pass corner at 30 to 54 Hz
+   and 100 Hz at −12.6 to −6.8 dB (ss_cold to ff_hot, where rhigh is 25 % low). With 42 MΩ
+   sections the vowel bench read 31 mV at ff_hot, and doubling the resistance took it to
+   5.2 mV, which follows the cube of the level at the pair.
 
-Start-up with the OTA alone
-   From power-up, ctl must move about 1.7 V on 100 pF, which takes over 2 s at a 75 pA tail. The
-   boost delivers 6.4 to 10.9 nA from a 1 nA bias line, and the worst start-up of the whole
-   circuit settles within 100 mV in 214 ms (ss_cold, 15 µA, discharged microphone).
+Filter capacitors
+   The filter takes 120 pF. HV gate oxide gives 4.2 fF/µm² at 1.2 V against 1.5 fF/µm² for
+   cap_cmim, so each node carries four 120/30 µm NMOS capacitors with source, drain and bulk on
+   vss. Their C(V) cannot shift the mean, because no DC flows through the resistors that feed
+   them. The tail is raised to 16:10 of itail to keep the servo's gain with the halved input.
+
+f_L and the servo's noise
+   The servo bench reads f_L at 6.2, 7.6 and 9.8 Hz and the servo's phase margin at 72°, 73°
+   and 75° (ss_cold, tt, ff_hot, 30 µA, schematic), against 9.2 to 14.2 Hz and 87° before the
+   filter. The OTA's share of the output noise at ff_hot and 30 µA rose from 9.4 to 12.2 µVrms,
+   and the total from 23.3 to 24.5 µVrms (noise bench, schematic).
+
+Newton falls back on the transient more often
+   With the filter's MOS capacitors and the new boost, Newton fails at tt on some benches and
+   the 600 ms transient fallback takes over. The node voltages then agree with a converged
+   run, but a voltage source's branch current can be off by nA: the servo bench read 2149 pA
+   for a 75 pA tail. The servo bench now reads the tail from the OTA's mirror device.
+
+Start-up
+   From power-up, ctl must move about 1.7 V on 100 pF. The boost pulls it until the op-amp
+   leaves its rail, and the pair then slews ctl at its tail current over the rest. The
+   function bench settles within 100 mV in 180, 231 and 277 ms (ff_hot, tt, ss_cold, 30 µA,
+   schematic).
 
 Bias
 ----

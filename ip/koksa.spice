@@ -8,7 +8,7 @@
 xcore vdd vss vref mic mic out ctl iop icas vdd koksa_core
 
 * servo
-xota vdd vss vref out ctl itail iboost koksa_ota
+xota vdd vss vref out mic ctl itail iboost koksa_ota
 
 * bias
 xbias vdd vss iop icas itail iboost koksa_bias

@@ -1,30 +1,46 @@
 * KOKSA servo OTA
 
-.subckt koksa_ota vdd vss vref out ctl itail iboost
+.subckt koksa_ota vdd vss vref out sense ctl itail iboost
 
-* input low-pass, about 250 Hz
-* The linear pair sees out only through this filter. Loud treble would otherwise
-* be rectified at the tail node, which can fall no faster than I_tail/C_node.
-xr_lp1 out lp1 vss rhigh w=0.5u l=35u b=66     ; 7 Mohm each, 28 Mohm in all
-xr_lp2 lp1 lp2 vss rhigh w=0.5u l=35u b=66
-xr_lp3 lp2 lp3 vss rhigh w=0.5u l=35u b=66
-xr_lp4 lp3 out_lp vss rhigh w=0.5u l=35u b=66
-xc_lp1 out_lp vss cap_cmim w=66.7u l=66.7u     ; 20 pF in all
-xc_lp2 out_lp vss cap_cmim w=66.7u l=66.7u
-xc_lp3 out_lp vss cap_cmim w=66.7u l=66.7u
+* input divider and low-pass
+* The pair sees half of the output's excursion from vref, behind two poles near
+* 30 Hz. A lopsided 100 Hz tone then reaches the pair at tens of mV, where it is
+* linear, so the servo nulls the mean of out and not its median.
+xr_in1 out in_a vss rhigh w=0.5u l=70u b=66      ; 14 Mohm each, 42 Mohm a section
+xr_in2 in_a in_b vss rhigh w=0.5u l=70u b=66
+xr_in3 in_b in_1 vss rhigh w=0.5u l=70u b=66
+xr_in4 in_1 in_c vss rhigh w=0.5u l=70u b=66
+xr_in5 in_c in_d vss rhigh w=0.5u l=70u b=66
+xr_in6 in_d in_2 vss rhigh w=0.5u l=70u b=66
+xr_div1 in_2 div_a vss rhigh w=0.5u l=70u b=66   ; 84 Mohm to vref halves the excursion
+xr_div2 div_a div_b vss rhigh w=0.5u l=70u b=66
+xr_div3 div_b div_c vss rhigh w=0.5u l=70u b=66
+xr_div4 div_c div_d vss rhigh w=0.5u l=70u b=66
+xr_div5 div_d div_e vss rhigh w=0.5u l=70u b=66
+xr_div6 div_e vref vss rhigh w=0.5u l=70u b=66
+
+* The filter capacitors are HV gate oxide, 2.8 times denser than MIM, inverted at
+* the 1.2 V that these nodes keep. No DC flows in them, so their C(V) cannot move
+* the mean.
+xc_in1a vss in_1 vss vss sg13_hv_nmos w=120u l=30u ng=4   ; 15 pF each, 60 pF per node
+xc_in1b vss in_1 vss vss sg13_hv_nmos w=120u l=30u ng=4
+xc_in1c vss in_1 vss vss sg13_hv_nmos w=120u l=30u ng=4
+xc_in1d vss in_1 vss vss sg13_hv_nmos w=120u l=30u ng=4
+xc_in2a vss in_2 vss vss sg13_hv_nmos w=120u l=30u ng=4
+xc_in2b vss in_2 vss vss sg13_hv_nmos w=120u l=30u ng=4
+xc_in2c vss in_2 vss vss sg13_hv_nmos w=120u l=30u ng=4
+xc_in2d vss in_2 vss vss sg13_hv_nmos w=120u l=30u ng=4
 
 * tail mirror
-* The tail is 19/20 of itail, which centres f_L in its window and keeps the
-* fast, hot corner under 22 Hz.
-xm_tail_ref itail itail vss vss sg13_hv_nmos w=20u l=20u ng=20    ; 1 um fingers set the 19:20 ratio
-xm_tail tail itail vss vss sg13_hv_nmos w=19u l=20u ng=19
+xm_tail_ref itail itail vss vss sg13_hv_nmos w=10u l=20u ng=10    ; 1 um fingers set the 16:10 ratio
+xm_tail tail itail vss vss sg13_hv_nmos w=16u l=20u ng=16         ; the divider halves gm, so the tail is raised to keep f_L
 
 * input pair, out on the inverting side
 xm_in_ref mirror vref tail vss sg13_hv_nmos w=2u l=40u ng=1       ; low W/L drops the tail node for ctl range, large area for offset
-xm_in_out ctl out_lp tail vss sg13_hv_nmos w=2u l=40u ng=1
+xm_in_out ctl in_2 tail vss sg13_hv_nmos w=2u l=40u ng=1
 
 * mirror load
-xm_load_ref mirror mirror vdd vdd sg13_hv_pmos w=2u l=20u ng=1    ; long L for output conductance, mirror pole near 2 kHz
+xm_load_ref mirror mirror vdd vdd sg13_hv_pmos w=2u l=20u ng=1    ; long L for output conductance
 xm_load ctl mirror vdd vdd sg13_hv_pmos w=2u l=20u ng=1
 
 * integrating capacitor, top plate on ctl
@@ -46,39 +62,37 @@ cw_cint_plate vdd vss 0.4p     ; bottom plate of C_int to substrate
 cw_ctl ctl vss 5f              ; 50 um to M_c over a vdd shield
 
 * boost bias distribution
-xm_bst_ref iboost iboost vss vss sg13_hv_nmos w=1u l=4u ng=1     ; 1 nA in from bias, copied 1:1
-xm_bst_tail_hi tail_hi iboost vss vss sg13_hv_nmos w=1u l=4u ng=1
-xm_bst_dead_hi dead_hi iboost vss vss sg13_hv_nmos w=1u l=4u ng=1
+xm_bst_ref iboost iboost vss vss sg13_hv_nmos w=1u l=4u ng=1     ; 1 nA in from bias
+xm_bst_tail_hi tail_hi iboost vss vss sg13_hv_nmos w=4u l=4u ng=4   ; 4 nA for each detector tail and dead-zone sink
+xm_bst_dead_hi dead_hi iboost vss vss sg13_hv_nmos w=4u l=4u ng=4
 xm_bst_feed bias_p iboost vss vss sg13_hv_nmos w=1u l=4u ng=1
 xm_bst_pref bias_p bias_p vdd vdd sg13_hv_pmos w=1u l=4u ng=1
-xm_bst_tail_lo tail_lo bias_p vdd vdd sg13_hv_pmos w=1u l=4u ng=1
-xm_bst_dead_lo dead_lo bias_p vdd vdd sg13_hv_pmos w=1u l=4u ng=1
+xm_bst_tail_lo tail_lo bias_p vdd vdd sg13_hv_pmos w=4u l=4u ng=4
+xm_bst_dead_lo dead_lo bias_p vdd vdd sg13_hv_pmos w=4u l=4u ng=4
 
-* high-side detector
-* The diode in the out branch shifts the trip point about one V_GS above vref.
-xm_hi_ref vdd vref tail_hi vss sg13_hv_nmos w=1u l=2u ng=1        ; matching does not matter here
-xm_hi_shift shift_hi shift_hi tail_hi vss sg13_hv_nmos w=1u l=20u ng=1    ; trips near +0.6, +0.72, +0.81 V at ff_hot, tt, ss_cold
-xm_hi_out sense_hi out shift_hi vss sg13_hv_nmos w=1u l=2u ng=1
+* detect sense below vref
+* The sense node leaves vref only when the op-amp has lost regulation, so the
+* boost cannot act on any output that the op-amp still drives linearly. The 16:1
+* pair trips when the vref side takes half of the tail, U_T ln 16 (about 0.1 V) down.
+xm_hi_sense vdd sense tail_hi vss sg13_hv_nmos w=8u l=2u ng=4     ; W/L 16 times xm_hi_vref
+xm_hi_vref sense_hi vref tail_hi vss sg13_hv_nmos w=1u l=4u ng=1
 xm_hi_pref sense_hi sense_hi vdd vdd sg13_hv_pmos w=1u l=2u ng=1
-xm_hi_pgain dead_hi sense_hi vdd vdd sg13_hv_pmos w=8u l=2u ng=8     ; gain 8 over the dead-zone sink
+xm_hi_pgain dead_hi sense_hi vdd vdd sg13_hv_pmos w=2u l=2u ng=2   ; twice the vref branch against the dead-zone sink
 
-* high-side pull-down
-* The dead-zone sink holds dead_hi at vss until the detector passes an eighth
-* of its tail, so the output device leaks nothing in normal operation.
-xm_hi_nref dead_hi dead_hi vss vss sg13_hv_nmos w=1u l=2u ng=1
-xm_hi_pull ctl dead_hi vss vss sg13_hv_nmos w=1u l=2u ng=1       ; 7 nA when tripped, 100 pF slews at 70 V/s
+* pull ctl down
+* The dead-zone sink holds dead_hi at vss until the vref branch passes half of
+* its tail, so the pull device leaks nothing in normal operation.
+xm_hi_nref dead_hi dead_hi vss vss sg13_hv_nmos w=1u l=4u ng=1
+xm_hi_pull ctl dead_hi vss vss sg13_hv_nmos w=2u l=4u ng=2       ; up to 8 nA, C_int slews at 80 V/s, W/L 0.5 keeps its leakage small
 
-* low-side detector, in three wells
-* Only the shift diode has its body on vdd. Its body effect rises with vdd and
-* offsets the fast, hot corner, so the trip point stays near -0.7 to -0.76 V.
-xm_lo_ref vss vref tail_lo tail_lo sg13_hv_pmos w=1u l=2u ng=1
-xm_lo_shift shift_lo shift_lo tail_lo vdd sg13_hv_pmos w=8u l=1u ng=1    ; wide and short to bring the trip down to about 0.75 V
-xm_lo_out sense_lo out shift_lo shift_lo sg13_hv_pmos w=1u l=2u ng=1
+* detect sense above vref
+xm_lo_sense vss sense tail_lo tail_lo sg13_hv_pmos w=8u l=2u ng=4 ; W/L 16 times xm_lo_vref
+xm_lo_vref sense_lo vref tail_lo tail_lo sg13_hv_pmos w=1u l=4u ng=1
 xm_lo_nref sense_lo sense_lo vss vss sg13_hv_nmos w=1u l=2u ng=1
-xm_lo_ngain dead_lo sense_lo vss vss sg13_hv_nmos w=8u l=2u ng=8
+xm_lo_ngain dead_lo sense_lo vss vss sg13_hv_nmos w=2u l=2u ng=2
 
-* low-side pull-up
-xm_lo_pref dead_lo dead_lo vdd vdd sg13_hv_pmos w=1u l=2u ng=1
-xm_lo_pull ctl dead_lo vdd vdd sg13_hv_pmos w=1u l=2u ng=1
+* pull ctl up
+xm_lo_pref dead_lo dead_lo vdd vdd sg13_hv_pmos w=1u l=4u ng=1
+xm_lo_pull ctl dead_lo vdd vdd sg13_hv_pmos w=2u l=4u ng=2
 
 .ends koksa_ota

@@ -11,8 +11,8 @@ echo "void-check: copying the project to $copy"
 (cd "$root" && git ls-files -z --cached --others --exclude-standard | xargs -0 cp --parents -t "$copy")
 (cd "$copy" && patch -s -p1 < tests/faults/ota_tail_open.patch)
 
-echo "void-check: noise bench at tt, 30 uA, with the OTA's tail opened"
-(cd "$copy" && signoff sim signoff/koksa.toml noise --corner tt --at imic=30u) | tee "$copy/sim.txt" || true
+echo "void-check: noise bench on the schematic at tt, 30 uA, with the OTA's tail opened"
+(cd "$copy" && signoff sim signoff/koksa.toml noise --schematic --corner tt --at imic=30u) | tee "$copy/sim.txt" || true
 log="$copy/build/signoff/koksa.sim.noise/spec/noise/tt_imic_30u/run.log"
 [ -f "$log" ] || { echo "void-check: FAIL, no run log at $log"; exit 1; }
 grep "^void:" "$log" || { echo "void-check: FAIL, the guard did not void the run"; exit 1; }

@@ -23,7 +23,7 @@ vm_icas icas_load icas 0
 xcancel vdd_load 0 vdd_load vref icas_load koksa_cancel
 vm_itail itail itail_load 0
 vm_iboost iboost iboost_load 0
-xota vdd_load 0 vref amp_out vdd_load itail_load iboost_load koksa_ota
+xota vdd_load 0 vref amp_out vref vdd_load itail_load iboost_load koksa_ota
 
 * run a second copy into ideal meters to separate leakage from the diode load
 vdd_meter vddm 0 pwl(0 0 10u {vdd})

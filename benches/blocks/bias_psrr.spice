@@ -20,7 +20,7 @@ vm_icas icas_load icas 0
 xcancel vdd 0 vdd vref icas_load koksa_cancel
 vm_itail itail itail_load 0
 vm_iboost iboost iboost_load 0
-xota vdd 0 vref amp_out vdd itail_load iboost_load koksa_ota
+xota vdd 0 vref amp_out vref vdd itail_load iboost_load koksa_ota
 
 * Guide the operating point to the running state. Without the hints and the
 * longer iteration limit it falls back to a transient operating point, which

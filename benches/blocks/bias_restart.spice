@@ -23,7 +23,7 @@ vm_itail itail itail_load 0
 vm_iboost iboost iboost_load 0
 xamp vdd 0 vref amp amp iop_load koksa_opamp
 xcancel vdd 0 vdd vref icas_load koksa_cancel
-xota vdd 0 vref amp vdd itail_load iboost_load koksa_ota
+xota vdd 0 vref amp vref vdd itail_load iboost_load koksa_ota
 
 * Steer the operating point to the running state, because the unstarted state is a solution too.
 .nodeset v(xbias.ngate)=0.56 v(xbias.nstack)=1.28 v(xbias.pgate)={vdd-0.86}

@@ -10,7 +10,7 @@
 .subckt bias_loads vdd vref iop icas itail iboost
 xamp vdd 0 vref amp_out amp_out iop koksa_opamp
 xcancel vdd 0 vdd vref icas koksa_cancel
-xota vdd 0 vref amp_out vdd itail iboost koksa_ota
+xota vdd 0 vref amp_out vref vdd itail iboost koksa_ota
 .ends bias_loads
 
 vreference vref_in 0 1.2

@@ -1,13 +1,9 @@
 KOKSA servo loop with an ideal cancellation source
-.lib cornerMOShv.lib mos_tt
-.lib cornerRES.lib res_typ
-.lib cornerCAP.lib cap_typ
-.temp 27
-.param vdd_v=2.8 imic=30u gc=50u rf=200k vsg_c=1.1
+.param imic=30u gc=50u rf=200k vsg_c=1.1
 .include ip/koksa_ota.spice
 
 * supplies and reference
-vdd vdd 0 {vdd_v}
+vsupply vdd 0 {vdd}
 vref vref 0 1.2
 
 * bias emulation, PTAT over rppd
@@ -21,7 +17,7 @@ r_f out vref {rf}
 
 * loop broken at the OTA input for ac only
 vinj ota_in out dc 0 ac 1
-x1 vdd 0 vref ota_in ctl itail iboost koksa_ota
+x1 vdd 0 vref ota_in vref ctl itail iboost koksa_ota
 
 * Add a 100 Tohm shunt on every node so that the pA nodes converge. It adds
 * 0.01 pS to each node, far below the OTA output conductance.

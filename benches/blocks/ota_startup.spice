@@ -1,15 +1,11 @@
 KOKSA servo start-up with the boost
-.lib cornerMOShv.lib mos_tt
-.lib cornerRES.lib res_typ
-.lib cornerCAP.lib cap_typ
-.temp 27
-.param vdd_v=2.8 imic=30u gc=50u rf=200k vsg_c=1.1
-.param ctl_ideal={vdd_v-vsg_c-imic/gc}
+.param imic=30u gc=50u rf=200k vsg_c=1.1
+.param ctl_ideal={vdd-vsg_c-imic/gc}
 .param ctl_start={ctl_ideal+7u/gc}
 .include ip/koksa_ota.spice
 
 * supplies and reference
-vdd vdd 0 {vdd_v}
+vsupply vdd 0 {vdd}
 vref vref 0 1.2
 
 * bias emulation, PTAT over rppd
@@ -17,8 +13,12 @@ b_tail vdd itail i={75p*260/rsh_rppd}*(temper+273.15)/300.15
 b_boost vdd iboost i={1n*260/rsh_rppd}*(temper+273.15)/300.15
 
 * preamplifier model, clipped 0.1 V inside the rails
-b_out out 0 v=max(min(v(vref)+{rf}*({imic}-max({gc}*(v(vdd)-v(ctl)-{vsg_c}),0)), v(vdd)-0.1), 0.1)
-x1 vdd 0 vref out ctl itail iboost koksa_ota
+* The sense node leaves vref by the clipped part of the output, up to 0.6 V, as the
+* microphone or the cancellation source pulls it once the op-amp saturates.
+b_ideal ideal 0 v=v(vref)+{rf}*({imic}-max({gc}*(v(vdd)-v(ctl)-{vsg_c}),0))
+b_out out 0 v=max(min(v(ideal), v(vdd)-0.1), 0.1)
+b_sense sense 0 v=v(vref)+max(min(v(out)-v(ideal), 0.6), -0.6)
+x1 vdd 0 vref out sense ctl itail iboost koksa_ota
 
 * start with ctl away from its settled value
 .ic v(ctl)={ctl_start}
@@ -38,7 +38,7 @@ echo "t_settle_ms = $&t_settle_ms"
 echo "err_end_mv = $&err_end_mv"
 
 echo "ota_startup: power-up, ctl at vdd"
-alterparam ctl_start={vdd_v}
+alterparam ctl_start={vdd}
 reset
 tran 0.2m 400m
 let err = abs(v(out)-v(vref))

@@ -1,17 +1,13 @@
 KOKSA servo OTA, rectification of a loud 10 kHz tone
-.lib cornerMOShv.lib mos_tt
-.lib cornerRES.lib res_typ
-.lib cornerCAP.lib cap_typ
-.temp 27
-.param vdd_v=2.8 ctl_v=1.1 amp=0.4243
+.param ctl_v=1.1 amp=0.4243
 .param imic=30u gc=50u rf=200k vsg_c=1.1
 .include ip/koksa_ota.spice
 
-* input pair without the low-pass
+* input pair without the divider and low-pass
 * Keep these sizes in step with the block, which this copy stands in for.
 .subckt bare_core vdd vss vref out ctl itail
-xm_tail_ref itail itail vss vss sg13_hv_nmos w=20u l=20u ng=20
-xm_tail tail itail vss vss sg13_hv_nmos w=19u l=20u ng=19
+xm_tail_ref itail itail vss vss sg13_hv_nmos w=10u l=20u ng=10
+xm_tail tail itail vss vss sg13_hv_nmos w=16u l=20u ng=16
 xm_in_ref mirror vref tail vss sg13_hv_nmos w=2u l=40u ng=1
 xm_in_out ctl out tail vss sg13_hv_nmos w=2u l=40u ng=1
 xm_load_ref mirror mirror vdd vdd sg13_hv_pmos w=2u l=20u ng=1
@@ -19,7 +15,7 @@ xm_load ctl mirror vdd vdd sg13_hv_pmos w=2u l=20u ng=1
 .ends bare_core
 
 * supplies and reference
-vdd vdd 0 {vdd_v}
+vsupply vdd 0 {vdd}
 vref vref 0 1.2
 
 * bias emulation, PTAT over rppd
@@ -31,14 +27,14 @@ b_boost vdd iboost i={1n*260/rsh_rppd}*(temper+273.15)/300.15
 vout out 0 dc 1.2 sin(1.2 {amp} 10k)
 vctl ctl 0 {ctl_v}
 vctl_bare ctl_bare 0 {ctl_v}
-x1 vdd 0 vref out ctl itail iboost koksa_ota
+x1 vdd 0 vref out vref ctl itail iboost koksa_ota
 x2 vdd 0 vref out ctl_bare itail_bare bare_core
 
 * closed servo loops around both, ideal cancellation source
 vtone tone 0 dc 0 sin(0 {amp} 10k)
 b_loop out_loop 0 v=v(vref)+{rf}*({imic}-{gc}*(v(vdd)-v(ctl_loop)-{vsg_c}))+v(tone)
 b_loop_bare out_loop_bare 0 v=v(vref)+{rf}*({imic}-{gc}*(v(vdd)-v(ctl_loop_bare)-{vsg_c}))+v(tone)
-x3 vdd 0 vref out_loop ctl_loop itail_loop iboost_loop koksa_ota
+x3 vdd 0 vref out_loop vref ctl_loop itail_loop iboost_loop koksa_ota
 x4 vdd 0 vref out_loop_bare ctl_loop_bare itail_loop_bare bare_core
 c_int_bare ctl_loop_bare vdd 100p
 b_tail_loop vdd itail_loop i={75p*260/rsh_rppd}*(temper+273.15)/300.15

@@ -1,0 +1,43 @@
+KOKSA output DC under a loud 100 Hz tone, linear microphone
+.include ip/koksa.spice
+.include benches/mic_linear.spice
+.param imic=30u
+
+vsupply vdd 0 {vdd}
+.include benches/fixture.spice
+xdut vdd 0 vref mic out koksa
+xmic drain tone 0 mic_linear imic={imic} rgate=100meg
+vtone tone 0 dc 0 ac 1 sin(0 10m 100)
+
+.options method=gear reltol=1e-4 abstol=1e-14 rshunt=1e14 gmin=1e-15
+.include benches/optran.spice
+.control
+op
+let out_settled = v(out)
+.endc
+.include benches/guard.spice
+.control
+* set the tone for 300 mVrms at the output
+ac lin 1 100 100
+let gain = mag(v(out))
+let amplitude = 0.3*sqrt(2)/gain
+echo "tone_v = $&amplitude"
+alter @vtone[sin] = [ 0 $&amplitude 100 ]
+
+* Play the tone for 1.1 s and average the last ten periods, then the ten before them for the drift.
+tran 20u 1.1 0.9 50u
+meas tran out_mean avg v(out) from=1.0 to=1.1
+meas tran out_before avg v(out) from=0.9 to=1.0
+meas tran reference avg v(vref) from=1.0 to=1.1
+meas tran out_peak max v(out) from=1.0 to=1.1
+meas tran out_trough min v(out) from=1.0 to=1.1
+let vout_err_mv = 1000*abs(out_mean - reference)
+let shift_mv = 1000*(out_mean - op1.out_settled)
+let drift_mv = 1000*(out_mean - out_before)
+let swing_v = out_peak - out_trough
+echo "vout_err_mv = $&vout_err_mv"
+echo "shift_mv = $&shift_mv"
+echo "drift_mv = $&drift_mv"
+echo "swing_v = $&swing_v"
+.endc
+.end
