@@ -7,6 +7,7 @@ CORE := signoff/koksa_core.toml
 BLOCKS := benches/blocks/corners.toml
 CORNERS := tt ss_cold ff_hot
 BIASES := imic=15u,30u
+JOBS ?= 8
 GDS := build/layout/koksa_core.gds
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
@@ -27,11 +28,11 @@ corners:
 # fast-loop margin and the output DC under loud bass and a lopsided signal at the extremes
 mc:
 	for corner in $(CORNERS); do \
-	  $(SIGNOFF) sim $(CONFIG) dc --corner $$corner --samples 30 --at $(BIASES) --out build/runs/mc/dc_$$corner || exit 1; \
+	  $(SIGNOFF) sim $(CONFIG) dc --corner $$corner --samples 30 --at $(BIASES) -j $(JOBS) --out build/runs/mc/dc_$$corner || exit 1; \
 	done
 	for corner in ss_cold ff_hot; do \
 	  for bench in psrr loop bass vowel; do \
-	    $(SIGNOFF) sim $(BLOCKS) $$bench --corner $$corner --samples 30 --at imic=30u --out build/runs/mc/$${bench}_$$corner || exit 1; \
+	    $(SIGNOFF) sim $(BLOCKS) $$bench --corner $$corner --samples 30 --at imic=30u -j $(JOBS) --out build/runs/mc/$${bench}_$$corner || exit 1; \
 	  done; \
 	done
 

@@ -2,7 +2,8 @@
 # Batch of signoff sim runs
 # Usage: tools/run_sims.sh NAME JOBS < list, where each line of the list is
 #   CONFIG BENCH CORNER [signoff sim options ...]
-# Each run gets its own folder under build/runs/NAME/; the figures go to build/runs/NAME/summary.txt.
+# Each run gets its own folder under build/runs/NAME/ and one ngspice process; the figures go to
+# build/runs/NAME/summary.txt.
 set -uo pipefail
 name=$1
 jobs=${2:-6}
@@ -20,7 +21,7 @@ run_one() {
   shift 2
   local config=$1 bench=$2 corner=$3
   shift 3
-  if signoff sim "$config" "$bench" --corner "$corner" "$@" --out "$out/$number" > "$out/$number.txt" 2>&1; then
+  if signoff sim "$config" "$bench" --corner "$corner" -j 1 "$@" --out "$out/$number" > "$out/$number.txt" 2>&1; then
     echo "ok   $number $bench $corner $*: $(head -1 "$out/$number.txt" | cut -d: -f2-)"
   else
     echo "FAIL $number $bench $corner $*: $(grep -v '^ *$' "$out/$number.txt" | tail -2 | tr '\n' ' ')"

@@ -3,7 +3,8 @@
 .param servo_gain=12
 
 .include ip/koksa_core.spice
-.options method=gear reltol=1e-4
+* The extracted core leaves resistor bodies floating, so every node gets a 100 Tohm shunt.
+.options method=gear reltol=1e-4 rshunt=1e14
 
 * set supplies and bias sinks
 vdd vdd 0 dc {vdd} ac 0

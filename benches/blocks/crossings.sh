@@ -14,14 +14,14 @@ crossings=(
   "fs"
 )
 
-# list each block's shortest bench and the whole circuit's benches at both biases
+# list each block's shortest bench and the whole circuit's benches at both biases, without mismatch
 for crossing in "${crossings[@]}"; do
   for bench in opamp_open_loop cancel_source core_loop_break ota_dc bias_dc; do
     echo "$config $bench $crossing"
   done
   for bench in function loop servo psrr dc bass vowel; do
     for imic in 15u 30u; do
-      echo "$config $bench $crossing --at imic=$imic"
+      echo "$config $bench $crossing --at imic=$imic --samples 0"
     done
   done
 done

@@ -8,7 +8,7 @@ burst_levels=${BURST_LEVELS:-ss_cold:100:0.7 ss_cold:1k:0.7 ff_hot:100:0.7 ff_ho
 # sweep the level at both frequencies
 for corner in ss_cold ff_hot; do
   for freq in 100 1k; do
-    for level in 0.1 0.2 0.3 0.4 0.5 0.6 0.65 0.7 0.75 0.8 0.9; do
+    for level in 0.1 0.2 0.3 0.4 0.5 0.6 0.65 0.7 0.75 0.8 0.9 1.0 1.1; do
       echo "$config level $corner --at imic=30u --at freq=$freq --at level=$level"
     done
   done
