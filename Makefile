@@ -27,14 +27,16 @@ corners:
 # settled output DC with 30 mismatch samples at every corner, then supply rejection,
 # fast-loop margin and the output DC under loud bass and a lopsided signal at the extremes
 mc:
+	status=0; \
 	for corner in $(CORNERS); do \
-	  $(SIGNOFF) sim $(CONFIG) dc --corner $$corner --samples 30 --at $(BIASES) -j $(JOBS) --out build/runs/mc/dc_$$corner || exit 1; \
-	done
+	  $(SIGNOFF) sim $(CONFIG) dc --corner $$corner --samples 30 --at $(BIASES) -j $(JOBS) --out build/runs/mc/dc_$$corner || status=1; \
+	done; \
 	for corner in ss_cold ff_hot; do \
 	  for bench in psrr loop bass vowel; do \
-	    $(SIGNOFF) sim $(BLOCKS) $$bench --corner $$corner --samples 30 --at imic=30u -j $(JOBS) --out build/runs/mc/$${bench}_$$corner || exit 1; \
+	    $(SIGNOFF) sim $(BLOCKS) $$bench --corner $$corner --samples 30 --at imic=30u -j $(JOBS) --out build/runs/mc/$${bench}_$$corner || status=1; \
 	  done; \
-	done
+	done; \
+	exit $$status
 
 # draw the core
 gds:
