@@ -229,3 +229,10 @@ A floating shield in the extraction
    shield under ctl at the top level, which got no via because the ctl and vdd tracks there
    were a single point each. Both tracks now run to the left edge of the core, where ctl
    enters, and the shield is tied to the vdd track every 10 µm.
+
+The core's block benches stopped on the extraction
+   Through benches/blocks/corners.toml the core's block benches simulate the extracted core,
+   whose resistor bodies float. core_loop_break had no node shunt, so at ss with 3.0 V and 0 °C
+   every stepping method met a singular matrix and the integrator preset found nothing, and at
+   ss_bcs ngspice ran past its 30 minute limit. core_loop_break and core_closed_loop now set
+   ``rshunt=1e14``, and every crossing reads 69.2 to 74.7° of phase margin.

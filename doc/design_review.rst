@@ -138,3 +138,89 @@ Second review
        without the current check, and once from the settled gate for the gain. The cancellation
        source delivers 48.5 µA at ss_cold with ctl pulled low by the boost.
      - startup row, which reads vout_err_mv of both starts at every corner and bias
+
+Review of the first cut
+-----------------------
+
+The first cut of the whole circuit was reviewed on its netlists and waveforms, with short runs
+of the project's benches on tones, loads and corners that its rows did not use. Six cases came
+back (12 to 17, numbered after the second review's). The rows that cover them run on the
+extracted core. Cases 18 to 20 were found while the core was drawn and the servo was redesigned.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 10 30 16
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 12
+     - The servo's boost conducted inside the output's linear swing at ff_hot, because it
+       tripped on out about 0.6 V from vref. A 300 mVrms tone at 100 Hz pulled the mean output
+       95 mV low, and the boost set the 1 % THD point.
+     - blocks dc_error under signal, and the dynamic range
+     - The boost detects lost regulation at the sense node, which leaves vref only when the
+       op-amp saturates. Its pairs trip 86 to 128 mV from vref at sense, and leak at most
+       0.5 pA into ctl inside that window (block bench ota_dc at ss_cold, tt and ff_hot).
+     - bass_dc row at every corner and bias; ``make levels`` records output DC and THD against
+       level and the recovery from a burst
+   * - 13
+     - THD was read on a record whose mean drifted 4.7 mV over the ten periods that the DFT
+       reads.
+     - wrong measurement
+     - THD is fitted with an offset and a ramp beside the tone and its harmonics, and the run is
+       void when the ramp exceeds 2 mV over the ten periods. The THD bench now records after
+       50 ms instead of 5 ms, because the slower servo still moved 2.1 mV at ff_hot and 30 µA.
+     - the THD script's tests with a sine plus a ramp of each sign, and one that voids; the
+       thd row
+   * - 14
+     - signoff/pending quoted noise and THD from an older run than the one in the README.
+     - documentation
+     - Every figure in pending names the run that made it.
+     - signoff/pending against the README's run
+   * - 15
+     - The servo nulled the median of out, because its pair clipped on a loud lopsided signal
+       that its 250 Hz input filter passed. A 100 Hz tone with its second harmonic 6 dB down and
+       90° behind moved the output DC by +117 mV at tt.
+     - blocks dc_error under signal
+     - The pair sees half of out's excursion from vref behind two RC poles (30 to 54 Hz over
+       corners), so the tone reaches it at tens of mV, where it is linear. f_L moved down to
+       5.9 to 9.8 Hz, which pays for the larger tail in noise.
+     - vowel_dc row at every corner and bias; ``make mc`` runs it with 30 mismatch samples at
+       ss_cold and ff_hot; the planted fault that wires the pair to out
+   * - 16
+     - The four bias block benches instantiated the bias with five nodes and did not run, and
+       the bias's own start-up was shown nowhere.
+     - wrong measurement
+     - The benches connect every port and run through ``signoff sim`` at any corner.
+     - bias_startup row at every corner, from a 1 µs and a 10 ms ramp; ``make restart`` for a
+       100 ms ramp and a brown-out
+   * - 17
+     - The op-amp's mirror output device sat 3.7 mV from triode at ff_hot, and the open-loop
+       gain fell to 79 dB.
+     - degrades margin
+     - The mirror is 8/20 µm instead of 4/20 µm, which leaves at least 172 mV of margin at every
+       corner and crossing. The noise row still holds (24.4 µVrms at ff_hot, 30 µA, extracted).
+     - opamp_open_loop block bench prints mirror_margin_mv; ``make crossings``
+   * - 18
+     - The extracted core stuck at 15 µA with out 0.7 V low, because ngspice's 1 pS gmin on
+       each of M_c's 40 fingers drew most of the servo's 75 pA tail from ctl.
+     - blocks every row on the extracted core
+     - Every whole-circuit bench sets gmin to 1e-15 beside its 100 TΩ node shunt.
+     - every row, which simulates the extracted core
+   * - 19
+     - After the transient operating-point fallback, a voltage source's branch current can be
+       off by nA while the node voltages are settled. The servo bench read its 75 pA tail as
+       2149 pA.
+     - wrong measurement
+     - The servo bench reads the tail from the OTA's mirror device.
+     - servo bench prints i_tail_pa at every corner
+   * - 20
+     - The operating-point guard check ran the noise bench on the extracted core, whose GDS a
+       fresh copy of the project does not have, so it failed for want of a file and not for the
+       guard.
+     - wrong measurement
+     - The check runs the bench on the schematic, which holds the servo that it opens.
+     - ``make void-check`` in CI

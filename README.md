@@ -8,8 +8,9 @@ KOKSA is a current-mode preamplifier for a JFET-buffered electret microphone, a 
            │                     koksa_cancel
  vref ──┐  │ ctl                 R_deg 18 kΩ ─ M_c ─ M_cas
         ├─ koksa_ota ──────────── gate of M_c  │ cancels I_mic
- out ───┘  75 pA servo, 250 Hz input filter,   │
-           boost beyond ±0.7 V                 ▼
+ out ───┘  120 pA servo, divider of two and    │
+           30 to 54 Hz low-pass at its input,  │
+           boost on lost regulation at sense   ▼
  mic (JFET drain) ─────────────── sense ───────┴──┬── Rf ∥ Cf ──┐
                                                   │             │
                                     vref ── (+) koksa_opamp (−) ┘
@@ -45,24 +46,46 @@ The last row of the table is the project's own. It guards the servo's input filt
 
 ## Use
 
-You need the `signoff` command, which is installed on the project's machines and is the project's sign-off: only a run that ends in SIGNOFF PASS is signed off. You also need ngspice 45 and the IHP SG13G2 kit under `$PDK_ROOT`.
+You need the `signoff` command, which is installed on the project's machines and is the project's sign-off: only a run that ends in SIGNOFF PASS is signed off. You also need ngspice 45, KLayout with its Python module, and the IHP SG13G2 kit under `$PDK_ROOT`.
 
 Run the whole preamplifier at typical with the bench microphone, from a supply ramp, at both microphone biases:
 
     make typ
 
-Run the tests, every sign-off check and the list of open items, as CI does:
+Draw the core and check it (DRC, LVS, extraction, and the project's own LU.b and wide-line spacing scripts):
+
+    make layout
+
+Run the tests, both sign-off configurations and the list of open items, as CI does:
 
     make check
+
+`make check` runs `signoff run signoff/koksa_core.toml` (the drawn core, kind analog) and `signoff run signoff/koksa.toml` (the whole circuit, every row on the extracted core). Block benches and the crossings of the specification's ranges run through `signoff sim benches/blocks/corners.toml BENCH --corner CORNER`, a configuration kept outside signoff/ so that CI does not run it whole.
 
 | target | what it runs |
 |---|---|
 | `make typ` | the function bench at tt, 15 and 30 µA |
 | `make corners` | the function bench at tt, ss_cold and ff_hot |
-| `make mc` | the settled output DC with 30 fixed-seed mismatch samples at every corner |
-| `make test` | the tests of the measurement scripts |
-| `make check` | the tests, the operating-point guard check, `signoff run signoff/koksa.toml` and the pending list |
+| `make gds` | draws the core into build/layout/koksa_core.gds |
+| `make layout` | `make gds`, then `make drc lvs pex` |
+| `make drc` | KLayout DRC of the core through signoff, then tools/check_lu_b.py and tools/check_wide_spacing.py |
+| `make lvs`, `make pex` | LVS and the capacitance extraction of the core through signoff |
+| `make layout-png` | redraws doc/koksa_core_layout.png |
+| `make mc` | 30 fixed-seed mismatch samples: the output DC at every corner, and supply rejection, phase margin, bass_dc and vowel_dc at ss_cold and ff_hot (`JOBS=` sets the cores) |
+| `make crossings` | each block's shortest bench and the whole circuit's benches at the eight crossings of the ranges |
+| `make restart` | the bias and the whole circuit from a 100 ms ramp and after a brown-out |
+| `make levels` | output DC and THD against level at 100 Hz and 1 kHz, and the recovery from a burst 6 dB above each 1 % THD level (`BURST_LEVELS=`) |
+| `make test` | the tests of the measurement and rule scripts |
+| `make check` | the tests, the operating-point guard check, both sign-off configurations, the rule scripts and the pending list |
 | `make mic-check`, `make psrr-paths`, `make noise-contributors`, `make void-check` | the recorded runs of the design review |
+
+The output of every recorded run is quoted with its command in Recorded runs.
+
+## Layout
+
+![koksa_core layout](doc/koksa_core_layout.png)
+
+layout/koksa_core.py draws the core (op-amp, feedback network, cancellation source) from the kit's KLayout PCells, one at a time, with every route written out in the script. The core measures 492.2 × 317.1 µm (156,089 µm²). The op-amp's input pair is split into four quarters a side in common centroid with dummies, its NMOS mirror and the PMOS tail, load and cascode pairs are interdigitated, and Rf's four segments lie side by side. The sense and mic routes stay short and reach out only through Cf, ctl returns over a vdd shield, Cf's bottom plates sit on out and the gate-filter capacitors' bottom plates on vdd. The servo OTA and the bias are not drawn yet; their schematics are simulated with estimated wire loads.
 
 ## Ports
 
@@ -79,10 +102,11 @@ Run the tests, every sign-off check and the list of open items, as CI does:
 | folder | contents |
 |---|---|
 | ip/ | one hand-written SPICE subcircuit a block: koksa (top), koksa_core, koksa_opamp, koksa_cancel, koksa_ota, koksa_bias |
-| benches/ | the sign-off benches, the two bench microphones, and benches/blocks/ with each block's own benches |
-| signoff/ | koksa.toml, the locked limits, and pending |
-| tools/ | the record measurements (DFT gain, THD, settling, noise contributors) |
-| tests/ | their tests, cases/ with the records they read, faults/ with the planted bugs |
-| doc/ | design_review.rst, design_notes.rst, recorded_runs.rst |
+| layout/ | the core's layout script, its drawing helpers and the PNG plotter |
+| benches/ | the sign-off benches, the two bench microphones, and benches/blocks/ with each block's own benches, corners.toml and the scripts of the recorded runs |
+| signoff/ | koksa.toml, koksa_core.toml, the locked limits, and pending |
+| tools/ | the record measurements (gain, THD with drift, settling, noise contributors), the LU.b and wide-line spacing scripts, and the batch runner |
+| tests/ | their tests, cases/ with the records they read and their generator, faults/ with the planted bugs |
+| doc/ | design_review.rst, design_notes.rst, recorded_runs.rst, the layout PNG |
 
-The real-number model, the drawn core and the datasheet are not built yet. signoff/pending lists them with every other open item, and CI prints that list.
+The real-number model and the datasheet are not built yet. signoff/pending lists them with every other open item, and CI prints that list.
