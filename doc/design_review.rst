@@ -202,7 +202,7 @@ extracted core. Cases 18 to 20 were found while the core was drawn and the servo
        gain fell to 79 dB.
      - degrades margin
      - The mirror is 8/20 µm instead of 4/20 µm, which leaves at least 172 mV of margin at every
-       corner and crossing. The noise row still holds (24.4 µVrms at ff_hot, 30 µA, extracted).
+       corner and crossing. The noise row still holds (24.4 µVrms at ff_hot, 30 µA, extracted core, run S2 of the README).
      - opamp_open_loop block bench prints mirror_margin_mv; ``make crossings``
    * - 18
      - The extracted core stuck at 15 µA with out 0.7 V low, because ngspice's 1 pS gmin on

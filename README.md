@@ -21,28 +21,31 @@ KOKSA is a current-mode preamplifier for a JFET-buffered electret microphone, a 
 
 ## Results
 
-Every figure below comes from run S1, the `signoff run signoff/koksa.toml` inside `.ci/run` on a clean clone of this design on 2026-12-24, on the schematic (no block is drawn yet), at corners tt (2.8 V, 27 °C), ss_cold (ss, 2.6 V, 0 °C, resistors and capacitors at wcs) and ff_hot (ff, 3.0 V, 70 °C, bcs), each at microphone bias 15 and 30 µA. The worst value over corners and biases is shown, with where it occurred. The verdict of S1 is SIGNOFF OPEN: every transistor row is met, and what is not built yet stands in signoff/pending.
+Every figure below comes from run S2, the `signoff run signoff/koksa.toml` inside `.ci/run` on a clean clone of commit c2cf417 on 2026-12-24. The core (op-amp, feedback network, cancellation source) is simulated from its extraction, and the servo OTA and the bias from their schematics with estimated wire loads. The corners are tt (2.8 V, 27 °C), ss_cold (ss, 2.6 V, 0 °C, resistors and capacitors at wcs) and ff_hot (ff, 3.0 V, 70 °C, bcs), each at microphone bias 15 and 30 µA. The worst value over corners and biases is shown, with where it occurred. The verdict of S2 is SIGNOFF OPEN: every transistor row is met, and what is not built yet stands in signoff/pending. The same run of `signoff run signoff/koksa_core.toml` ends SIGNOFF PASS, with zero DRC errors, an LVS match and the core's phase margin met on the extraction.
 
 | row | limit | worst | where | source | run |
 |---|---|---|---|---|---|
-| gain at 1 kHz, typical | 19 to 21 dB | 19.971 dB | tt, 30 µA | schematic | S1 |
-| gain at 1 kHz, every corner | 18 to 22 dB | 19.146 dB (up to 20.750 dB) | ff_hot, 15 µA | schematic | S1 |
-| output DC after start-up from 0 V | at most 100 mV | 2.43 mV (slowest settling 214 ms, ss_cold, 15 µA) | tt, 30 µA | schematic | S1 |
-| output DC, 30 mismatch samples | at most 100 mV | 3.93 mV | tt, 30 µA, sample 13 | schematic | S1 |
-| THD at 300 mVrms, 1 kHz | at most 1 % | 0.025 % | ff_hot, 30 µA | schematic (extraction pending) | S1 |
-| output level of the THD row | at least 300 mVrms | 309.3 mVrms | ff_hot, 15 µA | schematic | S1 |
-| output noise, 100 Hz to 10 kHz | at most 30 µVrms | 23.9 µVrms | ff_hot, 30 µA | schematic (extraction pending) | S1 |
-| supply attenuation at 1 kHz | at least 50 dB | 63.3 dB | ss_cold, 30 µA | schematic | S1 |
-| fast-loop phase margin | at least 50° | 70.4° | ff_hot, 15 µA | schematic | S1 |
-| servo low corner | at most 80 Hz | 14.2 Hz (8.5 Hz least) | ff_hot, 30 µA | schematic | S1 |
-| servo phase margin | at least 50° | 86.5° | ss_cold, 30 µA | schematic | S1 |
-| power less the microphone current | at most 200 µW | 103.2 µW | tt | schematic | S1 |
-| output DC under a 10 kHz tone at 300 mVrms | at most 100 mV | 12.1 mV | ff_hot, 30 µA | schematic | S1 |
-| supply attenuation 2 to 25 MHz (stretch) | at least 40 dB | 53.4 dB | ss_cold, 15 µA | schematic (extraction pending) | S1 |
-| dynamic range (stretch) | at least 83 dB | not measured | | model not built | S1 |
-| model against transistors | at most 0.5 dB | not measured | | model not built | S1 |
+| gain at 1 kHz, typical | 19 to 21 dB | 19.952 dB | tt, 30 µA | extracted core | S2 |
+| gain at 1 kHz, every corner | 18 to 22 dB | 19.111 dB (up to 20.740 dB) | ff_hot, 30 µA | extracted core | S2 |
+| output DC after start-up from 0 V | at most 100 mV | 3.84 mV (slowest settling 276 ms, ss_cold, 30 µA) | tt, 30 µA | extracted core | S2 |
+| output DC, 30 mismatch samples | at most 100 mV | 8.21 mV | ss_cold, 15 µA, sample 20 | extracted core | S2 |
+| THD at 300 mVrms, 1 kHz | at most 1 % | 0.00025 % | ss_cold, 30 µA | extracted core | S2 |
+| output level of the THD row | at least 300 mVrms | 309.99 mVrms | ss_cold, 15 µA | extracted core | S2 |
+| output noise, 100 Hz to 10 kHz | at most 30 µVrms | 24.4 µVrms | ff_hot, 30 µA | extracted core | S2 |
+| supply attenuation at 1 kHz | at least 50 dB | 55.9 dB | ff_hot, 30 µA | extracted core | S2 |
+| fast-loop phase margin | at least 50° | 69.3° | ff_hot, 15 µA | extracted core | S2 |
+| servo low corner | at most 80 Hz | 9.8 Hz (5.9 Hz least) | ff_hot, 30 µA | extracted core | S2 |
+| servo phase margin | at least 50° | 72.1° | ss_cold, 30 µA | extracted core | S2 |
+| power less the microphone current | at most 200 µW | 103.2 µW | tt, 15 µA | extracted core | S2 |
+| supply attenuation 2 to 25 MHz (stretch) | at least 40 dB | 56.1 dB | ss_cold, 15 µA | extracted core | S2 |
+| dynamic range (stretch) | at least 83 dB | not measured | | model not built | S2 |
+| model against transistors | at most 0.5 dB | not measured | | model not built | S2 |
+| output DC under a 10 kHz tone at 300 mVrms | at most 100 mV | 1.91 mV | ff_hot, 15 µA | extracted core | S2 |
+| output DC under a 100 Hz tone at 300 mVrms | at most 50 mV | 3.82 mV | ff_hot, 15 µA | extracted core | S2 |
+| output DC under a lopsided 100 Hz signal at 300 mVrms | at most 50 mV | 3.28 mV | ff_hot, 30 µA | extracted core | S2 |
+| bias start-up from a 1 µs and a 10 ms ramp | at most 10 % | 0.00025 % | ff_hot | schematic (bias) | S2 |
 
-The last row of the table is the project's own. It guards the servo's input filter against loud treble, which the specification's rows do not exercise.
+The last four rows are the project's own. They guard the servo's input filter against loud treble, its linearity under loud and lopsided bass, and the bias's own start-up, which the specification's rows do not exercise. The crossings of the specification's ranges, start-up from slow ramps and brown-outs, output DC and THD against level, and mismatch beyond the DC row are recorded runs outside CI, quoted in Recorded runs.
 
 ## Use
 
