@@ -146,6 +146,20 @@ Start-up
    function bench settles within 100 mV in 180, 231 and 277 ms (ff_hot, tt, ss_cold, 30 µA,
    schematic).
 
+Plan budgets left open
+   These miss the plan's budgets, not a limit of the specification. f_L reads 5.9 to 9.8 Hz
+   (low_corner row of the README's run S2) against the plan's 12 to 22 Hz, because the servo's
+   pair now sees out through the divider and the low-pass. The 80 Hz limit is met, and the
+   slowest start-up at any crossing settles in 348 ms (``make crossings``, ff_wcs, 30 µA). At
+   ss_cold the cancellation source needs ctl at 0.60 V for 41 µA (block bench cancel_source),
+   below the OTA's linear floor of 0.62 V (block bench ota_gout), so only the boost reaches it
+   while the op-amp is saturated. The cold start at ss_cold still ends 3.5 mV from vref at 15 µA
+   (startup row of run S2). On the extracted core the servo and cancellation path carries
+   1.50 mV/V of supply to the output at tt and 30 µA (``make psrr-paths``), over the plan's
+   1.2 mV/V in all. The psrr row is met with at least
+   54.7 dB at every corner and crossing. The bias takes 4.28 µA at ff_hot against the plan's
+   4 µA (block bench bias_dc), because every bias current follows U_T/R.
+
 Bias
 ----
 

@@ -30,8 +30,8 @@ Supply paths at 1 kHz
 The supply is split three ways: the op-amp's own supply pin, the supply shared by the
 cancellation source and the servo (C_int ties M_c's gate to it), and the bias. The servo and
 cancellation path carries almost all of the 1.5 mV/V, which is over the plan's budget of
-1.2 mV/V in all (Design review, first review, row 3) on the extracted core, and stands in
-signoff/pending as a plan budget. The op-amp's share is 0.008 mV/V and the bias's 0.02 mV/V.
+1.2 mV/V in all (Design review, first review, row 3) on the extracted core (Design notes, Plan
+budgets left open). The op-amp's share is 0.008 mV/V and the bias's 0.02 mV/V.
 
 ``make psrr-paths``::
 

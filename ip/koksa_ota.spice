@@ -3,9 +3,10 @@
 .subckt koksa_ota vdd vss vref out sense ctl itail iboost
 
 * input divider and low-pass
-* The pair sees half of the output's excursion from vref, behind two poles near
-* 30 Hz. A lopsided 100 Hz tone then reaches the pair at tens of mV, where it is
-* linear, so the servo nulls the mean of out and not its median.
+* The pair sees half of the output's excursion from vref, behind a two-pole
+* low-pass with its corner at 30 to 54 Hz. A lopsided 100 Hz tone then reaches
+* the pair at tens of mV, where it is linear, so the servo nulls the mean of out
+* and not its median.
 xr_in1 out in_a vss rhigh w=0.5u l=70u b=66      ; 14 Mohm each, 42 Mohm a section
 xr_in2 in_a in_b vss rhigh w=0.5u l=70u b=66
 xr_in3 in_b in_1 vss rhigh w=0.5u l=70u b=66
