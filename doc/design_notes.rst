@@ -55,6 +55,17 @@ ngspice's control language
    analysis. The THD record must start before the ten periods that the DFT reads, because the
    first stored point lies after tstart.
 
+The THD record still moved at ff_hot
+   After the servo's input low-pass went in, the THD bench voided its run at ff_hot and
+   30 µA: the mean output drifted 2.09 mV over the ten periods read 5 ms after the tone's
+   onset, against the script's 2 mV bound, because the slower servo was still settling from
+   the onset. The bench now records from 50 ms, where the drift is 0.013 mV.
+
+The guard check needed a GDS it could not have
+   Once every row simulated the extracted core, the operating-point guard check ran its noise
+   bench in a fresh copy of the project, which has no GDS, and failed for the missing file. The
+   check now runs that bench on the schematic, which holds the servo that it opens.
+
 Op-amp and cancellation source
 ------------------------------
 
