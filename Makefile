@@ -2,6 +2,8 @@
 
 SIGNOFF ?= signoff
 PYTHON ?= python3
+IVERILOG ?= iverilog
+VVP ?= vvp
 CONFIG := signoff/koksa.toml
 CORE := signoff/koksa_core.toml
 BLOCKS := benches/blocks/corners.toml
@@ -12,7 +14,7 @@ GDS := build/layout/koksa_core.gds
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
 .PHONY: typ corners mc test check pending gds layout drc lvs pex layout-png crossings restart levels \
-	mic-check psrr-paths noise-contributors void-check
+	mic-check psrr-paths noise-contributors void-check model
 
 # function bench at typical, both microphone biases
 typ:
@@ -64,6 +66,13 @@ layout-png: gds
 test:
 	$(PYTHON) -m pytest -v tests
 
+# real-number model against its testbench, and a compile of the driver the model bench uses
+model:
+	mkdir -p build/model
+	$(IVERILOG) -g2012 -o build/model/koksa_drive.vvp model/koksa.sv model/koksa_drive.sv
+	$(IVERILOG) -g2012 -o build/model/koksa_tb.vvp model/koksa.sv model/koksa_tb.sv
+	$(VVP) -n build/model/koksa_tb.vvp
+
 # recorded runs outside CI: crossings of the specification's ranges, and start-up beyond the 1 ms ramp
 crossings:
 	benches/blocks/crossings.sh | tools/run_sims.sh crossings 6
@@ -93,7 +102,7 @@ pending:
 	@echo "signoff/pending, what is not met or not built yet:"
 	@cat signoff/pending
 
-check: test void-check gds
+check: test model void-check gds
 	$(SIGNOFF) run $(CORE)
 	$(PYTHON) tools/check_lu_b.py $(GDS)
 	$(PYTHON) tools/check_wide_spacing.py $(GDS)

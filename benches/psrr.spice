@@ -23,5 +23,11 @@ let atten_1k_db = -gain_1k
 let atten_hf_db = -gain_hf
 echo "atten_1k_db = $&atten_1k_db"
 echo "atten_hf_db = $&atten_hf_db"
+
+* keep the response for the datasheet
+let atten_db = -vdb(out)
+set wr_singlescale
+set wr_vecnames
+wrdata psrr.txt atten_db
 .endc
 .end

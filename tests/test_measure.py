@@ -153,3 +153,217 @@ def test_garbled_noise_record_fails(tmp_path):
     path.write_text("onoise_total = 1e-6\nonoise_total_x1.m1 = one\n")
     with pytest.raises(measure.RecordError, match="not a name = number"):
         measure.read_assignments(str(path))
+
+
+def power_law_sweep():
+    # THD of exactly 1 % at 0.85 Vrms, rising as the sixth power of level
+    levels = np.round(np.arange(0.3, 1.25, 0.1), 3)
+    return levels, (levels / 0.85) ** 6
+
+
+def test_level_at_thd_of_a_power_law_sweep():
+    levels, thd = power_law_sweep()
+    level = measure.level_at_thd(levels, thd)
+    print(f"1 % THD at {level:.5f} Vrms")
+    assert level == pytest.approx(0.85, rel=0.005)
+    assert measure.level_at_thd(levels, thd, target_pct=0.1) == pytest.approx(0.85 * 0.1 ** (1 / 6), rel=0.005)
+
+
+def test_level_at_thd_ignores_the_order_of_the_points():
+    levels, thd = power_law_sweep()
+    expected = measure.level_at_thd(levels, thd)
+    assert measure.level_at_thd(levels[::-1], thd[::-1]) == expected
+    shuffle = np.random.default_rng(7).permutation(levels.size)
+    assert measure.level_at_thd(levels[shuffle], thd[shuffle]) == expected
+    assert measure.level_at_thd(list(levels[shuffle]), list(thd[shuffle])) == expected
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_level_at_thd_takes_the_lower_of_two_crossings(reverse):
+    levels = np.array([0.2, 0.3, 0.4, 0.5, 0.6, 0.7])
+    thd = np.array([0.5, 2.0, 0.4, 0.3, 0.5, 4.0])
+    if reverse:
+        levels, thd = levels[::-1], thd[::-1]
+    expected = 0.2 + 0.1 * math.log(1 / 0.5) / math.log(2.0 / 0.5)
+    assert measure.level_at_thd(levels, thd) == pytest.approx(expected, rel=1e-9)
+
+
+@pytest.mark.parametrize("levels, thd, message", [
+    ([0.3, 0.6, 0.9], [0.1, 0.3, 0.9], "stays below"),
+    ([0.3, 0.6, 0.9], [1.0, 2.0, 4.0], "already at or above"),
+    ([0.3, 0.6, 0.6, 0.9], [0.1, 0.5, 0.6, 2.0], "appears twice"),
+    ([0.3, 0.6, 0.9], [0.1, float("nan"), 2.0], "non-finite"),
+    ([0.3, float("inf"), 0.9], [0.1, 0.5, 2.0], "non-finite"),
+    ([0.3, 0.6, 0.9], [0.1, 0.0, 2.0], "positive"),
+    ([-0.3, 0.6, 0.9], [0.1, 0.5, 2.0], "positive"),
+    ([0.6], [2.0], "two levels"),
+    ([0.3, 0.6, 0.9], [0.1, 2.0], "levels but"),
+])
+def test_level_at_thd_rejects_a_bad_sweep(levels, thd, message):
+    with pytest.raises(measure.RecordError, match=message):
+        measure.level_at_thd(levels, thd)
+
+
+SWEEP = {0.3: 0.1, 0.6: 0.5, 0.9: 2.0}
+
+
+def test_thd_sweep_of_known_records():
+    names = [case("thd_sweep", f"level_{level}") for level in SWEEP]
+    levels, thd = measure.thd_sweep(names, 1e3, 5)
+    for level, distortion, (known_level, known_thd) in zip(levels, thd, SWEEP.items()):
+        print(f"{level:.5f} Vrms at {distortion:.5f} %")
+        assert level == pytest.approx(known_level, rel=1e-3)
+        assert distortion == pytest.approx(known_thd, rel=0.01)
+
+    # feed the sweep, files in reverse order, to the level at 1 %
+    files = [os.path.join(name, "thd.txt") for name in reversed(names)]
+    levels, thd = measure.thd_sweep(files, 1e3, 5)
+    assert measure.level_at_thd(levels, thd) == pytest.approx(0.6 + 0.3 * math.log(2) / math.log(4), rel=0.002)
+
+
+def test_thd_sweep_with_a_missing_or_garbled_record_fails(tmp_path):
+    good = case("thd_sweep", "level_0.3")
+    with pytest.raises(measure.RecordError, match="no such record"):
+        measure.thd_sweep([good, str(tmp_path)], 1e3, 5)
+    with pytest.raises(measure.RecordError, match="not a number"):
+        measure.thd_sweep([good, case("garbled")], 1e3, 5)
+    with pytest.raises(measure.RecordError, match="no record"):
+        measure.thd_sweep([], 1e3, 5)
+
+
+def log_frequencies():
+    # ten points a decade from 3 Hz to 300 kHz, so that no point falls on a band edge
+    return np.logspace(math.log10(3), math.log10(3e5), 51)
+
+
+def test_density_rms_of_a_flat_density():
+    frequency = log_frequencies()
+    rms = measure.density_rms(frequency, np.full_like(frequency, 20e-9), 100.0, 10e3)
+    assert rms == pytest.approx(20e-9 * math.sqrt(9900), rel=0.005)
+
+
+def test_density_rms_of_a_flicker_density():
+    frequency = log_frequencies()
+    power = 4e-12 / frequency
+    rms = measure.density_rms(frequency, np.sqrt(power), 100.0, 10e3)
+    assert rms == pytest.approx(math.sqrt(4e-12 * math.log(100)), rel=0.005)
+
+    # check with one point a decade, where only a log-log interpolation stays exact
+    decades = np.logspace(0, 6, 7)
+    rms = measure.density_rms(decades, np.sqrt(4e-12 / decades), 30.0, 3e3)
+    assert rms == pytest.approx(math.sqrt(4e-12 * math.log(100)), rel=1e-9)
+
+
+def test_density_rms_scales_with_the_density():
+    frequency = log_frequencies()
+    density = 20e-9 * np.sqrt(1 + 300 / frequency)
+    single = measure.density_rms(frequency, density, 100.0, 10e3)
+    double = measure.density_rms(frequency, 2 * density, 100.0, 10e3)
+    exact = 20e-9 * math.sqrt(9900 + 300 * math.log(100))
+    assert single == pytest.approx(exact, rel=0.005)
+    assert double == pytest.approx(2 * exact, rel=0.005)
+    assert measure.density_rms(frequency, density, 10e3, 20e3) < single
+
+
+@pytest.mark.parametrize("f_low, f_high, message", [
+    (1.0, 10e3, "not covered"),
+    (100.0, 1e6, "not covered"),
+    (10e3, 100.0, "empty"),
+])
+def test_density_rms_rejects_a_band_outside_the_points(f_low, f_high, message):
+    frequency = log_frequencies()
+    with pytest.raises(measure.RecordError, match=message):
+        measure.density_rms(frequency, np.full_like(frequency, 20e-9), f_low, f_high)
+
+
+def test_density_rms_rejects_bad_points():
+    frequency = log_frequencies()
+    density = np.full_like(frequency, 20e-9)
+    with pytest.raises(measure.RecordError, match="increase"):
+        measure.density_rms(frequency[::-1], density, 100.0, 10e3)
+    with pytest.raises(measure.RecordError, match="negative"):
+        measure.density_rms(frequency, np.where(frequency > 1e3, -density, density), 100.0, 10e3)
+    density[20] = np.nan
+    with pytest.raises(measure.RecordError, match="non-finite"):
+        measure.density_rms(frequency, density, 100.0, 10e3)
+
+
+NOISE_DENSITY = 20e-9
+
+
+def noise_case():
+    return measure.read_record(case("noise_white", "noise.txt"), ["out"])
+
+
+@pytest.mark.parametrize("f_low, f_high", [(100.0, 10e3), (1e3, 20e3)])
+def test_record_noise_rms_of_white_noise(f_low, f_high):
+    record = noise_case()
+    rms = measure.record_noise_rms(record["time"], record["out"], f_low, f_high)
+    expected = NOISE_DENSITY * math.sqrt(f_high - f_low)
+    print(f"{rms * 1e6:.4f} uVrms against {expected * 1e6:.4f} uVrms")
+    assert rms == pytest.approx(expected, rel=0.05)
+
+
+def test_record_noise_rms_of_a_tone_in_and_out_of_the_band():
+    record = noise_case()
+    time = record["time"]
+    noise = measure.record_noise_rms(time, record["out"], 100.0, 10e3)
+    inside = record["out"] + 0.1 * np.sin(2 * np.pi * 1e3 * time + 0.4)
+    assert measure.record_noise_rms(time, inside, 100.0, 10e3) == pytest.approx(0.1 / math.sqrt(2), rel=1e-3)
+    outside = record["out"] + 0.1 * np.sin(2 * np.pi * 20e3 * time + 0.4)
+    assert measure.record_noise_rms(time, outside, 100.0, 10e3) == pytest.approx(noise, rel=0.01)
+
+
+def test_record_noise_rms_rejects_a_bad_record():
+    record = noise_case()
+    time = record["time"].copy()
+    values = record["out"]
+    with pytest.raises(measure.RecordError, match="Nyquist"):
+        measure.record_noise_rms(time, values, 100.0, 30e3)
+    with pytest.raises(measure.RecordError, match="too coarse"):
+        measure.record_noise_rms(time[:1000], values[:1000], 100.0, 10e3)
+    time[4000] += 0.3 * (time[1] - time[0])
+    with pytest.raises(measure.RecordError, match="not uniform"):
+        measure.record_noise_rms(time, values, 100.0, 10e3)
+    with pytest.raises(measure.RecordError, match="non-finite"):
+        measure.record_noise_rms(record["time"], np.where(time > 0.1, np.nan, values), 100.0, 10e3)
+
+
+def fitted_density(frequency, white, corner, low_pass):
+    return white * np.sqrt((1 + corner / frequency) / (1 + (frequency / low_pass) ** 2))
+
+
+@pytest.mark.parametrize("corner", [300.0, 0.0])
+def test_noise_density_fit_recovers_white_level_and_corner(corner):
+    frequency = log_frequencies()
+    density = fitted_density(frequency, 0.2e-6, corner, 20e3)
+    white, fitted = measure.noise_density_fit(frequency, density, 100.0, 10e3, 20e3)
+    print(f"white {white * 1e9:.4f} nV/rtHz, corner {fitted:.4f} Hz")
+    assert white == pytest.approx(0.2e-6, rel=0.01)
+    assert fitted == pytest.approx(corner, rel=0.01, abs=0.1)
+
+
+def test_noise_density_fit_clips_a_negative_corner():
+    frequency = np.logspace(2, 4, 21)
+    density = fitted_density(frequency, 0.2e-6, -20.0, 20e3)
+    white, corner = measure.noise_density_fit(frequency, density, 100.0, 10e3, 20e3)
+    assert white == pytest.approx(0.2e-6, rel=0.01)
+    assert corner == 0.0
+
+
+def test_noise_density_fit_rejects_negative_white_power():
+    frequency = np.logspace(2, 3.7, 18)
+    power = (1e-12 / frequency - 1e-16) / (1 + (frequency / 20e3) ** 2)
+    with pytest.raises(measure.RecordError, match="white power"):
+        measure.noise_density_fit(frequency, np.sqrt(power), 100.0, 5e3, 20e3)
+    with pytest.raises(measure.RecordError, match="points between"):
+        measure.noise_density_fit(frequency, np.sqrt(power), 100.0, 150.0, 20e3)
+
+
+def test_dynamic_range_and_its_swap():
+    assert measure.dynamic_range_db(0.85, 20e-6) == pytest.approx(92.57, abs=0.01)
+    assert measure.dynamic_range_db(20e-6, 0.85) == pytest.approx(-92.57, abs=0.01)
+    with pytest.raises(measure.RecordError, match="not positive"):
+        measure.dynamic_range_db(0.85, 0.0)
+    with pytest.raises(measure.RecordError, match="not positive"):
+        measure.dynamic_range_db(-0.85, 20e-6)

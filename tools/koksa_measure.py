@@ -176,6 +176,74 @@ def thd_figures(run_dir, frequency=1e3, periods=10, drift_limit=2e-3):
     return figures, errors
 
 
+def checked_array(values, name):
+    """One-dimensional float array of finite values."""
+    try:
+        array = np.asarray(values, dtype=float)
+    except (TypeError, ValueError):
+        raise RecordError(f"{name} values are not numbers") from None
+    if array.ndim != 1:
+        raise RecordError(f"{name} values are not a list")
+    if not np.all(np.isfinite(array)):
+        raise RecordError(f"non-finite {name} value")
+    return array
+
+
+def thd_sweep(records, frequency=1e3, periods=10, harmonics=9):
+    """Fundamental in Vrms and THD in percent of each record in a level sweep, one record per level.
+
+    A record is a run folder holding thd.txt or the path of a record file, with columns time and out.
+    """
+    if isinstance(records, str):
+        records = [records]
+    if not records:
+        raise RecordError("the THD sweep holds no record")
+    levels = []
+    distortion = []
+    for record in records:
+        path = os.path.join(record, "thd.txt") if os.path.isdir(record) else record
+        data = read_record(path, ["out"])
+        levels.append(tone_rms(data["time"], data["out"], frequency, periods))
+        distortion.append(thd_pct(data["time"], data["out"], frequency, periods, harmonics))
+    return np.array(levels), np.array(distortion)
+
+
+def level_at_thd(levels_vrms, thd_pct, target_pct=1.0):
+    """Output level in Vrms at which THD first reaches target_pct, with log THD interpolated against level."""
+    levels = checked_array(levels_vrms, "level")
+    distortion = checked_array(thd_pct, "THD")
+    if levels.size != distortion.size:
+        raise RecordError(f"{levels.size} levels but {distortion.size} THD values")
+    if levels.size < 2:
+        raise RecordError(f"a THD sweep needs two levels, it has {levels.size}")
+    if not (math.isfinite(target_pct) and target_pct > 0):
+        raise RecordError(f"THD target {target_pct} % is not positive")
+    if np.any(levels <= 0) or np.any(distortion <= 0):
+        raise RecordError("every level and THD of the sweep must be positive")
+
+    # sort the sweep by level
+    order = np.argsort(levels, kind="stable")
+    levels = levels[order]
+    distortion = distortion[order]
+    repeated = levels[1:][np.diff(levels) == 0]
+    if repeated.size:
+        raise RecordError(f"level {repeated[0]:.6g} Vrms appears twice in the sweep")
+
+    # bracket the first crossing
+    if distortion[0] >= target_pct:
+        raise RecordError(f"THD is {distortion[0]:.4g} % at the lowest level {levels[0]:.4g} Vrms, "
+                          f"already at or above {target_pct:.4g} %")
+    reached = np.nonzero(distortion >= target_pct)[0]
+    if reached.size == 0:
+        raise RecordError(f"THD stays below {target_pct:.4g} % up to {levels[-1]:.4g} Vrms")
+    upper = reached[0]
+    lower = upper - 1
+
+    # interpolate log THD between the bracketing levels
+    fraction = math.log(target_pct / distortion[lower]) / math.log(distortion[upper] / distortion[lower])
+    return float(levels[lower] + fraction * (levels[upper] - levels[lower]))
+
+
 def read_assignments(path):
     """Read the name = value lines that ngspice's print writes."""
     if not os.path.isfile(path):
@@ -212,6 +280,136 @@ def noise_contributors(values, count=10):
     if abs(summed - total) > 0.05 * total:
         raise RecordError(f"device totals add up to {summed:.4g} V, onoise_total is {total:.4g} V")
     return [(name[len(prefix):], values[name] * 1e6) for name in ranked[:count]], total * 1e6
+
+
+def checked_density(frequency, density, f_low, f_high):
+    """Frequency in Hz and density in V/rtHz as .noise prints them, and a band inside them."""
+    frequency = checked_array(frequency, "frequency")
+    density = checked_array(density, "density")
+    if frequency.size != density.size:
+        raise RecordError(f"{frequency.size} frequencies but {density.size} densities")
+    if frequency.size < 2:
+        raise RecordError(f"a noise density needs two points, it has {frequency.size}")
+    if frequency[0] <= 0 or np.any(np.diff(frequency) <= 0):
+        raise RecordError("frequencies must be positive and increase")
+    if np.any(density < 0):
+        raise RecordError("negative noise density")
+    if not (math.isfinite(f_low) and math.isfinite(f_high) and 0 < f_low < f_high):
+        raise RecordError(f"band {f_low} to {f_high} Hz is empty")
+    return frequency, density
+
+
+def segment_power(f_start, f_end, power_start, power_end, low, high):
+    """Integral over [low, high] of a power density that follows a power law from one point to the next."""
+    # interpolate linearly next to a zero, which has no logarithm
+    if power_start == 0.0 or power_end == 0.0:
+        edges = np.interp([low, high], [f_start, f_end], [power_start, power_end])
+        return 0.5 * (edges[0] + edges[1]) * (high - low)
+    slope = math.log(power_end / power_start) / math.log(f_end / f_start)
+    at_low = power_start * (low / f_start) ** slope
+    span = math.log(high / low)
+    exponent = (slope + 1.0) * span
+    if abs(exponent) < 1e-12:
+        return at_low * low * span
+    return at_low * low * span * math.expm1(exponent) / exponent
+
+
+def density_rms(frequency, density, f_low, f_high):
+    """RMS in V of a noise density in V/rtHz over [f_low, f_high], with the power density interpolated log-log."""
+    frequency, density = checked_density(frequency, density, f_low, f_high)
+
+    # accept band edges that differ from the end points by rounding only
+    slack = 1e-9
+    if f_low < frequency[0] * (1 - slack) or f_high > frequency[-1] * (1 + slack):
+        raise RecordError(f"band {f_low:.4g} to {f_high:.4g} Hz is not covered by the points "
+                          f"from {frequency[0]:.4g} to {frequency[-1]:.4g} Hz")
+    low = max(f_low, frequency[0])
+    high = min(f_high, frequency[-1])
+
+    # integrate segment by segment
+    power = density ** 2
+    total = 0.0
+    for index in range(frequency.size - 1):
+        start = max(frequency[index], low)
+        end = min(frequency[index + 1], high)
+        if end > start:
+            total += segment_power(frequency[index], frequency[index + 1], power[index], power[index + 1], start, end)
+    return math.sqrt(total)
+
+
+def record_noise_rms(time, values, f_low, f_high, bins=4):
+    """RMS in V of a uniformly sampled record inside [f_low, f_high], from its Hann-windowed spectrum.
+
+    The record must be long enough for f_low to lie at least bins spectral lines above zero.
+    """
+    time = checked_array(time, "time")
+    values = checked_array(values, "record")
+    if time.size != values.size:
+        raise RecordError(f"{time.size} time points but {values.size} values")
+    if time.size < 16:
+        raise RecordError(f"only {time.size} samples")
+    if not (math.isfinite(f_low) and math.isfinite(f_high) and 0 < f_low < f_high):
+        raise RecordError(f"band {f_low} to {f_high} Hz is empty")
+
+    # check the time step
+    # Allow 0.1 % of the step because the printed time carries ten digits only.
+    step = (time[-1] - time[0]) / (time.size - 1)
+    if step <= 0 or np.max(np.abs(np.diff(time) - step)) > 1e-3 * step:
+        raise RecordError("time step is not uniform, resample the record first")
+    rate = 1.0 / step
+    resolution = rate / time.size
+    if f_high > rate / 2 * (1 + 1e-9):
+        raise RecordError(f"band edge {f_high:.4g} Hz lies above the Nyquist frequency {rate / 2:.4g} Hz")
+    if f_low < bins * resolution:
+        raise RecordError(f"a record of {time[-1] - time[0]:.4g} s resolves {resolution:.4g} Hz, "
+                          f"too coarse for a band from {f_low:.4g} Hz")
+
+    # take the one-sided power density of the windowed record
+    taper = np.hanning(time.size)
+    spectrum = np.fft.rfft((values - values.mean()) * taper)
+    power = 2.0 * np.abs(spectrum) ** 2 / (rate * np.sum(taper ** 2))
+    power[0] /= 2.0
+    if time.size % 2 == 0:
+        power[-1] /= 2.0
+
+    # weight each line by the part of its bin inside the band
+    centres = np.arange(power.size) * resolution
+    overlap = np.minimum(centres + resolution / 2, f_high) - np.maximum(centres - resolution / 2, f_low)
+    return math.sqrt(np.sum(power * np.clip(overlap, 0.0, resolution)))
+
+
+def noise_density_fit(frequency, density, f_low, f_high, f_high_corner):
+    """White density in V/rtHz and flicker corner in Hz of a density in V/rtHz over [f_low, f_high].
+
+    The model is density^2 = white^2 * (1 + corner / f) / (1 + (f / f_high_corner)^2).
+    """
+    frequency, density = checked_density(frequency, density, f_low, f_high)
+    if not (math.isfinite(f_high_corner) and f_high_corner > 0):
+        raise RecordError(f"low-pass corner {f_high_corner} Hz is not positive")
+    inside = (frequency >= f_low) & (frequency <= f_high)
+    if np.count_nonzero(inside) < 3:
+        raise RecordError(f"only {np.count_nonzero(inside)} points between {f_low:.4g} and {f_high:.4g} Hz")
+    frequency = frequency[inside]
+    power = density[inside] ** 2
+    if np.any(power == 0):
+        raise RecordError("zero noise density inside the band")
+
+    # divide out the low-pass and solve for white^2 and white^2 * corner
+    # Each row is scaled by its own power so that every point counts alike in relative terms.
+    flat = power * (1 + (frequency / f_high_corner) ** 2)
+    matrix = np.column_stack((np.ones_like(frequency), 1 / frequency)) / flat[:, None]
+    (white_power, flicker_power), *_ = np.linalg.lstsq(matrix, np.ones_like(frequency), rcond=None)
+    if white_power <= 0:
+        raise RecordError(f"the fit gives a white power of {white_power:.4g} V^2/Hz")
+    return math.sqrt(white_power), max(flicker_power / white_power, 0.0)
+
+
+def dynamic_range_db(level_vrms, noise_vrms):
+    """Ratio of a level to a noise, both in Vrms, in dB."""
+    for name, value in (("level", level_vrms), ("noise", noise_vrms)):
+        if not (math.isfinite(value) and value > 0):
+            raise RecordError(f"{name} of {value} Vrms is not positive")
+    return 20.0 * math.log10(level_vrms / noise_vrms)
 
 
 def print_figures(figures):

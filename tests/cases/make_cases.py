@@ -86,6 +86,42 @@ def noise_record(name, devices):
     print(f"wrote {name}/contributors.txt ({len(lines)} lines)")
 
 
+def sweep_level(level, second, third):
+    # tone of the given fundamental rms with second and third harmonics in parts of the fundamental
+    time = jittered_time(0.0, 0.006, 8e-6, seed=5)
+    phase = 2 * np.pi * FREQUENCY * time
+    amplitude = level * np.sqrt(2)
+    out = 1.2 + amplitude * (np.sin(phase) + second * np.sin(2 * phase + 0.3) + third * np.cos(3 * phase))
+    write(os.path.join(HERE, "thd_sweep", f"level_{level}", "thd.txt"), {"time": time, "out": out})
+
+
+def white_noise(name="noise_white", density=20e-9, rate=50e3, count=8000, seed=4):
+    # Gaussian noise of a one-sided density in V/rtHz, sampled uniformly on a 1.2 V bias
+    generator = np.random.default_rng(seed)
+    time = np.arange(count) / rate
+    out = 1.2 + generator.normal(0.0, density * np.sqrt(rate / 2), count)
+    write(os.path.join(HERE, name, "noise.txt"), {"time": time, "out": out})
+
+
+def response(name, column, gain, f_low, f_high, start=0.1, stop=1e6):
+    # first-order high-pass and low-pass, 40 points a decade as the model bench's .ac writes them
+    frequency = np.logspace(np.log10(start), np.log10(stop), int(40 * np.log10(stop / start)) + 1)
+    magnitude = gain * (frequency / f_low) / np.hypot(1, frequency / f_low) / np.hypot(1, frequency / f_high)
+    write(os.path.join(HERE, name, f"{column}.txt"), {"frequency": frequency, column: magnitude})
+
+
+def clip_stair(name="clip_stair", levels=(0.75, 0.8, 0.84, 0.88, 0.92, 1.0, 1.3), swing_pos=1.5,
+               swing_neg=1.2, order=40.0, step=2e-6):
+    # stepped 1 kHz tone through the model's clip curve, three periods a step, around 1.2 V
+    time = np.arange(int(round(3e-3 * len(levels) / step)) + 1) * step
+    level = np.array(levels)[np.minimum((time * FREQUENCY / 3).astype(int), len(levels) - 1)]
+    linear = level * np.sqrt(2) * np.sin(2 * np.pi * FREQUENCY * time)
+    ratio = np.abs(linear) / np.where(linear >= 0, swing_pos, swing_neg)
+    larger = np.maximum(ratio, 1.0)
+    out = 1.2 + linear / (larger * (1 + (np.minimum(ratio, 1.0) / larger) ** order) ** (1 / order))
+    write(os.path.join(HERE, name, "clip.txt"), {"time": time, "out": out})
+
+
 if __name__ == "__main__":
     distorted_sine()
     distorted_sine("thd_rising", second=1e-4, third=0.0, ramp=1.9e-3)
@@ -99,3 +135,10 @@ if __name__ == "__main__":
     garbled()
     noise_record("noise_rising", {"x1.m1": 2e-6, "x1.r2": 5e-6, "x2.m3": 12e-6})
     noise_record("noise_falling", {"x2.m3": 12e-6, "x1.r2": 5e-6, "x1.m1": 2e-6})
+    sweep_level(0.3, second=0.001, third=0.0)
+    sweep_level(0.6, second=0.003, third=0.004)
+    sweep_level(0.9, second=0.012, third=0.016)
+    white_noise()
+    response("response_servo", "gain", 10.0, 7.5, 21e3)
+    response("response_fast", "z_ohm", 2e5, 7.5, 21e3, start=1.0)
+    clip_stair()

@@ -1,0 +1,178 @@
+// KOKSA real-number model
+
+`timescale 1ns / 1ps
+
+module koksa #(
+  parameter real rf_ohm = 200.0e3,            // feedback resistance
+  parameter real rs_ohm = 20.0e3,             // buffer source resistance
+  parameter real f_low_hz = 10.0,             // servo high-pass corner
+  parameter real f_high_hz = 19.9e3,          // feedback low-pass corner
+  parameter real swing_pos_v = 1.2,           // clip level above vref
+  parameter real swing_neg_v = 1.15,          // clip level below vref
+  parameter real clip_order = 12.0,           // clip sharpness, dimensionless
+  parameter real noise_white_vrthz = 0.2e-6,  // output density in band
+  parameter real noise_corner_hz = 100.0,     // 1/f corner
+  parameter integer noise_seed = 1,
+  parameter real step_s = 1.0e-6,             // sample step
+  parameter real vdd_on_v = 2.0               // supply below which the output is off
+) (
+  input real vdd,
+  input real vref,
+  input real v_source,
+  output real out
+);
+
+  localparam real PI = 3.14159265358979323846;
+  localparam real UNIT = 1.0 / 9007199254740992.0;  // one count of a 53-bit uniform
+  localparam integer SECTIONS = 6;
+
+  // coefficients
+  real gain, step_ns;
+  real high_pole, high_gain, low_pole, low_gain;
+  real white_scale, pink_scale;
+  real pole [0:SECTIONS-1];
+  real zero [0:SECTIONS-1];
+  real scale [0:SECTIONS-1];
+  real fold [0:SECTIONS-1];
+
+  // states
+  real high_input, high_output, low_input, low_output;
+  real pink [0:SECTIONS-1];
+  real memory [0:SECTIONS-1];
+  reg [63:0] random_state;
+  reg powered;
+
+  // squared magnitude of the pink filter
+  function real pink_power(input real frequency);
+    real omega;
+    integer index;
+    omega = 2.0 * PI * frequency * step_s;
+    pink_power = 1.0;
+    for (index = 0; index < SECTIONS; index = index + 1)
+      pink_power = pink_power * scale[index] * scale[index]
+                   * (1.0 - 2.0 * zero[index] * $cos(omega) + zero[index] * zero[index])
+                   / (1.0 - 2.0 * pole[index] * $cos(omega) + pole[index] * pole[index]);
+  endfunction
+
+  // clear every filter state
+  task clear;
+    integer index;
+    begin
+      high_input = 0.0;
+      high_output = 0.0;
+      low_input = 0.0;
+      low_output = 0.0;
+      for (index = 0; index < SECTIONS; index = index + 1) begin
+        pink[index] = 0.0;
+        memory[index] = 0.0;
+      end
+    end
+  endtask
+
+  initial begin : setup
+    real average, frequency;
+    integer index;
+    out = 0.0;
+    powered = 1'b0;
+    clear;
+
+    // refuse parameters that have no meaning
+    if (!(rs_ohm > 0.0 && f_low_hz > 0.0 && f_high_hz > 0.0 && f_high_hz < 0.5 / step_s
+          && swing_pos_v > 0.0 && swing_neg_v > 0.0 && clip_order > 0.0
+          && noise_white_vrthz >= 0.0 && noise_corner_hz >= 0.0 && step_s > 0.0))
+      $fatal(1, "koksa: parameter out of range");
+
+    // set the transimpedance and the bilinear filters with prewarped corners
+    gain = rf_ohm / rs_ohm;
+    step_ns = 1.0e9 * step_s;
+    high_pole = (1.0 - $tan(PI * f_low_hz * step_s)) / (1.0 + $tan(PI * f_low_hz * step_s));
+    high_gain = 1.0 / (1.0 + $tan(PI * f_low_hz * step_s));
+    low_pole = (1.0 - $tan(PI * f_high_hz * step_s)) / (1.0 + $tan(PI * f_high_hz * step_s));
+    low_gain = $tan(PI * f_high_hz * step_s) / (1.0 + $tan(PI * f_high_hz * step_s));
+
+    // place a pole at every decade from 1 Hz and a zero half a decade above each, for a 1/f slope
+    for (index = 0; index < SECTIONS; index = index + 1) begin
+      pole[index] = $exp(-2.0 * PI * (10.0 ** index) * step_s);
+      zero[index] = $exp(-2.0 * PI * (10.0 ** (index + 0.5)) * step_s);
+      scale[index] = (1.0 - pole[index]) / (1.0 - zero[index]);
+      fold[index] = scale[index] * zero[index];
+    end
+
+    // scale both sources to one-sided densities, the pink one by its mean over 10 Hz to 10 kHz
+    average = 0.0;
+    for (index = 0; index < 60; index = index + 1) begin
+      frequency = 10.0 * (10.0 ** ((index + 0.5) / 20.0));
+      average = average + frequency * pink_power(frequency) / 60.0;
+    end
+    white_scale = noise_white_vrthz * $sqrt(0.5 / step_s);
+    pink_scale = white_scale * $sqrt(noise_corner_hz / average);
+
+    // seed the generator
+    random_state = 64'h9E3779B97F4A7C15 ^ (64'd6364136223846793005 * noise_seed);
+  end
+
+  // Sample half a step after the grid, so inputs that a testbench changes on the grid have settled.
+  initial begin : sampler
+    real source, reference, linear, radius, angle, white, flicker, swing, ratio;
+    #(0.5e9 * step_s);
+    forever begin
+      if (vdd >= vdd_on_v) begin
+        powered = 1'b1;
+
+        // Zero inputs that are not numbers and limit the source to 1 kV, so no state can overflow.
+        source = (v_source == v_source) ? v_source : 0.0;
+        source = (source > 1.0e3) ? 1.0e3 : (source < -1.0e3) ? -1.0e3 : source;
+        reference = (vref - vref == 0.0) ? vref : 0.0;
+
+        // apply the servo high-pass and the transimpedance
+        high_output = high_pole * high_output + high_gain * (source - high_input);
+        high_input = source;
+        linear = gain * high_output;
+
+        // Add white and 1/f noise from one gaussian pair. The generator is a 64-bit LCG, and only
+        // its top 53 bits are used because its low bits repeat with short periods.
+        if (noise_white_vrthz > 0.0) begin
+          random_state = random_state * 64'd6364136223846793005 + 64'd1442695040888963407;
+          radius = $sqrt(-2.0 * $ln(((random_state >> 11) + 1) * UNIT));
+          random_state = random_state * 64'd6364136223846793005 + 64'd1442695040888963407;
+          angle = 2.0 * PI * (random_state >> 11) * UNIT;
+          white = radius * $cos(angle);
+          flicker = radius * $sin(angle);
+          pink[0] = scale[0] * flicker + memory[0];
+          memory[0] = pole[0] * pink[0] - fold[0] * flicker;
+          pink[1] = scale[1] * pink[0] + memory[1];
+          memory[1] = pole[1] * pink[1] - fold[1] * pink[0];
+          pink[2] = scale[2] * pink[1] + memory[2];
+          memory[2] = pole[2] * pink[2] - fold[2] * pink[1];
+          pink[3] = scale[3] * pink[2] + memory[3];
+          memory[3] = pole[3] * pink[3] - fold[3] * pink[2];
+          pink[4] = scale[4] * pink[3] + memory[4];
+          memory[4] = pole[4] * pink[4] - fold[4] * pink[3];
+          pink[5] = scale[5] * pink[4] + memory[5];
+          memory[5] = pole[5] * pink[5] - fold[5] * pink[4];
+          linear = linear + white_scale * white + pink_scale * pink[5];
+        end
+
+        // apply the feedback low-pass
+        low_output = low_pole * low_output + low_gain * (linear + low_input);
+        low_input = linear;
+
+        // Clip in the reciprocal form above the swing, so a large overdrive cannot overflow the power.
+        swing = (low_output >= 0.0) ? swing_pos_v : -swing_neg_v;
+        ratio = low_output / swing;
+        if (ratio <= 1.0)
+          out = reference + low_output / $pow(1.0 + $pow(ratio, clip_order), 1.0 / clip_order);
+        else
+          out = reference + swing / $pow(1.0 + $pow(ratio, -clip_order), 1.0 / clip_order);
+      end else begin
+        if (powered)
+          clear;
+        powered = 1'b0;
+        out = 0.0;
+      end
+
+      #(step_ns);
+    end
+  end
+
+endmodule

@@ -1,0 +1,210 @@
+#!/usr/bin/env python3
+"""KOKSA datasheet plots"""
+
+# Generates doc/plots/*.png from a sign-off run's records.
+
+import os
+import sys
+
+import matplotlib
+
+matplotlib.use("Agg")
+
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+PLOT_DIR = os.path.join(ROOT, "doc", "plots")
+BIAS = "30u"
+REFERENCE = 1.2
+CORNERS = {"tt": "black", "ss_cold": "tab:blue", "ff_hot": "tab:red"}
+LIMIT = {"color": "dimgray", "linestyle": "--", "linewidth": 1.2}
+
+
+class RecordError(Exception):
+    pass
+
+
+def find_record(roots, bench, corner, name):
+    relative = os.path.join("spec", bench, f"{corner}_imic_{BIAS}", name)
+    for root in roots:
+        path = os.path.join(root, relative)
+        if os.path.isfile(path):
+            return path
+    raise RecordError(f"{relative}: not found under {', '.join(roots)}")
+
+
+def read_record(path, columns):
+    print(f"reading {path}", flush=True)
+    try:
+        with open(path) as handle:
+            lines = handle.read().splitlines()
+    except OSError as error:
+        raise RecordError(f"{path}: {error.strerror}") from None
+    if not lines:
+        raise RecordError(f"{path}: empty")
+
+    # parse the header and the rows
+    header = lines[0].split()
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split()
+        if not fields:
+            continue
+        if len(fields) != len(header):
+            raise RecordError(f"{path}:{number}: {len(fields)} fields, header has {len(header)}")
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError:
+            raise RecordError(f"{path}:{number}: not a number: {line.strip()}") from None
+
+    # check the columns and values
+    missing = [name for name in columns if name not in header]
+    if missing:
+        raise RecordError(f"{path}: no column {', '.join(missing)} (has {' '.join(header)})")
+    if len(rows) < 2:
+        raise RecordError(f"{path}: only {len(rows)} rows")
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise RecordError(f"{path}: non-finite value")
+    return {name: data[:, header.index(name)] for name in header}
+
+
+def load(roots, bench, name, columns, positive=()):
+    records = {}
+    for corner in CORNERS:
+        path = find_record(roots, bench, corner, name)
+        records[corner] = read_record(path, columns)
+
+        # check the columns that go on a log axis
+        for column in positive:
+            if np.any(records[corner][column] <= 0):
+                raise RecordError(f"{path}: {column} not positive throughout")
+    return records
+
+
+def new_plot(title, xlabel, ylabel):
+    figure, axes = plt.subplots(figsize=(6.4, 4.2), dpi=100)
+    axes.set_title(title)
+    axes.set_xlabel(xlabel)
+    axes.set_ylabel(ylabel)
+    axes.grid(True, which="major", alpha=0.5)
+    axes.grid(True, which="minor", alpha=0.15)
+    return figure, axes
+
+
+def save(figure, name):
+    path = os.path.join(PLOT_DIR, name)
+    figure.tight_layout()
+    figure.savefig(path, dpi=100)
+    plt.close(figure)
+    print(f"writing {os.path.relpath(path)} ({os.path.getsize(path) / 1024:.0f} kB)", flush=True)
+
+
+def plot_gain(records):
+    figure, axes = new_plot("Gain from the source voltage, 30 uA", "Frequency (Hz)", "Gain (dB)")
+    for corner, record in records.items():
+        axes.semilogx(record["frequency"], 20 * np.log10(record["gain"]), color=CORNERS[corner], label=corner)
+    axes.set_xlim(0.1, 1e6)
+    axes.legend(loc="lower center")
+    save(figure, "gain.png")
+
+
+def plot_noise(records):
+    figure, axes = new_plot("Output noise density, 30 uA", "Frequency (Hz)", "Density (nV/rtHz)")
+    axes.axvspan(100, 10e3, color="gold", alpha=0.15, label="100 Hz to 10 kHz")
+    for corner, record in records.items():
+        axes.loglog(record["frequency"], record["density"] * 1e9, color=CORNERS[corner], label=corner)
+    axes.set_xlim(10, 100e3)
+    axes.legend(loc="upper right")
+    save(figure, "noise.png")
+
+
+def plot_thd(model, transistors):
+    figure, axes = new_plot("Distortion at 1 kHz, 30 uA", "Output level (Vrms)", "THD (%)")
+    axes.axhline(1.0, **LIMIT)
+    axes.annotate("1 %", (1.3, 1.0), xytext=(-4, 3), textcoords="offset points",
+                  ha="right", fontsize=8, color="dimgray")
+
+    # Drop zero readings, because the log axis cannot show them.
+    for corner in CORNERS:
+        for record, style in ((model[corner], "-"), (transistors[corner], "o")):
+            shown = record["thd_pct"] > 0
+            axes.plot(record["level_vrms"][shown], record["thd_pct"][shown], style,
+                      color=CORNERS[corner], markerfacecolor="none")
+    axes.set_yscale("log")
+    axes.set_xlim(0.3, 1.3)
+
+    # name the corners and the two sources
+    handles = [plt.Line2D([], [], color=color, label=corner) for corner, color in CORNERS.items()]
+    handles.append(plt.Line2D([], [], color="gray", label="model"))
+    handles.append(plt.Line2D([], [], color="gray", marker="o", markerfacecolor="none", linestyle="none",
+                              label="transistors"))
+    axes.legend(handles=handles, loc="upper left")
+    save(figure, "thd.png")
+
+
+def plot_psrr(records):
+    figure, axes = new_plot("Supply-to-output attenuation, 30 uA", "Frequency (Hz)", "Attenuation (dB)")
+    for corner, record in records.items():
+        axes.semilogx(record["frequency"], record["atten_db"], color=CORNERS[corner], label=corner)
+
+    # mark the limits
+    axes.hlines(50, 500, 2e3, label="limits", **LIMIT)
+    axes.hlines(40, 2e6, 25e6, **LIMIT)
+    axes.annotate("50 dB at 1 kHz", (1e3, 50), xytext=(0, -14), textcoords="offset points",
+                  ha="center", fontsize=8, color="dimgray")
+    axes.annotate("40 dB, 2 to 25 MHz", (7e6, 40), xytext=(0, -14), textcoords="offset points",
+                  ha="center", fontsize=8, color="dimgray")
+    axes.set_xlim(100, 25e6)
+    bottom, top = axes.get_ylim()
+    axes.set_ylim(min(bottom, 35), top)
+    axes.legend(loc="upper left")
+    save(figure, "psrr.png")
+
+
+def plot_startup(records):
+    figure, axes = new_plot("Start-up from a supply ramp, 30 uA", "Time (s)", "Output (V)")
+    axes.axhspan(REFERENCE - 0.1, REFERENCE + 0.1, color="gold", alpha=0.2, label="reference +/-100 mV")
+    axes.axhline(REFERENCE, **LIMIT)
+    for corner, record in records.items():
+        axes.plot(record["time"], record["out"], color=CORNERS[corner], label=corner)
+    axes.set_xlim(0, 0.6)
+    axes.legend(loc="lower right")
+    save(figure, "startup.png")
+
+
+def main():
+    roots = sys.argv[1:]
+    if not roots:
+        print("usage: plot_datasheet.py RUN_ROOT [RUN_ROOT ...]", file=sys.stderr)
+        return 2
+    for root in roots:
+        if not os.path.isdir(root):
+            print(f"plot_datasheet: {root}: no such folder", file=sys.stderr)
+            return 2
+
+    # Read every record before drawing, so that a missing one leaves no plot half made.
+    try:
+        gain = load(roots, "model", "servo.txt", ["frequency", "gain"], ["frequency", "gain"])
+        noise = load(roots, "model", "noise.txt", ["frequency", "density"], ["frequency", "density"])
+        sweep = load(roots, "model", "sweep.txt", ["level_vrms", "thd_pct"])
+        stair = load(roots, "model", "stair.txt", ["level_vrms", "thd_pct"])
+        psrr = load(roots, "psrr", "psrr.txt", ["frequency", "atten_db"], ["frequency"])
+        startup = load(roots, "function", "cold.txt", ["time", "out"])
+    except RecordError as error:
+        print(f"plot_datasheet: {error}", file=sys.stderr)
+        return 1
+
+    # draw the plots
+    os.makedirs(PLOT_DIR, exist_ok=True)
+    plot_gain(gain)
+    plot_noise(noise)
+    plot_thd(sweep, stair)
+    plot_psrr(psrr)
+    plot_startup(startup)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
