@@ -14,7 +14,7 @@ GDS := build/layout/koksa_core.gds
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
 .PHONY: typ corners mc test check pending gds layout drc lvs pex layout-png crossings restart levels \
-	mic-check psrr-paths noise-contributors void-check model
+	mic-check psrr-paths noise-contributors void-check model no-mic
 
 # function bench at typical, both microphone biases
 typ:
@@ -97,6 +97,12 @@ noise-contributors:
 
 void-check:
 	tests/void_check.sh
+
+# the whole circuit with only the pad on the sense node, at every corner
+no-mic:
+	for corner in $(CORNERS); do \
+	  $(SIGNOFF) sim $(BLOCKS) no_mic --corner $$corner --out build/runs/no_mic_$$corner || exit 1; \
+	done
 
 pending:
 	@echo "signoff/pending, what is not met or not built yet:"

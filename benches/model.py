@@ -23,6 +23,7 @@ STEP = 1e-6
 # the stair of benches/model/clip.spice
 CLIP_STEPS = 11
 CLIP_STEP_PERIODS = 3
+CLIP_ORDERS = (1.0, 400.0)
 
 # output levels of the model's sweep
 SWEEP_VRMS = [0.3, 0.5, 0.6, 0.7, 0.75, 0.8, 0.85, 0.9, 0.95, 1.0, 1.05, 1.1, 1.2]
@@ -95,8 +96,14 @@ def parameters(run_dir):
     rf = z_1k / model.filter_gain(1e3, f_low, f_high)
 
     # Fit the density's shape, then scale it to the transistors' noise in the band, because the fit
-    # weighs every frequency alike while the band's power sits mostly at its top.
-    white, corner = measure.noise_density_fit(noise["frequency"], noise["density"], 100.0, 10e3, f_high)
+    # weighs every frequency alike while the band's power sits mostly at its top. A servo that
+    # rings falls faster than 1/f below 1 kHz and leaves no white part to fit there, so the fit
+    # then takes 1 to 10 kHz alone.
+    try:
+        white, corner = measure.noise_density_fit(noise["frequency"], noise["density"], 100.0, 10e3, f_high)
+    except measure.RecordError as error:
+        print(f"model: {error}, fitting from 1 kHz", flush=True)
+        white, corner = measure.noise_density_fit(noise["frequency"], noise["density"], 1e3, 10e3, f_high)
     grid = np.geomspace(100.0, 10e3, 201)
     fitted = white * np.sqrt((1 + corner / grid) / (1 + (grid / f_high) ** 2))
     white *= (measure.density_rms(noise["frequency"], noise["density"], 100.0, 10e3)
@@ -108,7 +115,16 @@ def parameters(run_dir):
     level_1pct = measure.level_at_thd(levels, thd, 1.0)
     swing_pos = peaks[-1][0] - REFERENCE
     swing_neg = REFERENCE - peaks[-1][1]
-    order = model.clip_order(level_1pct, swing_pos, swing_neg)
+
+    # Take the nearest end of the order's range where no curve through these rails reaches 1 % THD
+    # at the stair's level, as on a servo fast enough to recentre the output while it clips. The
+    # model's own 1 % level is printed beside the transistors', so the difference shows.
+    try:
+        order = model.clip_order(level_1pct, swing_pos, swing_neg, CLIP_ORDERS[0], CLIP_ORDERS[1])
+    except model.ModelError as error:
+        hardest = model.curve_level_at_thd(swing_pos, swing_neg, CLIP_ORDERS[1])
+        order = CLIP_ORDERS[1] if level_1pct > hardest else CLIP_ORDERS[0]
+        print(f"model: {error}; clip order set to {order:g}", flush=True)
 
     return {
         "rf_ohm": rf,

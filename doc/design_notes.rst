@@ -261,3 +261,44 @@ The core's block benches stopped on the extraction
    every stepping method met a singular matrix and the integrator preset found nothing, and at
    ss_bcs ngspice ran past its 30 minute limit. core_loop_break and core_closed_loop now set
    ``rshunt=1e14``, and every crossing reads 69.2 to 74.7° of phase margin.
+
+Model and its bench
+-------------------
+
+The clip stair started on a false offset
+   The first stair in benches/model/clip.spice played a cosine, so that the servo would see no
+   onset. The transient's operating point, however, took the cosine's peak at time zero as a DC
+   level across the electret capacitor, and every later sample swung about that level less the
+   peak. The output sat 0.58 V below vref in the first step and clipped on one side only, so its
+   THD read 18 % at 0.57 Vrms. The stair now plays a sine, whose operating point sees 0 V, and
+   steps its level at the sine's zero crossings. The first step then sits 4.8 mV below vref and
+   THD reaches 1 % at 868 mVrms at tt, where the recorded level runs put it.
+
+A clip fitted to an overdriven tone came out lopsided
+   A fit of the clip curve to one tone at 1.2 Vrms of drive read 1.54 V above vref and 1.19 V
+   below it, but the curve missed the record by 98 mVrms. Deep clipping lost regulation at the
+   sense node and moved the output's mean up by 123 mV within five periods, so no memoryless
+   curve fits it. The bench now reads the rails from the stair's last step (1.3 Vrms of drive)
+   and sets the curve's sharpness so that the curve reaches 1 % THD at the level where the
+   stair does, which is the figure the dynamic range needs.
+
+C_int at a tenth does not move the low corner past 80 Hz
+   The plan had the low_corner row catch C_int at a tenth of its value. With the patch the
+   servo's crossover moves up against the two poles of its input filter (30 to 54 Hz), the loop
+   rings, and the closed-loop response peaks instead of moving its -3 dB point tenfold. The low
+   corner reads 21.4 to 34.9 Hz over the three corners and both biases, which meets the 80 Hz
+   limit, while the servo's phase margin falls to 24.7 to 35.4°. The fault therefore names
+   servo_margin. The model's f_L still moves with it (Recorded runs, The model and the C_int fault).
+
+The noise fit found no white part on a ringing servo
+   On the circuit with C_int at a tenth, the output density falls faster than 1/f from 100 Hz
+   to 1 kHz, and the fit of white plus 1/f over 100 Hz to 10 kHz returned a negative white
+   power, so the model bench stopped. The bench now fits 1 to 10 kHz alone when the full band
+   gives no white part, and still scales the fitted density to the transistors' noise over
+   100 Hz to 10 kHz. Runs of the design as drawn never take that branch.
+
+The model's record ended one step short
+   The model's driver writes every step from settle_s up to, but not including, settle_s plus
+   record_s, while the THD and tone measurements read whole periods back from the record's
+   end. Ten periods asked for 10 ms and found 9.999 ms. The model bench now asks the driver for
+   a step and a half more than it reads.

@@ -442,3 +442,60 @@ and fails at the end), and the rest of it at ff_hot by hand with the same comman
    row bass_dc_mismatch, met on the schematic: 10.858 mV (at most 50) at ff_hot imic=30u sample 20; 30 values from 0.382 to 10.858
    row vowel_dc, met on the schematic: 3.28 mV (at most 50) at ff_hot imic=30u
    row vowel_dc_mismatch, met on the schematic: 10.474 mV (at most 50) at ff_hot imic=30u sample 12; 30 values from 0.006 to 10.474
+
+Without a microphone
+--------------------
+
+With only the 5 pF pad on the sense node, the servo turns the cancellation source off (ctl
+0.24 to 0.38 V below vdd), the output settles within 2.8 mV of vref, and the fast loop keeps
+56.3° of phase margin at ff_hot (59.4° at tt, 62.0° at ss_cold) with its crossover at 356 to
+469 kHz. From a supply ramp at 0 V the output ends within 0.5 mV of vref. The run simulates
+the extracted core.
+
+``make no-mic`` (its three runs were made one corner at a time with these commands)::
+
+   signoff sim benches/blocks/corners.toml no_mic --corner ff_hot --out build/nomic_ff
+   no_mic ff_hot: sense_err_mv=-0.39782, out_err_mv=-2.7607, ctl_below_vdd=0.24013, ugf_hz=4.6859e+05, loop_phase=-123.72, pm_deg=56.282, ugf_khz=468.59, out_end=1.1995, start_err_mv=-0.502
+   signoff sim benches/blocks/corners.toml no_mic --corner tt --out build/nomic_tt
+   no_mic tt: sense_err_mv=-0.23098, out_err_mv=-2.2073, ctl_below_vdd=0.37714, ugf_hz=4.089e+05, loop_phase=-120.63, pm_deg=59.369, ugf_khz=408.9, out_end=1.1998, start_err_mv=-0.232
+   signoff sim benches/blocks/corners.toml no_mic --corner ss_cold --out build/nomic_ss
+   no_mic ss_cold: sense_err_mv=-0.17979, out_err_mv=-0.18254, ctl_below_vdd=0.23915, ugf_hz=3.5604e+05, loop_phase=-117.95, pm_deg=62.045, ugf_khz=356.04, out_end=1.1998, start_err_mv=-0.18
+
+The model and the C_int fault
+-----------------------------
+
+tests/faults/cint_tenth.patch leaves C_int at a tenth of its value. In a copy of the project
+with the patch applied, the model bench at tt reads f_L of 25.7 Hz (15 µA) and 27.3 Hz
+(30 µA), against 7.13 Hz and 7.61 Hz without it. The servo rings at its input filter's poles,
+so its noise rises from 21 to 23 µVrms to 63 to 70 µVrms and the dynamic range falls to 82.0 dB.
+The stair then reaches 1 % THD at 883 to 884 mVrms, just above the hardest clip curve through
+its rails, and the bench takes the curve's highest order. The low_corner row stays met with
+the patch (21.4 to 34.9 Hz over the corners), and the servo_margin row catches it (Design
+notes, C_int at a tenth does not move the low corner past 80 Hz).
+
+Without the patch, at tt::
+
+   signoff sim signoff/koksa.toml model --corner tt --at imic=15u,30u -j 2 --out build/m_tt
+   model tt imic=15u: err_db=0.0063536, dr_db=92.234, out_transistors_mv=424.04, out_model_mv=423.73, rf_kohm=199.04, f_low_hz=7.1338, f_high_khz=21.571, swing_pos_mv=1543.9, swing_neg_mv=1198.7, clip_order=40.418, noise_white_nvrthz=170.87, noise_corner_hz=1362.5, level_1pct_mvrms=871.65, level_1pct_transistors_mvrms=868.74, vn_model_uvrms=21.313, vn_transistors_uvrms=21.209
+   model tt imic=30u: err_db=0.003784, dr_db=91.457, out_transistors_mv=424.21, out_model_mv=424.03, rf_kohm=199.04, f_low_hz=7.6147, f_high_khz=21.197, swing_pos_mv=1542.3, swing_neg_mv=1198.6, clip_order=39.652, noise_white_nvrthz=178.24, noise_corner_hz=1703.1, level_1pct_mvrms=871.2, level_1pct_transistors_mvrms=868.35, vn_model_uvrms=23.295, vn_transistors_uvrms=23.183
+
+With the patch, in a copy of the project::
+
+   patch -p1 < tests/faults/cint_tenth.patch
+   signoff sim signoff/koksa.toml model --corner tt --at imic=15u,30u -j 2
+   model tt imic=15u: err_db=0.0057968, dr_db=82.966, out_transistors_mv=424.01, out_model_mv=423.73, rf_kohm=199.11, f_low_hz=25.692, f_high_khz=21.571, swing_pos_mv=1542.9, swing_neg_mv=1198.6, clip_order=400, noise_white_nvrthz=228.6, noise_corner_hz=14614, level_1pct_mvrms=886.11, level_1pct_transistors_mvrms=882.97, vn_model_uvrms=62.982, vn_transistors_uvrms=62.665
+   model tt imic=30u: err_db=0.0034822, dr_db=82.028, out_transistors_mv=424.2, out_model_mv=424.03, rf_kohm=199.12, f_low_hz=27.272, f_high_khz=21.197, swing_pos_mv=1541.9, swing_neg_mv=1198.6, clip_order=400, noise_white_nvrthz=227.13, noise_corner_hz=18913, level_1pct_mvrms=886.09, level_1pct_transistors_mvrms=884.02, vn_model_uvrms=70.156, vn_transistors_uvrms=69.799
+   row dynamic_range, missed on the schematic: 82.0281 dB (at least 83) at tt imic=30u; 2 values from 82.028 to 82.966, 2 outside
+   row model_match, met on the schematic: 0.00579683 dB (at most 0.5) at tt imic=15u; 2 values from 0.0034822 to 0.0057968
+
+The servo bench in the same copy, at every corner (row lines)::
+
+   signoff sim signoff/koksa.toml servo --corner tt --at imic=15u,30u
+   row low_corner, met on the schematic: 27.29881 Hz (at most 80) at tt imic=30u; 2 values from 25.718 to 27.299
+   row servo_margin, missed on the schematic: 27.3446 deg (at least 50) at tt imic=30u; 2 values from 27.345 to 30.187, 2 outside
+   signoff sim signoff/koksa.toml servo --corner ff_hot --at imic=15u,30u
+   row low_corner, met on the schematic: 34.89095 Hz (at most 80) at ff_hot imic=30u; 2 values from 32.551 to 34.891
+   row servo_margin, missed on the schematic: 32.1743 deg (at least 50) at ff_hot imic=30u; 2 values from 32.174 to 35.439, 2 outside
+   signoff sim signoff/koksa.toml servo --corner ss_cold --at imic=15u,30u --out build/ss
+   row low_corner, met on the schematic: 22.56479 Hz (at most 80) at ss_cold imic=30u; 2 values from 21.382 to 22.565
+   row servo_margin, missed on the schematic: 24.6754 deg (at least 50) at ss_cold imic=30u; 2 values from 24.675 to 27.247, 2 outside

@@ -1,0 +1,53 @@
+KOKSA without a microphone, only the pad on the sense node
+.include ip/koksa.spice
+
+vsupply vdd 0 dc {vdd} pwl(0 {vdd} 1 {vdd})
+.csparam supply={vdd}
+vreference vref_in 0 1.2
+rreference vref_in vref 1k
+cload out 0 100p
+cpad mic 0 5p
+
+* blocks as the top level joins them, opened between the pad and the sense input
+xcore vdd 0 vref mic sense out ctl iop icas vdd koksa_core
+xota vdd 0 vref out mic ctl itail iboost koksa_ota
+xbias vdd 0 iop icas itail iboost koksa_bias
+cw_vref vref 0 30f
+cw_mic mic 0 40f
+cw_out_ota out 0 20f
+cw_ctl ctl vdd 15f
+vprobe sense mic dc 0 ac 0
+iprobe 0 sense dc 0 ac 0
+
+.options method=gear reltol=1e-4 abstol=1e-14 rshunt=1e14 gmin=1e-15
+.include benches/optran.spice
+.control
+op
+let sense_err_mv = 1000*(v(mic) - v(vref))
+let out_err_mv = 1000*(v(out) - v(vref))
+let ctl_below_vdd = v(vdd) - v(ctl)
+echo "sense_err_mv = $&sense_err_mv"
+echo "out_err_mv = $&out_err_mv"
+echo "ctl_below_vdd = $&ctl_below_vdd"
+set probe_driver = mic
+set probe_load = sense
+set tian_start = 100
+set tian_stop = 100meg
+.endc
+.include benches/tian.spice
+.control
+meas ac ugf_hz when loop_db=0 fall=1
+meas ac loop_phase find loop_phase_deg at=ugf_hz
+let pm_deg = 180 + loop_phase
+let ugf_khz = ugf_hz/1000
+echo "pm_deg = $&pm_deg"
+echo "ugf_khz = $&ugf_khz"
+
+* start again from a supply ramp at 0 V
+alter @vsupply[pwl] = [ 0 0 1m $&supply ]
+tran 50u 0.6 0 100u
+meas tran out_end avg v(out) from=0.58 to=0.6
+let start_err_mv = 1000*(out_end - 1.2)
+echo "start_err_mv = $&start_err_mv"
+.endc
+.end

@@ -1,0 +1,220 @@
+KOKSA datasheet
+===============
+
+KOKSA is a current-mode preamplifier for a JFET-buffered electret microphone, a hard macro in
+IHP SG13G2 for a 2.6 to 3.0 V supply and 0 to 70 °C. You connect the microphone buffer's drain
+to the mic pad, which KOKSA holds at the 1.2 V reference. A two-stage op-amp turns the
+buffer's signal current into the output through 200 kΩ in parallel with 40 pF, so the gain
+from the buffer's source voltage is Rf/Rs, 20 dB with the bench microphone's 20 kΩ source
+resistor, up to a corner near 20 kHz. A slow servo cancels the buffer's 15 to 30 µA of DC
+current with a PMOS current source, so the output sits at the reference and the feedback
+resistor carries signal only. The servo sets the low corner, 6 to 10 Hz. Because the
+buffer's source voltage is not amplified directly, its poor supply rejection does not reach
+the output (Baker and Sarpeshkar, "A Low-Power High-PSRR Current-Mode Microphone
+Preamplifier", Sections III and IV).
+
+Block diagram
+-------------
+
+::
+
+    vdd ──────┬───────────────────────────┬──────────────────────────────
+              │ C_int 100 pF              │
+              │                     koksa_cancel
+    vref ──┐  │ ctl                 R_deg 18 kΩ ─ M_c ─ M_cas
+           ├─ koksa_ota ──────────── gate of M_c  │ cancels I_mic
+    out ───┘  servo, 6 to 10 Hz,                  │
+              boost on lost regulation at sense   ▼
+    mic (JFET drain) ─────────────── sense ───────┴──┬── Rf ∥ Cf ──┐
+                                                     │             │
+                                       vref ── (+) koksa_opamp (−) ┘
+                                                      └─────────────── out ── 100 pF
+    koksa_bias: beta multiplier with start-up, filtered bias lines to the op-amp and the servo
+
+The drawn core holds the op-amp, its feedback network and the cancellation source (492.2 ×
+317.1 µm). The servo OTA and the bias are schematics with estimated wire loads.
+
+Ports
+-----
+
+======  ======  ================================================================
+Port    Kind    Description
+======  ======  ================================================================
+vdd     supply  2.6 to 3.0 V
+vss     ground  0 V, substrate
+vref    input   1.2 V reference from the platform, drives gates only
+mic     analog  sense node, connects to the microphone buffer's drain
+out     output  vref plus the signal current times Rf, drives 100 pF
+======  ======  ================================================================
+
+Operating conditions
+--------------------
+
+=========================  =====================================================
+Condition                  Range
+=========================  =====================================================
+Supply vdd                 2.6 to 3.0 V
+Temperature                0 to 70 °C
+Reference vref             1.2 V, characterised through a 1 kΩ source
+Microphone bias current    15 to 30 µA DC into the mic pad
+Microphone drain voltage   held at vref by the fast loop
+Microphone source          JFET buffer with a 20 kΩ source resistor (gain Rf/Rs)
+Load on out                100 pF
+=========================  =====================================================
+
+Only vref = 1.2 V was simulated. Every figure below holds at the corners tt (2.8 V, 27 °C),
+ss_cold (slow transistors, 2.6 V, 0 °C, resistors and capacitors at their high extreme) and
+ff_hot (fast transistors, 3.0 V, 70 °C, low extreme), at 15 and 30 µA.
+
+Electrical characteristics
+--------------------------
+
+The figures come from sign-off run S3, ``signoff run signoff/koksa.toml`` within ``.ci/run``
+on a clean clone of commit 06eb0de. Transistor figures simulate the extracted core with the
+schematics of the servo OTA and the bias. Model figures come from the real-number model, whose
+parameters the same run took from block simulations at each corner and bias. Typical is tt at
+30 µA. The range spans every corner and both biases.
+
+=========================================  ===========  =====================  ==============  ==========
+Parameter                                  Typical      Range                  Limit           Source
+=========================================  ===========  =====================  ==============  ==========
+Gain at 1 kHz from the source voltage      19.95 dB     19.11 to 20.74 dB      18 to 22 dB     extracted
+Low corner (-3 dB)                         7.63 Hz      5.88 to 9.77 Hz        at most 80 Hz   extracted
+Upper corner (-3 dB, fast loop)            21.2 kHz     17.4 to 26.9 kHz                       extracted
+THD at 1 kHz, 310 mVrms out                0.00015 %    at most 0.00025 %      at most 1 %     extracted
+Output level at 1 % THD, 1 kHz             868 mVrms    867.5 to 869.1 mVrms                   extracted
+Output noise, 100 Hz to 10 kHz             23.2 µVrms   20.7 to 24.4 µVrms     at most 30 µV   extracted
+Dynamic range at 1 % THD                   91.5 dB      91.0 to 92.4 dB        at least 83 dB  model
+Supply attenuation at 1 kHz                56.4 dB      55.9 to 57.5 dB        at least 50 dB  extracted
+Supply attenuation, 2 to 25 MHz (least)    56.8 dB      56.1 to 57.3 dB        at least 40 dB  extracted
+Fast-loop phase margin                     71.6°        69.3 to 72.9°          at least 50°    extracted
+Servo phase margin                         73.1°        72.1 to 76.3°          at least 50°    extracted
+Output DC error, 30 mismatch samples       7.3 mV       at most 8.2 mV         at most 100 mV  extracted
+Output DC error after start-up from 0 V    3.8 mV       0.6 to 3.8 mV          at most 100 mV  extracted
+Settling into 100 mV after start-up        231 ms       180 to 276 ms                          extracted
+Power less the microphone current (tt)     103.2 µW     103.2 µW               at most 200 µW  extracted
+Model against transistors, 1 kHz           0.004 dB     at most 0.007 dB       at most 0.5 dB  model
+=========================================  ===========  =====================  ==============  ==========
+
+The output level at 1 % THD is read by the model bench on the transistors' stair of tones, and
+the upper corner on the fast loop's transimpedance. The typical DC error with mismatch is the
+worst of the 30 samples at tt and 30 µA. Under a 300 mVrms tone at 100 Hz, at 10 kHz or with a
+lopsided 100 Hz signal, the output DC stays within 3.9 mV of the reference (run S3).
+
+Main curves
+-----------
+
+The curves are drawn by ``python3 tools/plot_datasheet.py`` from the records of run S3, at 30 µA.
+
+.. image:: plots/gain.png
+
+Gain from the buffer's source voltage to the output, from the model bench's AC analysis of
+the whole circuit with the bench microphone (extracted core, run S3). The servo's loop lifts
+the response 1.6 to 1.8 dB above its 1 kHz gain at 20 to 35 Hz, which the model's first-order
+high-pass does not show. Above 20 kHz the fast loop's own roll-off takes over.
+
+.. image:: plots/noise.png
+
+Output noise density by ``.noise`` with the noiseless linear microphone (extracted core, run S3).
+The density falls from 0.97 to 1.37 µV/√Hz at 100 Hz to 250 to 260 nV/√Hz at 1 kHz and about
+190 nV/√Hz at 10 kHz. The cancellation source's degeneration resistor and the servo's OTA are
+the largest contributors (Recorded runs, Largest noise contributors at ff_hot).
+
+.. image:: plots/thd.png
+
+THD at 1 kHz against output level. The lines are the model's sweep, and the circles are the
+transistors' stair from which the model takes its clip curve (extracted core, run S3). The
+output clips hard on the ground rail, so THD rises from under 0.01 % at 0.80 Vrms to 1 % at
+0.87 Vrms. The model's soft curve reads 2 to 12 times more THD than the transistors from 0.75
+to 0.84 Vrms and agrees within 15 % from 0.86 Vrms up, and its floor below 0.7 Vrms is its own
+noise.
+
+.. image:: plots/psrr.png
+
+Supply-to-output attenuation with the bench microphone (extracted core, run S3). It stays at
+55.3 dB or more from 100 Hz to 25 MHz at every corner, and rises to 66 to 74 dB near 150 kHz.
+
+.. image:: plots/startup.png
+
+Output from a supply ramp at 0 V in 1 ms with the bench microphone (extracted core, run S3).
+The output runs to the upper rail while the servo charges C_int, then slews to the
+reference and enters the 100 mV band after 180 to 276 ms.
+
+.. image:: koksa_core_layout.png
+
+The drawn core, 492.2 × 317.1 µm (156,089 µm²), drawn by layout/koksa_core.py.
+
+Application notes
+-----------------
+
+Connecting the microphone
+   Connect the buffer's drain straight to the mic pad. The servo needs the buffer's DC
+   current, so no coupling capacitor may sit in between. The buffer's source resistor sets the
+   gain (Rf/Rs), and its bias current must lie within 15 to 30 µA. The fast loop's margin was
+   simulated with the bench microphone (160 pF gate to source, 120 pF gate to drain, about 1 nF
+   at the gate) and 5 pF of pad and trace, so keep the route from the capsule to the pad short.
+
+Driving the reference
+   vref drives gates only and draws no DC current. Its source impedance and its noise appear
+   at the output, because the op-amp's non-inverting input sits on vref. The bench's 1 kΩ
+   source adds 0.89 to 0.91 µVrms to the output over 100 Hz to 10 kHz, about 2.2 times its
+   own noise (run S3), so a reference must stay well below 5 nV/√Hz to leave the noise figure
+   unchanged.
+
+Without a microphone
+   With only the pad on the mic node, the servo turns the cancellation source off and the
+   output settles at the reference. The fast loop keeps 56.3 to 62.0° of phase margin over the
+   three corners, and a start from a supply ramp ends within 0.5 mV of vref (Recorded runs,
+   Without a microphone, extracted core).
+
+Start-up and overload
+   At power-up the output first runs to the upper rail while the servo charges, then slews to
+   the reference, within 100 mV after 180 to 276 ms at 30 µA (run S3). A burst 6 dB above the 1 % THD level recovers to within 10 mV of
+   vref in 41 to 135 ms (Recorded runs, Recovery from a burst, extracted core).
+
+Real-number model
+-----------------
+
+model/koksa.sv is a SystemVerilog real-number model for system simulation. It samples every
+``step_s`` and computes the output as vref plus the clip curve of the low-passed, high-passed
+source voltage times Rf/Rs, with a fixed-seed white and 1/f noise source added ahead of the
+low-pass. Its ports are real: ``vdd``, ``vref``, ``v_source`` (the buffer's source voltage,
+signal part) and ``out``. Below ``vdd_on_v`` the output is 0 V.
+
+==================  =====  ==================================================================
+Parameter           Unit   Meaning
+==================  =====  ==================================================================
+rf_ohm              Ω      transimpedance, from the fast loop's response at 1 kHz
+rs_ohm              Ω      buffer's source resistor (20 kΩ on the bench)
+f_low_hz            Hz     servo's -3 dB corner, from the whole circuit's response
+f_high_hz           Hz     upper -3 dB corner, from the fast loop's response
+swing_pos_v         V      output rail above vref, from a clipped transistor run
+swing_neg_v         V      output rail below vref, from the same run
+clip_order                 sharpness of the clip curve, set for the transistors' 1 % THD level
+noise_white_vrthz   V/√Hz  white output density, fitted to ``.noise``
+noise_corner_hz     Hz     1/f corner, fitted to ``.noise``
+noise_seed                 seed of the noise source
+step_s              s      sample step (1 µs)
+vdd_on_v            V      supply below which the model is off (2.0 V)
+==================  =====  ==================================================================
+
+The model bench (``benches/model.py``) took these parameters in run S3 at 30 µA:
+
+==================  ==========  ==========  ==========
+Parameter           tt          ss_cold     ff_hot
+==================  ==========  ==========  ==========
+rf_ohm              199.0 kΩ    218.0 kΩ    180.6 kΩ
+f_low_hz            7.61        6.23        9.75
+f_high_hz           21.2 k      17.4 k      26.4 k
+swing_pos_v         1.542       1.354       1.728
+swing_neg_v         1.199       1.199       1.198
+clip_order          39.7        37.7        42.0
+noise_white_vrthz   178 n       184 n       174 n
+noise_corner_hz     1703        1383        2244
+==================  ==========  ==========  ==========
+
+With them the model's 1 kHz amplitude lies within 0.007 dB of the transistors', its 1 % THD
+level within 0.4 % and its noise within 0.6 %.
+
+``make model`` runs the model's self-checking testbench in Icarus Verilog (gain, both corners,
+clip level, noise level and repeatability, start from reset without X, Z or NaN).
