@@ -21,7 +21,7 @@ KOKSA is a current-mode preamplifier for a JFET-buffered electret microphone, a 
 
 ## Results
 
-Every figure below comes from run S3, the `signoff run signoff/koksa.toml` inside `.ci/run` on a clean clone of commit 06eb0de on 2026-12-24. The core (op-amp, feedback network, cancellation source) is simulated from its extraction, and the servo OTA and the bias from their schematics with estimated wire loads. The model rows come from the real-number model, whose parameters the same run took from block simulations at each corner and bias. The corners are tt (2.8 V, 27 °C), ss_cold (ss, 2.6 V, 0 °C, resistors and capacitors at wcs) and ff_hot (ff, 3.0 V, 70 °C, bcs), each at microphone bias 15 and 30 µA. The worst value over corners and biases is shown, with where it occurred. Every row of S3 is met and all three planted circuit faults are caught. Its verdict was SIGNOFF FAIL for one reason: signoff/pending still listed model_match, which the run met, and a pending row under which nothing fails is an error. That row was then removed. The same run of `signoff run signoff/koksa_core.toml` ends SIGNOFF PASS, with zero DRC errors, an LVS match and the core's phase margin met on the extraction. doc/datasheet.rst gives the typical figures and the main curves of S3.
+Every figure below comes from run S3, the `signoff run signoff/koksa.toml` inside `.ci/run` on a clean clone of commit 06eb0de on 2026-12-24. The core (op-amp, feedback network, cancellation source) is simulated from its extraction, and the servo OTA and the bias from their schematics with estimated wire loads. The model rows come from the real-number model, whose parameters the same run took from block simulations at each corner and bias. The corners are tt (2.8 V, 27 °C), ss_cold (ss, 2.6 V, 0 °C, resistors and capacitors at wcs) and ff_hot (ff, 3.0 V, 70 °C, bcs), each at microphone bias 15 and 30 µA. The worst value over corners and biases is shown, with where it occurred. Every row of S3 is met and all three planted circuit faults are caught. Its verdict was SIGNOFF FAIL for one reason: signoff/pending still listed model_match, which the run met, and a pending row under which nothing fails is an error. That row was then removed, and run S4, the same `.ci/run` on a clean clone of commit a99900f, gave the same value for every row at every corner, bias and sample, and ends SIGNOFF PASS (wall time 1419 s). In both runs `signoff run signoff/koksa_core.toml` ends SIGNOFF PASS, with zero DRC errors, an LVS match and the core's phase margin met on the extraction. doc/datasheet.rst gives the typical figures and the main curves of S3.
 
 | row | limit | worst | where | source | run |
 |---|---|---|---|---|---|
