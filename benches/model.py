@@ -72,16 +72,6 @@ def simulate(name, run_dir, header, netlist, top):
             raise BenchError(f"{name}: {line.strip()}")
 
 
-def read_echo(run_dir, name, key):
-    """Read a value that a deck echoed as key = number."""
-    with open(os.path.join(run_dir, f"{name}.log")) as handle:
-        for line in handle:
-            field, equals, text = line.partition("=")
-            if equals and field.strip() == key:
-                return float(text)
-    raise BenchError(f"{name}.log prints no {key}")
-
-
 def parameters(run_dir):
     """Model parameters from the block simulations."""
     fast = measure.read_record(os.path.join(run_dir, "fast.txt"), ["z_ohm"])
@@ -106,8 +96,8 @@ def parameters(run_dir):
         white, corner = measure.noise_density_fit(noise["frequency"], noise["density"], 1e3, 10e3, f_high)
     grid = np.geomspace(100.0, 10e3, 201)
     fitted = white * np.sqrt((1 + corner / grid) / (1 + (grid / f_high) ** 2))
-    white *= (measure.density_rms(noise["frequency"], noise["density"], 100.0, 10e3)
-              / measure.density_rms(grid, fitted, 100.0, 10e3))
+    transistor_noise = measure.density_rms(noise["frequency"], noise["density"], 100.0, 10e3)
+    white *= transistor_noise / measure.density_rms(grid, fitted, 100.0, 10e3)
 
     # clip curve, from the stair's steps and the rails that its last step reaches
     levels, thd, peaks = model.step_levels(clip["time"], clip["out"], 1e3, CLIP_STEP_PERIODS, CLIP_STEPS)
@@ -136,7 +126,7 @@ def parameters(run_dir):
         "clip_order": order,
         "noise_white_vrthz": white,
         "noise_corner_hz": corner,
-    }, level_1pct
+    }, level_1pct, transistor_noise
 
 
 def write_table(path, levels, thd):
@@ -163,7 +153,7 @@ def main():
         top = write_top(run_dir)
         for name in DECKS:
             simulate(name, run_dir, header, netlist, top)
-        values, transistor_1pct = parameters(run_dir)
+        values, transistor_1pct, transistor_noise = parameters(run_dir)
         source_v, out_v = transistor_tone(run_dir)
         driver = model.Driver(os.path.join(ROOT, "model"), run_dir, values, STEP)
 
@@ -181,9 +171,6 @@ def main():
         print("model: recording noise", flush=True)
         noise_v = driver.noise_rms(100.0, 10e3)
         dr_db = measure.dynamic_range_db(level_1pct, noise_v)
-
-        noise = measure.read_record(os.path.join(run_dir, "noise.txt"), ["density"])
-        transistor_noise = measure.density_rms(noise["frequency"], noise["density"], 100.0, 10e3)
     except (BenchError, measure.RecordError, model.ModelError, OSError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1

@@ -367,3 +367,13 @@ def test_dynamic_range_and_its_swap():
         measure.dynamic_range_db(0.85, 0.0)
     with pytest.raises(measure.RecordError, match="not positive"):
         measure.dynamic_range_db(-0.85, 20e-6)
+
+
+def test_short_table_reads_with_a_lower_row_bound(tmp_path):
+    path = tmp_path / "sweep.txt"
+    path.write_text("level_vrms thd_pct\n0.8 0.01\n0.9 2.0\n")
+    with pytest.raises(measure.RecordError, match="only 2 rows"):
+        measure.read_record(str(path), ["thd_pct"])
+    table = measure.read_record(str(path), ["thd_pct"], min_rows=2)
+    assert list(table["level_vrms"]) == [0.8, 0.9]
+    assert list(table["thd_pct"]) == [0.01, 2.0]

@@ -12,7 +12,7 @@ class RecordError(Exception):
     pass
 
 
-def read_record(path, columns):
+def read_record(path, columns, min_rows=16):
     """Read an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
     if not os.path.isfile(path):
         raise RecordError(f"{path}: no such record")
@@ -32,7 +32,7 @@ def read_record(path, columns):
     missing = [name for name in columns if name not in header]
     if missing:
         raise RecordError(f"{path}: no column {', '.join(missing)} (has {' '.join(header)})")
-    if len(rows) < 16:
+    if len(rows) < min_rows:
         raise RecordError(f"{path}: only {len(rows)} rows")
     data = np.array(rows)
     if not np.all(np.isfinite(data)):

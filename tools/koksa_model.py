@@ -162,7 +162,7 @@ class Driver:
         self.count = 0
 
     def run(self, tone_v, tone_hz, settle_s, record_s):
-        """Record the model's output; returns (time, out)."""
+        """Record the model's output; returns the record's path."""
         self.count += 1
         name = f"model_{self.count:02d}"
         binary = os.path.join(self.run_dir, f"{name}.vvp")
@@ -184,25 +184,20 @@ class Driver:
             if subprocess.run(["vvp", "-n", binary, f"+record={record}"], stdout=log,
                               stderr=subprocess.STDOUT).returncode != 0:
                 raise ModelError(f"vvp failed, see {name}.log")
-        data = measure.read_record(record, ["out"])
-        return data["time"], data["out"]
+        return record
 
     def tone_amplitude(self, tone_v, tone_hz, settle_s=0.2, periods=10):
         """Peak of the output's fundamental."""
-        time, out = self.run(tone_v, tone_hz, settle_s, periods / tone_hz)
-        _, amplitudes = measure.fit_tone(time, out, tone_hz, periods)
+        data = measure.read_record(self.run(tone_v, tone_hz, settle_s, periods / tone_hz), ["out"])
+        _, amplitudes = measure.fit_tone(data["time"], data["out"], tone_hz, periods)
         return abs(amplitudes[0])
 
     def level_sweep(self, tones_v, tone_hz, settle_s=0.2, periods=10):
         """Output rms and THD in percent for each source amplitude."""
-        levels, thd = [], []
-        for tone_v in tones_v:
-            time, out = self.run(tone_v, tone_hz, settle_s, periods / tone_hz)
-            levels.append(measure.tone_rms(time, out, tone_hz, periods))
-            thd.append(measure.thd_pct(time, out, tone_hz, periods))
-        return levels, thd
+        records = [self.run(tone_v, tone_hz, settle_s, periods / tone_hz) for tone_v in tones_v]
+        return measure.thd_sweep(records, tone_hz, periods)
 
     def noise_rms(self, f_low, f_high, settle_s=0.2, record_s=0.5):
         """Output noise in a band, from a record without a tone."""
-        time, out = self.run(0.0, 1e3, settle_s, record_s)
-        return measure.record_noise_rms(time, out, f_low, f_high)
+        data = measure.read_record(self.run(0.0, 1e3, settle_s, record_s), ["out"])
+        return measure.record_noise_rms(data["time"], data["out"], f_low, f_high)

@@ -14,15 +14,14 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "tools"))
+
+from koksa_measure import RecordError, read_record  # noqa: E402
 PLOT_DIR = os.path.join(ROOT, "doc", "plots")
 BIAS = "30u"
 REFERENCE = 1.2
 CORNERS = {"tt": "black", "ss_cold": "tab:blue", "ff_hot": "tab:red"}
 LIMIT = {"color": "dimgray", "linestyle": "--", "linewidth": 1.2}
-
-
-class RecordError(Exception):
-    pass
 
 
 def find_record(roots, bench, corner, name):
@@ -34,47 +33,12 @@ def find_record(roots, bench, corner, name):
     raise RecordError(f"{relative}: not found under {', '.join(roots)}")
 
 
-def read_record(path, columns):
-    print(f"reading {path}", flush=True)
-    try:
-        with open(path) as handle:
-            lines = handle.read().splitlines()
-    except OSError as error:
-        raise RecordError(f"{path}: {error.strerror}") from None
-    if not lines:
-        raise RecordError(f"{path}: empty")
-
-    # parse the header and the rows
-    header = lines[0].split()
-    rows = []
-    for number, line in enumerate(lines[1:], start=2):
-        fields = line.split()
-        if not fields:
-            continue
-        if len(fields) != len(header):
-            raise RecordError(f"{path}:{number}: {len(fields)} fields, header has {len(header)}")
-        try:
-            rows.append([float(field) for field in fields])
-        except ValueError:
-            raise RecordError(f"{path}:{number}: not a number: {line.strip()}") from None
-
-    # check the columns and values
-    missing = [name for name in columns if name not in header]
-    if missing:
-        raise RecordError(f"{path}: no column {', '.join(missing)} (has {' '.join(header)})")
-    if len(rows) < 2:
-        raise RecordError(f"{path}: only {len(rows)} rows")
-    data = np.array(rows)
-    if not np.all(np.isfinite(data)):
-        raise RecordError(f"{path}: non-finite value")
-    return {name: data[:, header.index(name)] for name in header}
-
-
 def load(roots, bench, name, columns, positive=()):
     records = {}
     for corner in CORNERS:
         path = find_record(roots, bench, corner, name)
-        records[corner] = read_record(path, columns)
+        print(f"reading {path}", flush=True)
+        records[corner] = read_record(path, columns, min_rows=2)
 
         # check the columns that go on a log axis
         for column in positive:
