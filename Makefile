@@ -17,18 +17,18 @@ KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 	mic-check psrr-paths noise-contributors void-check model no-mic
 
 # function bench at typical, both microphone biases
-typ:
+typ: $(GDS)
 	$(SIGNOFF) sim $(CONFIG) function --corner tt --at $(BIASES)
 
 # function bench at every corner
-corners:
+corners: $(GDS)
 	for corner in $(CORNERS); do \
 	  $(SIGNOFF) sim $(CONFIG) function --corner $$corner --at $(BIASES) || exit 1; \
 	done
 
 # settled output DC with 30 mismatch samples at every corner, then supply rejection,
 # fast-loop margin and the output DC under loud bass and a lopsided signal at the extremes
-mc:
+mc: $(GDS)
 	status=0; \
 	for corner in $(CORNERS); do \
 	  $(SIGNOFF) sim $(CONFIG) dc --corner $$corner --samples 30 --at $(BIASES) -j $(JOBS) --out build/runs/mc/dc_$$corner || status=1; \
@@ -40,27 +40,30 @@ mc:
 	done; \
 	exit $$status
 
-# draw the core
+# draw the core, always anew, and only when missing or older than its script for the targets that simulate it
 gds:
 	mkdir -p build/layout
 	$(KLAYOUT) -r layout/koksa_core.py
 
+$(GDS): layout/koksa_core.py layout/draw.py
+	@$(MAKE) --no-print-directory gds
+
 # draw the core, then check and extract it
-layout: gds
+layout: $(GDS)
 	$(MAKE) --no-print-directory drc lvs pex
 
-drc:
+drc: $(GDS)
 	$(SIGNOFF) run $(CORE) --only drc --out build/signoff/koksa_core.drc
 	$(PYTHON) tools/check_lu_b.py $(GDS)
 	$(PYTHON) tools/check_wide_spacing.py $(GDS)
 
-lvs:
+lvs: $(GDS)
 	$(SIGNOFF) run $(CORE) --only lvs --out build/signoff/koksa_core.lvs
 
-pex:
+pex: $(GDS)
 	$(SIGNOFF) run $(CORE) --only pex --out build/signoff/koksa_core.pex
 
-layout-png: gds
+layout-png: $(GDS)
 	$(KLAYOUT) -r layout/plot_layout.py
 
 test:
@@ -74,24 +77,24 @@ model:
 	$(VVP) -n build/model/koksa_tb.vvp
 
 # recorded runs outside CI: crossings of the specification's ranges, and start-up beyond the 1 ms ramp
-crossings:
+crossings: $(GDS)
 	benches/blocks/crossings.sh | tools/run_sims.sh crossings 6
 
-restart:
+restart: $(GDS)
 	benches/blocks/restart.sh | tools/run_sims.sh restart 6
 
 # output DC and THD against level at 100 Hz and 1 kHz, and recovery from a burst at twice each 1 % THD level in BURST_LEVELS
-levels:
+levels: $(GDS)
 	benches/blocks/levels.sh | tools/run_sims.sh levels 6
 
 # recorded runs of the design review
-mic-check:
+mic-check: $(GDS)
 	$(SIGNOFF) sim $(CONFIG) mic --corner tt --at $(BIASES)
 
-psrr-paths:
+psrr-paths: $(GDS)
 	$(SIGNOFF) sim $(CONFIG) psrr_paths --corner tt --at $(BIASES)
 
-noise-contributors:
+noise-contributors: $(GDS)
 	$(SIGNOFF) sim $(CONFIG) noise --corner ff_hot --at imic=30u
 	cat build/signoff/koksa.sim.noise/spec/noise/ff_hot_imic_30u/post.log
 
@@ -99,7 +102,7 @@ void-check:
 	tests/void_check.sh
 
 # the whole circuit with only the pad on the sense node, at every corner
-no-mic:
+no-mic: $(GDS)
 	for corner in $(CORNERS); do \
 	  $(SIGNOFF) sim $(BLOCKS) no_mic --corner $$corner --out build/runs/no_mic_$$corner || exit 1; \
 	done
@@ -108,7 +111,7 @@ pending:
 	@echo "signoff/pending, what is not met or not built yet:"
 	@cat signoff/pending
 
-check: test model void-check gds
+check: test model void-check $(GDS)
 	$(SIGNOFF) run $(CORE)
 	$(PYTHON) tools/check_lu_b.py $(GDS)
 	$(PYTHON) tools/check_wide_spacing.py $(GDS)
