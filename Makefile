@@ -14,7 +14,7 @@ GDS := build/layout/koksa_core.gds
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
 .PHONY: typ corners mc test check pending gds layout drc lvs pex layout-png crossings restart levels \
-	mic-check psrr-paths noise-contributors void-check model no-mic
+	mic-check psrr-paths noise-contributors void-check model no-mic ctrl flow
 
 # function bench at typical, both microphone biases
 typ: $(GDS)
@@ -75,6 +75,14 @@ model:
 	$(IVERILOG) -g2012 -o build/model/koksa_drive.vvp model/koksa.sv model/koksa_drive.sv
 	$(IVERILOG) -g2012 -o build/model/koksa_tb.vvp model/koksa.sv model/koksa_tb.sv
 	$(VVP) -n build/model/koksa_tb.vvp
+
+# control logic around the model in Icarus, with its reset test
+ctrl:
+	IVERILOG=$(IVERILOG) VVP=$(VVP) benches/ctrl.sh
+
+# control logic through the stock OpenROAD flow, routed GDS under build/flow
+flow:
+	flow/run.sh
 
 # recorded runs outside CI: crossings of the specification's ranges, and start-up beyond the 1 ms ramp
 crossings: $(GDS)

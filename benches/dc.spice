@@ -5,7 +5,8 @@ KOKSA settled output DC
 
 vsupply vdd 0 {vdd}
 .include benches/fixture.spice
-xdut vdd 0 vref mic out koksa
+.include benches/aux_idle.spice
+xdut vdd 0 vref mic out aux dvdd tap1 tap2 tap3 tap4 tap5 tap6 tap7 koksa
 xmic drain tone 0 mic_jfet imic={imic} rgate=100meg
 vtone tone 0 0
 
@@ -27,4 +28,5 @@ echo "vout_err_mv = $&vout_err_mv"
 let sense_err_mv = 1000*sense_err
 echo "sense_err_mv = $&sense_err_mv"
 .endc
+.include benches/taps_guard.spice
 .end

@@ -10,9 +10,10 @@ KOKSA function, supply ramp and 1 kHz tone
 vsupply vdd 0 pwl(0 0 1m {vdd})
 vreference vref_in 0 pwl(0 0 1m 1.2)
 rreference vref_in vref 1k
+.include benches/aux_idle.spice
 
 * preamplifier, microphone and load
-xdut vdd 0 vref mic out koksa
+xdut vdd 0 vref mic out aux dvdd tap1 tap2 tap3 tap4 tap5 tap6 tap7 koksa
 vmeter mic drain 0
 xmic drain tone 0 mic_jfet imic={imic} vg0={vg_start}
 vtone tone 0 sin(0 {tone_amp} 1k {tone_start})
@@ -39,4 +40,5 @@ let source = v(xmic.s)
 let imic = i(vmeter)
 wrdata warm.txt out source imic
 .endc
+.include benches/taps_guard.spice
 .end

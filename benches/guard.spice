@@ -9,3 +9,4 @@ if sense_err gt 20m or out_err gt 100m or imic_err gt 0.05
   quit 1
 end
 .endc
+.include benches/taps_guard.spice

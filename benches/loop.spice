@@ -5,6 +5,10 @@ KOKSA fast-loop gain, Tian's probe at the op-amp's sensing input
 
 vsupply vdd 0 {vdd}
 .include benches/fixture.spice
+.include benches/aux_idle.spice
+.control
+set aux_path = xaux
+.endc
 
 * blocks as the top level joins them, with its estimated routes, opened between the pad and the sense input
 xcore vdd 0 vref mic sense out ctl iop icas vdd koksa_core
@@ -14,6 +18,8 @@ cw_vref vref 0 30f
 cw_mic mic 0 40f
 cw_out_ota out 0 20f
 cw_ctl ctl vdd 15f
+xaux vdd 0 dvdd aux mic tap1 tap2 tap3 tap4 tap5 tap6 tap7 koksa_aux
+cw_mic_aux mic 0 20f
 vprobe sense mic dc 0 ac 0
 iprobe 0 sense dc 0 ac 0
 

@@ -9,6 +9,11 @@ vsupply_amp vdd_amp 0 dc {vdd} ac 0
 vsupply_servo vdd_servo 0 dc {vdd} ac 0
 vsupply_bias vdd_bias 0 dc {vdd} ac 0
 .include benches/fixture.spice
+.include benches/aux_idle.spice
+.control
+set aux_path = xaux
+set aux_supply = vdd_servo
+.endc
 
 * blocks as the top level joins them, with its estimated routes
 xcore vdd_servo 0 vref mic mic out ctl iop icas vdd_amp koksa_core
@@ -18,6 +23,8 @@ cw_vref vref 0 30f
 cw_mic mic 0 40f
 cw_out_ota out 0 20f
 cw_ctl ctl vdd_servo 15f
+xaux vdd_servo 0 dvdd aux mic tap1 tap2 tap3 tap4 tap5 tap6 tap7 koksa_aux
+cw_mic_aux mic 0 20f
 
 * microphone
 xmic drain tone 0 mic_jfet imic={imic} rgate=100meg

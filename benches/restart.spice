@@ -12,9 +12,10 @@ vsupply vdd 0 pwl(0 0 {ramp} {vdd} {t_drop} {vdd} {t_drop + 10u} {brownout > 0 ?
 + {t_back} {brownout > 0 ? 1.0 : vdd} {t_back + 10u} {vdd})
 vreference vref_in 0 pwl(0 0 1m 1.2)
 rreference vref_in vref 1k
+.include benches/aux_idle.spice
 
 * preamplifier, microphone with its settled gate charge, and load
-xdut vdd 0 vref mic out koksa
+xdut vdd 0 vref mic out aux dvdd tap1 tap2 tap3 tap4 tap5 tap6 tap7 koksa
 vmeter mic drain 0
 xmic drain tone 0 mic_jfet imic={imic} vg0={vg_settled}
 vtone tone 0 0
@@ -36,4 +37,5 @@ echo "t_settle_ms = $&t_settle_ms"
 echo "vout_err_mv = $&vout_err_mv"
 echo "imic_ua = $&imic_ua"
 .endc
+.include benches/taps_guard.spice
 .end

@@ -2,8 +2,9 @@
 .include koksa_core.spice
 .include koksa_ota.spice
 .include koksa_bias.spice
+.include koksa_aux.spice
 
-.subckt koksa vdd vss vref mic out
+.subckt koksa vdd vss vref mic out aux dvdd tap1 tap2 tap3 tap4 tap5 tap6 tap7
 * fast loop and cancellation source, sensed at the pad
 xcore vdd vss vref mic mic out ctl iop icas vdd koksa_core
 
@@ -13,10 +14,14 @@ xota vdd vss vref out mic ctl itail iboost koksa_ota
 * bias
 xbias vdd vss iop icas itail iboost koksa_bias
 
+* auxiliary input, summed at the sense node
+xaux vdd vss dvdd aux mic tap1 tap2 tap3 tap4 tap5 tap6 tap7 koksa_aux
+
 * estimated routes between blocks
 cw_vref vref vss 30f
 cw_mic mic vss 40f
 cw_out_ota out vss 20f
 * Return the ctl route to vdd because it runs over a vdd shield; any part of it on vss breaks the supply rejection.
 cw_ctl ctl vdd 15f
+cw_mic_aux mic vss 20f
 .ends koksa

@@ -14,17 +14,27 @@ module koksa #(
   parameter real noise_corner_hz = 100.0,     // 1/f corner
   parameter integer noise_seed = 1,
   parameter real step_s = 1.0e-6,             // sample step
-  parameter real vdd_on_v = 2.0               // supply below which the output is off
+  parameter real vdd_on_v = 2.0,              // supply below which the output is off
+  parameter real tap1_gain = 10.0 ** (18.0 / 20.0),  // Rf/R_aux of each tap
+  parameter real tap2_gain = 10.0 ** (15.0 / 20.0),
+  parameter real tap3_gain = 10.0 ** (12.0 / 20.0),
+  parameter real tap4_gain = 10.0 ** (9.0 / 20.0),
+  parameter real tap5_gain = 10.0 ** (6.0 / 20.0),
+  parameter real tap6_gain = 10.0 ** (3.0 / 20.0),
+  parameter real tap7_gain = 1.0
 ) (
   input real vdd,
   input real vref,
   input real v_source,
+  input real aux,
+  input wire [6:0] tap_on,                    // bit N - 1 closes tap N
   output real out
 );
 
   localparam real PI = 3.14159265358979323846;
   localparam real UNIT = 1.0 / 9007199254740992.0;  // one count of a 53-bit uniform
   localparam integer SECTIONS = 6;
+  localparam integer TAPS = 7;
 
   // coefficients
   real gain, step_ns;
@@ -37,6 +47,7 @@ module koksa #(
 
   // states
   real high_input, high_output, low_input, low_output;
+  real aux_high_input, aux_high_output;
   real pink [0:SECTIONS-1];
   real memory [0:SECTIONS-1];
   reg [63:0] random_state;
@@ -60,6 +71,8 @@ module koksa #(
     begin
       high_input = 0.0;
       high_output = 0.0;
+      aux_high_input = 0.0;
+      aux_high_output = 0.0;
       low_input = 0.0;
       low_output = 0.0;
       for (index = 0; index < SECTIONS; index = index + 1) begin
@@ -79,7 +92,9 @@ module koksa #(
     // refuse parameters that have no meaning
     if (!(rs_ohm > 0.0 && f_low_hz > 0.0 && f_high_hz > 0.0 && f_high_hz < 0.5 / step_s
           && swing_pos_v > 0.0 && swing_neg_v > 0.0 && clip_order > 0.0
-          && noise_white_vrthz >= 0.0 && noise_corner_hz >= 0.0 && step_s > 0.0))
+          && noise_white_vrthz >= 0.0 && noise_corner_hz >= 0.0 && step_s > 0.0
+          && tap1_gain > 0.0 && tap2_gain > 0.0 && tap3_gain > 0.0 && tap4_gain > 0.0
+          && tap5_gain > 0.0 && tap6_gain > 0.0 && tap7_gain > 0.0))
       $fatal(1, "koksa: parameter out of range");
 
     // set the transimpedance and the bilinear filters with prewarped corners
@@ -111,23 +126,59 @@ module koksa #(
     random_state = 64'h9E3779B97F4A7C15 ^ (64'd6364136223846793005 * noise_seed);
   end
 
+  // gain of one tap
+  function real tap_gain(input integer tap);
+    case (tap)
+      1: tap_gain = tap1_gain;
+      2: tap_gain = tap2_gain;
+      3: tap_gain = tap3_gain;
+      4: tap_gain = tap4_gain;
+      5: tap_gain = tap5_gain;
+      6: tap_gain = tap6_gain;
+      default: tap_gain = tap7_gain;
+    endcase
+  endfunction
+
+  // Take the gain of the lowest closed tap, because a closed tap above it only shorts the
+  // string between them. Only a tap driven to 1 counts as closed.
+  real aux_ratio;
+
+  initial begin : select
+    integer tap;
+    forever begin
+      aux_ratio = 0.0;
+      for (tap = TAPS; tap >= 1; tap = tap - 1)
+        if (tap_on[tap - 1] === 1'b1)
+          aux_ratio = tap_gain(tap);
+      @(tap_on);
+    end
+  end
+
   // Sample half a step after the grid, so inputs that a testbench changes on the grid have settled.
   initial begin : sampler
     real source, reference, linear, radius, angle, white, flicker, swing, ratio;
+    real auxiliary, aux_signal;
     #(0.5e9 * step_s);
     forever begin
       if (vdd >= vdd_on_v) begin
         powered = 1'b1;
 
-        // Zero inputs that are not numbers and limit the source to 1 kV, so no state can overflow.
+        // Zero inputs that are not numbers, hold aux at vref when it is not one, and limit both
+        // sources to 1 kV, so no state can overflow.
         source = (v_source == v_source) ? v_source : 0.0;
         source = (source > 1.0e3) ? 1.0e3 : (source < -1.0e3) ? -1.0e3 : source;
         reference = (vref - vref == 0.0) ? vref : 0.0;
+        auxiliary = (aux - aux == 0.0) ? aux : reference;
+        auxiliary = (auxiliary > 1.0e3) ? 1.0e3 : (auxiliary < -1.0e3) ? -1.0e3 : auxiliary;
+        aux_signal = -aux_ratio * (auxiliary - reference);
 
-        // apply the servo high-pass and the transimpedance
+        // Apply the servo high-pass and the transimpedance. The auxiliary signal has a high-pass
+        // state of its own, so the microphone's path is bit for bit unchanged with every tap open.
         high_output = high_pole * high_output + high_gain * (source - high_input);
         high_input = source;
-        linear = gain * high_output;
+        aux_high_output = high_pole * aux_high_output + high_gain * (aux_signal - aux_high_input);
+        aux_high_input = aux_signal;
+        linear = gain * high_output + aux_high_output;
 
         // Add white and 1/f noise from one gaussian pair. The generator is a 64-bit LCG, and only
         // its top 53 bits are used because its low bits repeat with short periods.

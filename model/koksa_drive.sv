@@ -26,6 +26,8 @@ module koksa_drive #(
   real vdd = 2.8;
   real vref = 1.2;
   real v_source = 0.0;
+  real aux = 1.2;
+  reg [6:0] tap_on = 7'd0;
   real out;
 
   koksa #(
@@ -34,7 +36,7 @@ module koksa_drive #(
     .noise_white_vrthz(noise_white_vrthz), .noise_corner_hz(noise_corner_hz),
     .noise_seed(noise_seed), .step_s(step_s), .vdd_on_v(vdd_on_v)
   ) model (
-    .vdd(vdd), .vref(vref), .v_source(v_source), .out(out)
+    .vdd(vdd), .vref(vref), .v_source(v_source), .aux(aux), .tap_on(tap_on), .out(out)
   );
 
   initial begin : drive

@@ -21,7 +21,8 @@ module koksa_tone_probe #(
   parameter real vdd_on_v = 2.0,
   parameter real tone_hz = 1.0e3,
   parameter real settle_s = 0.05,
-  parameter real window_s = 0.02              // rounded to whole periods
+  parameter real window_s = 0.02,             // rounded to whole periods
+  parameter [6:0] taps = 7'd0                 // closed taps, which move the tone to aux
 ) (
   input real tone_v,                          // peak source voltage
   output reg done,
@@ -39,10 +40,11 @@ module koksa_tone_probe #(
   real vdd = 0.0;
   real vref = 0.0;
   real v_source = 0.0;
+  real aux = 0.0;
   real out;
 
   koksa #(`KOKSA_SHAPE, .noise_white_vrthz(0.0)) model (
-    .vdd(vdd), .vref(vref), .v_source(v_source), .out(out)
+    .vdd(vdd), .vref(vref), .v_source(v_source), .aux(aux), .tap_on(taps), .out(out)
   );
 
   initial begin : burst
@@ -58,6 +60,7 @@ module koksa_tone_probe #(
     sum_cos = 0.0;
     vdd = VDD;
     vref = VREF;
+    aux = VREF;
 
     // round the window to whole periods
     periods = (window_s * tone_hz < 1.0) ? 1.0 : $floor(window_s * tone_hz + 0.5);
@@ -80,7 +83,10 @@ module koksa_tone_probe #(
         sum_sin = sum_sin + deviation * $sin(phase);
         sum_cos = sum_cos + deviation * $cos(phase);
       end
-      v_source = tone_v * $sin(2.0 * PI * tone_hz * step * step_s);
+      if (taps == 7'd0)
+        v_source = tone_v * $sin(2.0 * PI * tone_hz * step * step_s);
+      else
+        aux = VREF + tone_v * $sin(2.0 * PI * tone_hz * step * step_s);
       #(1.0e9 * step_s);
     end
 
@@ -131,7 +137,7 @@ module koksa_noise_probe #(
     `KOKSA_SHAPE, .noise_white_vrthz(noise_white_vrthz), .noise_corner_hz(noise_corner_hz),
     .noise_seed(noise_seed)
   ) model (
-    .vdd(vdd), .vref(vref), .v_source(v_source), .out(out)
+    .vdd(vdd), .vref(vref), .v_source(v_source), .aux(vref), .tap_on(7'd0), .out(out)
   );
 
   initial begin : record
@@ -311,6 +317,21 @@ module koksa_tb #(
     .tone_v(SMALL_V), .done(twice_high_done), .amplitude_v(twice_high_v), .thd(), .high_v(), .low_v(), .finite(twice_high_finite)
   );
 
+  // auxiliary gain at the ends of the string, and with two neighbouring taps closed
+  wire aux_top_done, aux_bottom_done, aux_pair_done;
+  wire aux_top_finite, aux_bottom_finite, aux_pair_finite;
+  real aux_top_v, aux_bottom_v, aux_pair_v;
+
+  koksa_tone_probe #(`KOKSA_SHAPE, .tone_hz(1.0e3), .settle_s(0.05), .window_s(0.02), .taps(7'b0000001)) aux_top_probe (
+    .tone_v(SMALL_V), .done(aux_top_done), .amplitude_v(aux_top_v), .thd(), .high_v(), .low_v(), .finite(aux_top_finite)
+  );
+  koksa_tone_probe #(`KOKSA_SHAPE, .tone_hz(1.0e3), .settle_s(0.05), .window_s(0.02), .taps(7'b1000000)) aux_bottom_probe (
+    .tone_v(SMALL_V), .done(aux_bottom_done), .amplitude_v(aux_bottom_v), .thd(), .high_v(), .low_v(), .finite(aux_bottom_finite)
+  );
+  koksa_tone_probe #(`KOKSA_SHAPE, .tone_hz(1.0e3), .settle_s(0.05), .window_s(0.02), .taps(7'b0001100)) aux_pair_probe (
+    .tone_v(SMALL_V), .done(aux_pair_done), .amplitude_v(aux_pair_v), .thd(), .high_v(), .low_v(), .finite(aux_pair_finite)
+  );
+
   // clipping, at levels set from the clip curve at time 0
   real level_v, below_v, above_v;
   wire below_done, level_done, above_done, large_done;
@@ -354,13 +375,13 @@ module koksa_tb #(
 
   koksa #(
     `KOKSA_SHAPE, .noise_white_vrthz(noise_white_vrthz), .noise_corner_hz(noise_corner_hz), .noise_seed(noise_seed)
-  ) first_model (.vdd(match_vdd), .vref(match_vref), .v_source(match_source), .out(first_out));
+  ) first_model (.vdd(match_vdd), .vref(match_vref), .v_source(match_source), .aux(match_vref), .tap_on(7'd0), .out(first_out));
   koksa #(
     `KOKSA_SHAPE, .noise_white_vrthz(noise_white_vrthz), .noise_corner_hz(noise_corner_hz), .noise_seed(noise_seed)
-  ) twin_model (.vdd(match_vdd), .vref(match_vref), .v_source(match_source), .out(twin_out));
+  ) twin_model (.vdd(match_vdd), .vref(match_vref), .v_source(match_source), .aux(match_vref), .tap_on(7'd0), .out(twin_out));
   koksa #(
     `KOKSA_SHAPE, .noise_white_vrthz(noise_white_vrthz), .noise_corner_hz(noise_corner_hz), .noise_seed(noise_seed + 1)
-  ) other_model (.vdd(match_vdd), .vref(match_vref), .v_source(match_source), .out(other_out));
+  ) other_model (.vdd(match_vdd), .vref(match_vref), .v_source(match_source), .aux(match_vref), .tap_on(7'd0), .out(other_out));
 
   initial begin : compare
     integer step;
@@ -393,7 +414,7 @@ module koksa_tb #(
 
   koksa #(
     `KOKSA_SHAPE, .noise_white_vrthz(noise_white_vrthz), .noise_corner_hz(noise_corner_hz), .noise_seed(noise_seed)
-  ) reset_model (.vdd(reset_vdd), .vref(reset_vref), .v_source(reset_source), .out(reset_out));
+  ) reset_model (.vdd(reset_vdd), .vref(reset_vref), .v_source(reset_source), .aux(reset_vref), .tap_on(7'd0), .out(reset_out));
 
   initial begin : start_up
     integer step, steps;
@@ -496,6 +517,16 @@ module koksa_tb #(
             $sformatf("%.2f Hz (%.3f dB), expected %.2f Hz", corner, db(measured / GAIN), f_high_hz));
     end
 
+    wait (aux_top_done && aux_bottom_done && aux_pair_done);
+    $display("koksa_tb: auxiliary input at %.4g mV peak", SMALL_V * 1.0e3);
+    for (integer index = 0; index < 3; index = index + 1) begin
+      measured = ((index == 0) ? aux_top_v : (index == 1) ? aux_bottom_v : aux_pair_v) / SMALL_V;
+      expected = 10.0 ** (((index == 1) ? 0.0 : (index == 0) ? 18.0 : 12.0) / 20.0) * high_pass(1.0e3) * low_pass(1.0e3);
+      check((index == 0) ? "aux gain, tap 1" : (index == 1) ? "aux gain, tap 7" : "aux gain, taps 3 and 4",
+            db(measured / expected) ** 2 < 0.01 ** 2,
+            $sformatf("%.4f dB, expected %.4f dB", db(measured), db(expected)));
+    end
+
     wait (half_low_done && at_low_done && twice_low_done);
     $display("koksa_tb: lower corner");
     for (integer index = 0; index < 3; index = index + 1) begin
@@ -517,7 +548,8 @@ module koksa_tb #(
 
     finite = gain_finite && half_low_finite && at_low_finite && twice_low_finite
              && half_high_finite && at_high_finite && twice_high_finite && below_finite && level_finite
-             && above_finite && large_finite && noise_finite && flicker_finite;
+             && above_finite && large_finite && noise_finite && flicker_finite
+             && aux_top_finite && aux_bottom_finite && aux_pair_finite;
     check("out finite", finite, finite ? "no NaN or infinity in any probe" : "NaN or infinity in a probe");
 
     // summarize and fail on any miss

@@ -141,6 +141,22 @@ def test_noise_contributors_that_do_not_add_up_fail():
         measure.noise_contributors(values)
 
 
+@pytest.mark.parametrize("name", ["noise_rising", "noise_falling"])
+def test_device_shares_name_each_mechanism(name):
+    values = measure.read_assignments(case(name, "contributors.txt"))
+    shares = measure.device_shares(values, ".r")
+    assert [device for device, _, _ in shares] == ["x1.r2"]
+    device, total, mechanisms = shares[0]
+    assert total == pytest.approx(5.0)
+    assert mechanisms == {"thermal": pytest.approx(4.0), "flicker": pytest.approx(3.0)}
+
+
+def test_device_shares_of_an_absent_device_fail():
+    values = measure.read_assignments(case("noise_rising", "contributors.txt"))
+    with pytest.raises(measure.RecordError, match="no device with xr_sink"):
+        measure.device_shares(values, "xr_sink")
+
+
 def test_noise_record_without_total_fails():
     values = measure.read_assignments(case("noise_rising", "contributors.txt"))
     del values["onoise_total"]

@@ -282,6 +282,23 @@ def noise_contributors(values, count=10):
     return [(name[len(prefix):], values[name] * 1e6) for name in ranked[:count]], total * 1e6
 
 
+def device_shares(values, part):
+    """Output noise of each device whose name contains part, in uVrms, with its mechanisms."""
+    prefix = "onoise_total_"
+    names = [name[len(prefix):] for name in values if name.startswith(prefix)]
+    devices = [name for name in names if part in name and any(other.startswith(name + "_") for other in names)]
+    if not devices:
+        raise RecordError(f"the noise record names no device with {part} in its name")
+    shares = []
+    for device in sorted(devices):
+        mechanisms = {
+            name[len(device) + 1:]: values[prefix + name] * 1e6
+            for name in names if name.startswith(device + "_")
+        }
+        shares.append((device, values[prefix + device] * 1e6, mechanisms))
+    return shares
+
+
 def checked_density(frequency, density, f_low, f_high):
     """Frequency in Hz and density in V/rtHz as .noise prints them, and a band inside them."""
     frequency = checked_array(frequency, "frequency")
@@ -419,16 +436,27 @@ def print_figures(figures):
 
 
 def main(argv):
+    share = None
+    if len(argv) > 3 and argv[1] == "contributors" and argv[2] == "--share":
+        share = argv[3]
+        argv = argv[:2] + argv[4:]
     if len(argv) < 2 or argv[1] not in ("function", "thd", "level", "contributors"):
-        print("usage: koksa_measure.py function|thd|level|contributors [RUN_DIR]", file=sys.stderr)
+        print("usage: koksa_measure.py function|thd|level|contributors [--share PART] [RUN_DIR]", file=sys.stderr)
         return 2
     run_dir = argv[2] if len(argv) > 2 else os.environ.get("SIGNOFF_DIR", ".")
     try:
         if argv[1] == "contributors":
-            ranked, total = noise_contributors(read_assignments(os.path.join(run_dir, "contributors.txt")))
+            values = read_assignments(os.path.join(run_dir, "contributors.txt"))
+            ranked, total = noise_contributors(values)
             for rank, (name, microvolts) in enumerate(ranked, start=1):
                 print(f"contributor {rank}: {name} {microvolts:.3f} uVrms")
             figures, errors = {"largest_uvrms": ranked[0][1], "devices_uvrms": total}, []
+            if share:
+                shares = device_shares(values, share)
+                for name, microvolts, mechanisms in shares:
+                    parts = ", ".join(f"{mechanism} {value:.3f}" for mechanism, value in sorted(mechanisms.items()))
+                    print(f"share {name}: {microvolts:.3f} uVrms ({parts})")
+                figures["share_uvrms"] = math.sqrt(sum(microvolts ** 2 for _, microvolts, _ in shares))
         elif argv[1] == "function":
             imic = os.environ.get("SIGNOFF_IMIC")
             figures, errors = function_figures(run_dir, imic=parse_si(imic) if imic else None)

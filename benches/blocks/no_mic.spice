@@ -5,6 +5,10 @@ vsupply vdd 0 dc {vdd} pwl(0 {vdd} 1 {vdd})
 .csparam supply={vdd}
 vreference vref_in 0 1.2
 rreference vref_in vref 1k
+.include benches/aux_idle.spice
+.control
+set aux_path = xaux
+.endc
 cload out 0 100p
 cpad mic 0 5p
 
@@ -16,6 +20,8 @@ cw_vref vref 0 30f
 cw_mic mic 0 40f
 cw_out_ota out 0 20f
 cw_ctl ctl vdd 15f
+xaux vdd 0 dvdd aux mic tap1 tap2 tap3 tap4 tap5 tap6 tap7 koksa_aux
+cw_mic_aux mic 0 20f
 vprobe sense mic dc 0 ac 0
 iprobe 0 sense dc 0 ac 0
 
@@ -34,6 +40,7 @@ set probe_load = sense
 set tian_start = 100
 set tian_stop = 100meg
 .endc
+.include benches/taps_guard.spice
 .include benches/tian.spice
 .control
 meas ac ugf_hz when loop_db=0 fall=1

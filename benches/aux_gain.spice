@@ -1,0 +1,106 @@
+KOKSA auxiliary gain at codes 1 to 7, stepped by the control logic
+.include ip/koksa.spice
+.include benches/mic_jfet.spice
+.param imic=30u tone_amp=25m
+.param t_clock=30.52u t_first=0.2m t_code=3.6m
+.csparam t_first={t_first} t_code={t_code} supply={vdd}
+
+vsupply vdd 0 {vdd}
+.include benches/fixture.spice
+.include benches/ctrl_logic.spice
+xdut vdd 0 vref mic out aux dvdd tap1 tap2 tap3 tap4 tap5 tap6 tap7 koksa
+
+* auxiliary tone at the reference through its source resistance
+vaux aux_in 0 dc 1.2 sin(1.2 {tone_amp} 1k)
+raux aux_in aux 1k
+
+* the bench microphone, silent
+xmic drain tone 0 mic_jfet imic={imic} rgate=100meg
+vtone tone 0 0
+
+* reset at 1 us, with every input leaving its starting level then
+vreset reset_src 0 pwl(0 {dvdd} 1u {dvdd} 1.005u 0 3u 0 3.005u {dvdd})
+rreset reset_src rst_n 100
+creset rst_n 0 5f
+
+* Step the code 0 to 7, one code every t_code from t_first, after starting at 7 until 1 us.
+vgain0 gain0_src 0 pwl(0 {dvdd} 1u {dvdd} 1.005u 0
++ {t_first} 0 {t_first + 5n} {dvdd} {t_first + t_code} {dvdd} {t_first + t_code + 5n} 0
++ {t_first + 2*t_code} 0 {t_first + 2*t_code + 5n} {dvdd} {t_first + 3*t_code} {dvdd} {t_first + 3*t_code + 5n} 0
++ {t_first + 4*t_code} 0 {t_first + 4*t_code + 5n} {dvdd} {t_first + 5*t_code} {dvdd} {t_first + 5*t_code + 5n} 0
++ {t_first + 6*t_code} 0 {t_first + 6*t_code + 5n} {dvdd})
+vgain1 gain1_src 0 pwl(0 {dvdd} 1u {dvdd} 1.005u 0
++ {t_first + t_code} 0 {t_first + t_code + 5n} {dvdd} {t_first + 3*t_code} {dvdd} {t_first + 3*t_code + 5n} 0
++ {t_first + 5*t_code} 0 {t_first + 5*t_code + 5n} {dvdd})
+vgain2 gain2_src 0 pwl(0 {dvdd} 1u {dvdd} 1.005u 0
++ {t_first + 3*t_code} 0 {t_first + 3*t_code + 5n} {dvdd})
+rgain0 gain0_src gain0 100
+rgain1 gain1_src gain1 100
+rgain2 gain2_src gain2 100
+cgain0 gain0 0 5f
+cgain1 gain1 0 5f
+cgain2 gain2 0 5f
+
+* Clock only around each code change, 40 clocks a burst, so that one step and a full
+* dwell fit, and hold the clock low in between to keep the time points few.
+vclock0 clock_a 0 pwl(0 {dvdd} 1u {dvdd} 1.005u 0)
+vburst0 clock_b clock_a pulse(0 {dvdd} 10u 5n 5n {t_clock/2} {t_clock} 6)
+vburst1 clock_c clock_b pulse(0 {dvdd} {t_first} 5n 5n {t_clock/2} {t_clock} 40)
+vburst2 clock_d clock_c pulse(0 {dvdd} {t_first + t_code} 5n 5n {t_clock/2} {t_clock} 40)
+vburst3 clock_e clock_d pulse(0 {dvdd} {t_first + 2*t_code} 5n 5n {t_clock/2} {t_clock} 40)
+vburst4 clock_f clock_e pulse(0 {dvdd} {t_first + 3*t_code} 5n 5n {t_clock/2} {t_clock} 40)
+vburst5 clock_g clock_f pulse(0 {dvdd} {t_first + 4*t_code} 5n 5n {t_clock/2} {t_clock} 40)
+vburst6 clock_h clock_g pulse(0 {dvdd} {t_first + 5*t_code} 5n 5n {t_clock/2} {t_clock} 40)
+vburst7 clock_i clock_h pulse(0 {dvdd} {t_first + 6*t_code} 5n 5n {t_clock/2} {t_clock} 40)
+rclock clock_i clk 100
+cclock clk 0 5f
+
+.options method=gear reltol=1e-4 abstol=1e-14 rshunt=1e14 gmin=1e-15
+.control
+let t_stop = t_first + 7*t_code
+tran 2u $&t_stop 0 5u
+
+* measure each code over the last two tone periods before the next change
+let quadrature_out = v(out)*cos(2*pi*1k*time)
+let in_phase_out = v(out)*sin(2*pi*1k*time)
+let quadrature_aux = v(aux)*cos(2*pi*1k*time)
+let in_phase_aux = v(aux)*sin(2*pi*1k*time)
+let gain_err_db = 0
+let gates_wrong = 0
+foreach code 1 2 3 4 5 6 7
+  let t_from = t_first + $code*t_code - 2m
+  let t_to = t_first + $code*t_code
+  meas tran out_q integ quadrature_out from=$&t_from to=$&t_to
+  meas tran out_i integ in_phase_out from=$&t_from to=$&t_to
+  meas tran aux_q integ quadrature_aux from=$&t_from to=$&t_to
+  meas tran aux_i integ in_phase_aux from=$&t_from to=$&t_to
+  let gain_db = db(sqrt(out_q^2 + out_i^2)/sqrt(aux_q^2 + aux_i^2))
+  let err_db = gain_db - 3*($code - 1)
+  echo "gain_db_code{$code} = $&gain_db"
+  if abs(err_db) gt gain_err_db
+    let gain_err_db = abs(err_db)
+  end
+
+  * only the code's tap conducts through its window
+  let tap = 8 - $code
+  foreach gate 1 2 3 4 5 6 7
+    meas tran gate_start find v(xdut.xaux.gate{$gate}) at=$&t_from
+    meas tran gate_end find v(xdut.xaux.gate{$gate}) at=$&t_to
+    if $gate eq tap
+      if gate_start lt supply - 0.1 or gate_end lt supply - 0.1
+        let gates_wrong = gates_wrong + 1
+      end
+    else
+      if gate_start gt 0.1 or gate_end gt 0.1
+        let gates_wrong = gates_wrong + 1
+      end
+    end
+  end
+end
+if gates_wrong gt 0
+  echo "void: $&gates_wrong switch gates are not as the codes need"
+  quit 1
+end
+echo "gain_err_db = $&gain_err_db"
+.endc
+.end

@@ -1,0 +1,61 @@
+KOKSA fast-loop gain at an auxiliary code, Tian's probe at the op-amp's sensing input
+.include ip/koksa.spice
+.include benches/mic_jfet.spice
+.param imic=30u with_mic=1 code=7
+.csparam with_mic={with_mic}
+
+vsupply vdd 0 {vdd}
+.include benches/fixture.spice
+.include benches/aux_code.spice
+
+* blocks as the top level joins them, with its estimated routes, opened between the pad and the sense input
+xcore vdd 0 vref mic sense out ctl iop icas vdd koksa_core
+xota vdd 0 vref out mic ctl itail iboost koksa_ota
+xbias vdd 0 iop icas itail iboost koksa_bias
+xaux vdd 0 dvdd aux mic tap1 tap2 tap3 tap4 tap5 tap6 tap7 koksa_aux
+cw_vref vref 0 30f
+cw_mic mic 0 40f
+cw_out_ota out 0 20f
+cw_ctl ctl vdd 15f
+cw_mic_aux mic 0 20f
+vprobe sense mic dc 0 ac 0
+iprobe 0 sense dc 0 ac 0
+
+* auxiliary source at the reference through its source resistance
+vaux aux_in 0 1.2
+raux aux_in aux 1k
+
+* the bench microphone, or the pad alone
+.if (with_mic == 1)
+xmic drain tone 0 mic_jfet imic={imic} rgate=100meg
+.else
+cpad drain 0 5p
+* Start Newton near the state without a microphone, where ctl sits about 0.6 V below vdd,
+* because gmin and source stepping end on a singular matrix there.
+.nodeset v(out)=1.2 v(mic)=1.2 v(sense)=1.2 v(ctl)={vdd - 0.6}
+.endif
+vtone tone 0 0
+
+.options method=gear reltol=1e-4 abstol=1e-14 rshunt=1e14 gmin=1e-15
+.include benches/optran.spice
+.control
+set aux_path = xaux
+set probe_driver = mic
+set probe_load = sense
+set tian_start = 100
+set tian_stop = 100meg
+op
+let aux_na = 1e9*i(vaux)
+echo "aux_na = $&aux_na"
+.endc
+.include benches/aux_guard.spice
+.include benches/tian.spice
+.control
+meas ac ugf_hz when loop_db=0 fall=1
+meas ac loop_phase find loop_phase_deg at=ugf_hz
+let pm_deg = 180 + loop_phase
+let ugf_khz = ugf_hz/1000
+echo "pm_deg = $&pm_deg"
+echo "ugf_khz = $&ugf_khz"
+.endc
+.end

@@ -1,0 +1,114 @@
+KOKSA output mean while the control logic ramps the auxiliary code 0 to 7 and back
+.include ip/koksa.spice
+.include benches/mic_linear.spice
+.param imic=30u tone_on=1 tone_amp=70m
+.param t_clock=30.52u t_up=3m t_down=13m t_stop=25m
+.csparam t_up={t_up} t_down={t_down} t_stop={t_stop} supply={vdd} tone_on={tone_on}
+
+vsupply vdd 0 {vdd}
+.include benches/fixture.spice
+.include benches/ctrl_logic.spice
+xdut vdd 0 vref mic out aux dvdd tap1 tap2 tap3 tap4 tap5 tap6 tap7 koksa
+
+* auxiliary source at the reference through its source resistance
+vaux aux_in 0 1.2
+raux aux_in aux 1k
+
+* the linear microphone, with a 1 kHz tone for about 300 mVrms out or silent
+xmic drain tone 0 mic_linear imic={imic} rgate=100meg
+vtone tone 0 sin(0 {tone_on*tone_amp} 1k)
+
+* reset at 1 us, with every input leaving its starting level then
+vreset reset_src 0 pwl(0 {dvdd} 1u {dvdd} 1.005u 0 3u 0 3.005u {dvdd})
+rreset reset_src rst_n 100
+creset rst_n 0 5f
+
+* code 0 from 1 us, 7 from t_up, 0 again from t_down
+vgain gain_src 0 pwl(0 {dvdd} 1u {dvdd} 1.005u 0 {t_up} 0 {t_up + 5n} {dvdd} {t_down} {dvdd} {t_down + 5n} 0)
+rgain0 gain_src gain0 100
+rgain1 gain_src gain1 100
+rgain2 gain_src gain2 100
+cgain0 gain0 0 5f
+cgain1 gain1 0 5f
+cgain2 gain2 0 5f
+
+* Clock only through each ramp, seven steps of 32 clocks and the synchronisers, and hold
+* it low in between to keep the time points few.
+vclock0 clock_a 0 pwl(0 {dvdd} 1u {dvdd} 1.005u 0)
+vburst0 clock_b clock_a pulse(0 {dvdd} 10u 5n 5n {t_clock/2} {t_clock} 6)
+vburst1 clock_c clock_b pulse(0 {dvdd} {t_up} 5n 5n {t_clock/2} {t_clock} 240)
+vburst2 clock_d clock_c pulse(0 {dvdd} {t_down} 5n 5n {t_clock/2} {t_clock} 240)
+rclock clock_d clk 100
+cclock clk 0 5f
+
+.options method=gear reltol=1e-4 abstol=1e-14 rshunt=1e14 gmin=1e-15
+.control
+* Run one transient alone, because d_cosim's Icarus run serves a single analysis.
+tran 2u $&t_stop 0 5u
+
+* void a false operating point at the start
+let sense_err = abs(v(mic)[0] - v(vref)[0])
+let out_err = abs(v(out)[0] - v(vref)[0])
+let imic_err = abs(i(vmeter)[0] - imic)/imic
+if sense_err gt 20m or out_err gt 100m or imic_err gt 0.05
+  echo "void: sense off by $&sense_err V, out off by $&out_err V, microphone current off by $&imic_err"
+  quit 1
+end
+meas tran vout_rms rms v(out) from=1m to=3m
+meas tran vout_mean avg v(out) from=1m to=3m
+let vout_mvrms = 1000*sqrt(vout_rms^2 - vout_mean^2)
+echo "vout_mvrms = $&vout_mvrms"
+
+* mean of out over each tone period, its largest step and its largest distance from the start
+let periods = floor(t_stop/1m)
+let step_mv = 0
+let offset_mv = 0
+let t_back_ms = 0
+let period = 0
+while period lt periods
+  let t_from = period*1m
+  let t_to = t_from + 1m
+  meas tran period_mean avg v(out) from=$&t_from to=$&t_to
+  if period eq 0
+    let mean_start = period_mean
+  else
+    let step = 1000*abs(period_mean - mean_last)
+    if step gt step_mv
+      let step_mv = step
+    end
+  end
+  let offset = 1000*abs(period_mean - mean_start)
+  if offset gt offset_mv
+    let offset_mv = offset
+  end
+  if offset gt 2
+    let t_back_ms = 1000*(t_to - t_up)
+  end
+  let mean_last = period_mean
+  let period = period + 1
+end
+echo "step_mv = $&step_mv"
+echo "offset_mv = $&offset_mv"
+echo "t_back_ms = $&t_back_ms"
+
+* every tap open before and after the ramps, tap 1 alone between them
+foreach gate 1 2 3 4 5 6 7
+  let t_before = t_up - 0.5m
+  let t_top = t_down - 0.5m
+  let t_after = t_stop - 0.5m
+  meas tran gate_before find v(xdut.xaux.gate{$gate}) at=$&t_before
+  meas tran gate_top find v(xdut.xaux.gate{$gate}) at=$&t_top
+  meas tran gate_after find v(xdut.xaux.gate{$gate}) at=$&t_after
+  let wrong = gate_before gt 0.1 or gate_after gt 0.1
+  if $gate eq 1
+    let wrong = wrong or gate_top lt supply - 0.1
+  else
+    let wrong = wrong or gate_top gt 0.1
+  end
+  if wrong
+    echo "void: switch gate $gate is not as the ramp needs"
+    quit 1
+  end
+end
+.endc
+.end

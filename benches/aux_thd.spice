@@ -1,0 +1,39 @@
+KOKSA THD at 300 mVrms from the auxiliary input, linear microphone
+.include ip/koksa.spice
+.include benches/mic_linear.spice
+.param imic=30u with_mic=1 code=7
+.csparam with_mic={with_mic}
+
+vsupply vdd 0 {vdd}
+.include benches/fixture.spice
+.include benches/aux_code.spice
+xdut vdd 0 vref mic out aux dvdd tap1 tap2 tap3 tap4 tap5 tap6 tap7 koksa
+xmic drain tone 0 mic_linear imic={imic} rgate=100meg
+vtone tone 0 0
+
+* auxiliary tone at the reference through its source resistance
+vaux aux_in 0 dc 1.2 ac 1 sin(1.2 10m 1k)
+raux aux_in aux 1k
+
+.options method=gear reltol=1e-4 abstol=1e-14 rshunt=1e14 gmin=1e-15
+.include benches/optran.spice
+.control
+op
+.endc
+.include benches/aux_guard.spice
+.control
+* set the tone for 310 mVrms at the output
+ac lin 1 1k 1k
+let gain = mag(v(out))
+let amplitude = 0.31*sqrt(2)/gain
+echo "tone_v = $&amplitude"
+alter @vaux[sin] = [ 1.2 $&amplitude 1k ]
+
+* record the last ten periods after fifty, once the servo has settled from the tone's onset
+tran 1u 60m 49m 2u
+let out = v(out)
+set wr_singlescale
+set wr_vecnames
+wrdata thd.txt out
+.endc
+.end

@@ -1,0 +1,60 @@
+* KOKSA auxiliary input
+
+.subckt koksa_aux vdd vss dvdd aux sense tap1 tap2 tap3 tap4 tap5 tap6 tap7
+
+* tap the string from aux
+* Each tap sits at Rf*10^(-3(k-1)/20) less the switch's 352 ohm at tt, scaled from Rf as the core
+* draws it (199.0 kohm at tt, 257 ohm per um plus 70 ohm of heads for each w=1u segment).
+* Keep every segment 1 um wide and in Rf's orientation, so the gain stays a ratio of rppd.
+xr_string1 aux     string1 vss rppd w=1u l=95.89u    ; 24.70 kohm to tap 1, 18 dB
+xr_string2 string1 string2 vss rppd w=1u l=39.96u    ; 35.04 kohm, 15 dB
+xr_string3 string2 string3 vss rppd w=1u l=56.56u    ; 49.64 kohm, 12 dB
+xr_string4 string3 string4 vss rppd w=1u l=80.01u    ; 70.26 kohm, 9 dB
+xr_string5 string4 string5 vss rppd w=1u l=113.12u   ; 99.40 kohm, 6 dB
+xr_string6 string5 string6 vss rppd w=1u l=159.90u   ; 140.55 kohm, 3 dB
+xr_string7 string6 string7 vss rppd w=1u l=225.97u   ; 198.68 kohm, 0 dB
+
+* switch the taps to sense
+* Both terminals sit at vref, so the gate overdrive is vdd less 1.2 V less a body-raised threshold.
+xm_switch1 string1 gate1 sense vss sg13_hv_nmos w=10u l=0.45u ng=2   ; 352 ohm at tt, 525 at ss_cold, 0.04 dB at 18 dB
+xm_switch2 string2 gate2 sense vss sg13_hv_nmos w=10u l=0.45u ng=2   ; same on every tap, about 30 fC into sense an edge
+xm_switch3 string3 gate3 sense vss sg13_hv_nmos w=10u l=0.45u ng=2
+xm_switch4 string4 gate4 sense vss sg13_hv_nmos w=10u l=0.45u ng=2
+xm_switch5 string5 gate5 sense vss sg13_hv_nmos w=10u l=0.45u ng=2
+xm_switch6 string6 gate6 sense vss sg13_hv_nmos w=10u l=0.45u ng=2
+xm_switch7 string7 gate7 sense vss sg13_hv_nmos w=10u l=0.45u ng=2
+
+* shift the tap controls to vdd
+xshift1 dvdd vdd vss tap1 gate1 sg13g2_LevelUp
+xshift2 dvdd vdd vss tap2 gate2 sg13g2_LevelUp
+xshift3 dvdd vdd vss tap3 gate3 sg13g2_LevelUp
+xshift4 dvdd vdd vss tap4 gate4 sg13g2_LevelUp
+xshift5 dvdd vdd vss tap5 gate5 sg13g2_LevelUp
+xshift6 dvdd vdd vss tap6 gate6 sg13g2_LevelUp
+xshift7 dvdd vdd vss tap7 gate7 sg13g2_LevelUp
+
+* sink about 1.5 uA from sense
+* The sink carries DC, so it is made 1 um wide to keep its 1/f noise near 1.5 uVrms at the output.
+xr_sink1 sense  sink_a vss rhigh w=1u l=135.2u   ; 200 kohm each, 800 kohm at tt
+xr_sink2 sink_a sink_b vss rhigh w=1u l=135.2u
+xr_sink3 sink_b sink_c vss rhigh w=1u l=135.2u
+xr_sink4 sink_c vss    vss rhigh w=1u l=135.2u
+
+* load the long nets with estimated routes
+cw_aux aux vss 10f           ; 100 um from the pin to the string head
+cw_sense sense vss 30f       ; switch row and the 200 um route to the core
+cw_string1 string1 vss 5f    ; 50 um from each tap of the folded string to its switch
+cw_string2 string2 vss 5f
+cw_string3 string3 vss 5f
+cw_string4 string4 vss 5f
+cw_string5 string5 vss 5f
+cw_string6 string6 vss 5f
+cw_string7 string7 vss 5f
+cw_gate1 gate1 vss 3f        ; shifters in a row beside the switches
+cw_gate2 gate2 vss 3f
+cw_gate3 gate3 vss 3f
+cw_gate4 gate4 vss 3f
+cw_gate5 gate5 vss 3f
+cw_gate6 gate6 vss 3f
+cw_gate7 gate7 vss 3f
+.ends koksa_aux
