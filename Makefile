@@ -14,7 +14,7 @@ GDS := build/layout/koksa_core.gds
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
 .PHONY: typ corners mc test check pending gds layout drc lvs pex layout-png crossings restart levels \
-	mic-check psrr-paths noise-contributors void-check model no-mic ctrl flow
+	mic-check psrr-paths noise-contributors void-check wrong-tap-check model no-mic ctrl flow
 
 # function bench at typical, both microphone biases
 typ: $(GDS)
@@ -109,6 +109,9 @@ noise-contributors: $(GDS)
 void-check:
 	tests/void_check.sh
 
+wrong-tap-check:
+	tests/wrong_tap_check.sh
+
 # the whole circuit with only the pad on the sense node, at every corner
 no-mic: $(GDS)
 	for corner in $(CORNERS); do \
@@ -119,7 +122,7 @@ pending:
 	@echo "signoff/pending, what is not met or not built yet:"
 	@cat signoff/pending
 
-check: test model void-check $(GDS)
+check: test model void-check wrong-tap-check $(GDS)
 	$(SIGNOFF) run $(CORE)
 	$(PYTHON) tools/check_lu_b.py $(GDS)
 	$(PYTHON) tools/check_wide_spacing.py $(GDS)

@@ -3,7 +3,7 @@ KOKSA auxiliary gain at codes 1 to 7, stepped by the control logic
 .include benches/mic_jfet.spice
 .param imic=30u tone_amp=25m
 .param t_clock=30.52u t_first=0.2m t_code=3.6m
-.csparam t_first={t_first} t_code={t_code} supply={vdd}
+.csparam t_first={t_first} t_code={t_code} t_clock={t_clock} supply={vdd} dvdd_level={dvdd}
 
 vsupply vdd 0 {vdd}
 .include benches/fixture.spice
@@ -102,5 +102,30 @@ if gates_wrong gt 0
   quit 1
 end
 echo "gain_err_db = $&gain_err_db"
+
+* Time each level shifter from its driver's input to the switch gate at half the supply,
+* closing every tap and opening taps 2 to 7, against one clock period.
+let logic_half = dvdd_level/2
+let gate_half = supply/2
+let shift_ns = 0
+foreach tap 1 2 3 4 5 6 7
+  meas tran level_rise when v(level{$tap})=$&logic_half rise=1
+  meas tran gate_rise when v(xdut.xaux.gate{$tap})=$&gate_half rise=1
+  let delay = 1e9*(gate_rise - level_rise)
+  if delay gt shift_ns
+    let shift_ns = delay
+  end
+  if $tap gt 1
+    meas tran level_fall when v(level{$tap})=$&logic_half fall=1
+    meas tran gate_fall when v(xdut.xaux.gate{$tap})=$&gate_half fall=1
+    let delay = 1e9*(gate_fall - level_fall)
+    if delay gt shift_ns
+      let shift_ns = delay
+    end
+  end
+end
+let clock_ns = 1e9*t_clock
+echo "shift_ns = $&shift_ns"
+echo "clock_ns = $&clock_ns"
 .endc
 .end

@@ -1,21 +1,26 @@
 KOKSA output mean while the control logic ramps the auxiliary code 0 to 7 and back
 .include ip/koksa.spice
 .include benches/mic_linear.spice
-.param imic=30u tone_on=1 tone_amp=70m
+.param imic=30u tone_on=1 tone_amp=70m with_mic=1 aux_offset=0 back_mv=2
 .param t_clock=30.52u t_up=3m t_down=13m t_stop=25m
 .csparam t_up={t_up} t_down={t_down} t_stop={t_stop} supply={vdd} tone_on={tone_on}
+.csparam with_mic={with_mic} back_mv={back_mv}
 
 vsupply vdd 0 {vdd}
 .include benches/fixture.spice
 .include benches/ctrl_logic.spice
 xdut vdd 0 vref mic out aux dvdd tap1 tap2 tap3 tap4 tap5 tap6 tap7 koksa
 
-* auxiliary source at the reference through its source resistance
-vaux aux_in 0 1.2
+* auxiliary source at the reference, or off it, through its source resistance
+vaux aux_in 0 {1.2 + aux_offset}
 raux aux_in aux 1k
 
-* the linear microphone, with a 1 kHz tone for about 300 mVrms out or silent
+* the linear microphone, with a 1 kHz tone for about 300 mVrms out or silent, or the pad alone
+.if (with_mic == 1)
 xmic drain tone 0 mic_linear imic={imic} rgate=100meg
+.else
+cpad drain 0 5p
+.endif
 vtone tone 0 sin(0 {tone_on*tone_amp} 1k)
 
 * reset at 1 us, with every input leaving its starting level then
@@ -49,7 +54,10 @@ tran 2u $&t_stop 0 5u
 * void a false operating point at the start
 let sense_err = abs(v(mic)[0] - v(vref)[0])
 let out_err = abs(v(out)[0] - v(vref)[0])
-let imic_err = abs(i(vmeter)[0] - imic)/imic
+let imic_err = 0
+if with_mic gt 0
+  let imic_err = abs(i(vmeter)[0] - imic)/imic
+end
 if sense_err gt 20m or out_err gt 100m or imic_err gt 0.05
   echo "void: sense off by $&sense_err V, out off by $&out_err V, microphone current off by $&imic_err"
   quit 1
@@ -59,7 +67,8 @@ meas tran vout_mean avg v(out) from=1m to=3m
 let vout_mvrms = 1000*sqrt(vout_rms^2 - vout_mean^2)
 echo "vout_mvrms = $&vout_mvrms"
 
-* mean of out over each tone period, its largest step and its largest distance from the start
+* Take the mean of out over each tone period, its largest step, its largest distance from the
+* first period's, and the time from t_up until it stays within back_mv of that.
 let periods = floor(t_stop/1m)
 let step_mv = 0
 let offset_mv = 0
@@ -81,7 +90,7 @@ while period lt periods
   if offset gt offset_mv
     let offset_mv = offset
   end
-  if offset gt 2
+  if offset gt back_mv
     let t_back_ms = 1000*(t_to - t_up)
   end
   let mean_last = period_mean
@@ -91,21 +100,39 @@ echo "step_mv = $&step_mv"
 echo "offset_mv = $&offset_mv"
 echo "t_back_ms = $&t_back_ms"
 
-* every tap open before and after the ramps, tap 1 alone between them
+* every tap open before the ramps, tap 1 alone at the top, and every tap open again after the
+* ramp back where the run holds one
+let t_before = t_up - 0.5m
+let t_top = t_down - 0.5m
+let ramp_back = 1
+if t_down gt t_stop - 1m
+  let t_top = t_stop - 0.5m
+  let ramp_back = 0
+end
+let t_after = t_stop - 0.5m
 foreach gate 1 2 3 4 5 6 7
-  let t_before = t_up - 0.5m
-  let t_top = t_down - 0.5m
-  let t_after = t_stop - 0.5m
   meas tran gate_before find v(xdut.xaux.gate{$gate}) at=$&t_before
   meas tran gate_top find v(xdut.xaux.gate{$gate}) at=$&t_top
   meas tran gate_after find v(xdut.xaux.gate{$gate}) at=$&t_after
-  let wrong = gate_before gt 0.1 or gate_after gt 0.1
-  if $gate eq 1
-    let wrong = wrong or gate_top lt supply - 0.1
-  else
-    let wrong = wrong or gate_top gt 0.1
+  let wrong = 0
+  if gate_before gt 0.1
+    let wrong = 1
   end
-  if wrong
+  if $gate eq 1
+    if gate_top lt supply - 0.1
+      let wrong = 1
+    end
+  else
+    if gate_top gt 0.1
+      let wrong = 1
+    end
+  end
+  if ramp_back gt 0
+    if gate_after gt 0.1
+      let wrong = 1
+    end
+  end
+  if wrong gt 0
     echo "void: switch gate $gate is not as the ramp needs"
     quit 1
   end

@@ -50,10 +50,22 @@ let ugf_khz = ugf_hz/1000
 echo "pm_deg = $&pm_deg"
 echo "ugf_khz = $&ugf_khz"
 
-* start again from a supply ramp at 0 V
+* servo low corner from a current into the sense node
+alter @iprobe[acmag] = 1
+ac dec 20 0.1 2k
+let response_db = db(v(out))
+meas ac gain_1k find response_db at=1k
+let corner_db = gain_1k - 3
+meas ac corner_at when response_db=$&corner_db rise=1
+let f_low_hz = corner_at
+echo "f_low_hz = $&f_low_hz"
+alter @iprobe[acmag] = 0
+
+* Start again from a supply ramp at 0 V, and run 1.5 s, because without the microphone the
+* servo runs at about half its low corner.
 alter @vsupply[pwl] = [ 0 0 1m $&supply ]
-tran 50u 0.6 0 100u
-meas tran out_end avg v(out) from=0.58 to=0.6
+tran 50u 1.5 0 200u
+meas tran out_end avg v(out) from=1.48 to=1.5
 let start_err_mv = 1000*(out_end - 1.2)
 echo "start_err_mv = $&start_err_mv"
 .endc
