@@ -20,6 +20,8 @@ raux aux_in aux 1k
 xmic drain tone 0 mic_linear imic={imic} rgate=100meg
 .else
 cpad drain 0 5p
+* Start Newton near the state without a microphone, where ctl sits about 0.6 V below vdd.
+.nodeset v(out)=1.2 v(mic)=1.2 v(xdut.ctl)={vdd - 0.6}
 .endif
 vtone tone 0 sin(0 {tone_on*tone_amp} 1k)
 
@@ -47,6 +49,7 @@ rclock clock_d clk 100
 cclock clk 0 5f
 
 .options method=gear reltol=1e-4 abstol=1e-14 rshunt=1e14 gmin=1e-15
+.include benches/optran.spice
 .control
 * Run one transient alone, because d_cosim's Icarus run serves a single analysis.
 tran 2u $&t_stop 0 5u

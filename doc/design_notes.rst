@@ -302,3 +302,56 @@ The model's record ended one step short
    record_s, while the THD and tone measurements read whole periods back from the record's
    end. Ten periods asked for 10 ms and found 9.999 ms. The model bench now asks the driver for
    a step and a half more than it reads.
+
+Auxiliary input and control logic
+---------------------------------
+
+.noise aborts when its input source has no AC value
+   The first aux_noise run at tt stopped with "Too many iterations without convergence" and
+   "noise simulation(s) aborted", although its operating point had converged and a copy of the
+   microphone noise bench with the same code converged too. The difference was the input
+   source: vaux was written as a plain DC source, and ngspice's .noise refuses an input source
+   without an AC value under that misleading message. vaux now reads ``dc 1.2 ac 1``, and the
+   settled-state check restores the AC value that the bench sets in ``aux_acmag``.
+
+A control-language name that is also a node reads the node
+   The benches first passed the microphone switch as ``mic`` and the tone switch as ``tone``
+   through .csparam. Both are also node names, so ``if mic gt 0`` read v(mic), 1.2 V, and the
+   run without a microphone checked a microphone current that was not there and voided. The
+   switches are now ``with_mic`` and ``tone_on``, which name no node.
+
+d_cosim serves one analysis in a run
+   aux_ramp first took an operating point and an .ac to size its tone, then ran its
+   transient. The second analysis found "This VVP simulation has already run and can not be
+   reused", the logic's ports fell to zero and every tap stayed open. A bench that runs the
+   logic therefore runs its transient alone. aux_ramp plays a fixed 70 mV tone, which gives
+   300 to 330 mVrms at the output and is printed as vout_mvrms, and it checks the operating
+   point from the transient's first point.
+
+The operating point without a microphone ends on a singular matrix
+   aux_loop without a microphone failed at tt after gmin stepping, source stepping and the
+   600 ms transient fallback, with every node of the core at NaN. In that state the
+   cancellation source carries only R_sink's 1.5 µA and ctl sits about 0.6 V below vdd, far
+   from where Newton starts. The bench sets a .nodeset on out, mic, sense and ctl for that case
+   only, and it then converges (82.1° at tt). The same state in aux_dc and aux_noise converges
+   without one, and each of those benches runs 40 ms from the operating point and voids it if
+   out moves by more than 2 mV.
+
+The kit's level shifter has no place in the drawn core's configuration
+   The first cut took the kit's sg13g2_LevelUp from its IO netlist. The whole circuit's
+   configuration could name that netlist for the cell, but the drawn core's configuration,
+   whose loop bench fits the auxiliary input at sense, requires a layout for every cell it
+   names and found no schematic for one it does not. The level shifter is now the block's own
+   (koksa_shifter): an LV inverter on dvdd, a cross-coupled HV latch whose pull-downs are
+   wide against long, narrow loads, and an HV output inverter. At ss, 0 °C, vdd 3.0 V and
+   dvdd 1.08 V it closes a switch in 1.03 ns and opens it in 1.95 ns, and at rest the seven
+   shifters draw 0.15 pA at ss_cold and 353 pA at ff_hot (aux_shifter block bench).
+
+A control-language variable swallows the dot after it
+   The switch-gate guard first probed ``v($aux_path.gate$tap)``, which ngspice read as the
+   variable ``aux_path.gate``. Variables in vector names are now written as ``{$aux_path}``,
+   which ends the name at the brace.
+
+The flow target did nothing
+   ``make flow`` answered that flow was up to date, because the folder flow/ exists. The
+   target is phony.

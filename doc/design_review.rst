@@ -224,3 +224,88 @@ extracted core. Cases 18 to 20 were found while the core was drawn and the servo
      - wrong measurement
      - The check runs the bench on the schematic, which holds the servo that it opens.
      - ``make void-check`` in CI
+
+Review of the drawn core and of the auxiliary input's plan
+-----------------------------------------------------------
+
+The landed design with its drawn core and model was reviewed on a clean-clone CI run and by
+short runs of cases that its rows do not use, and every one of those held. One case came back
+from the landed design (21), and five from the plan for the auxiliary input and its control
+logic (22 to 26). Cases 32 to 34 were found while the auxiliary input was built. The cases
+numbered 27 to 31 concern the fast-settle and power-down modes, which are not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 10 30 16
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 21
+     - ``make typ`` on a fresh clone stopped on a missing build/layout/koksa_core.gds, because
+       only ``make check`` drew the core that every whole-circuit row simulates.
+     - blocks the main make target
+     - Every target that simulates the whole circuit or the core depends on the GDS as a file.
+     - .ci/run runs ``make typ`` first, on the clean checkout
+   * - 22
+     - A standing sink at sense mirrored from the bias would copy the reference's noise and
+       line regulation into the output: 28.7 to 35 µVrms and about 51.5 dB at ff_hot, 30 µA.
+     - blocks noise and psrr
+     - R_sink is 800 kΩ of rhigh from sense to vss, 1 µm wide so that its 1/f noise stays low.
+     - noise and psrr rows with the auxiliary input fitted; the noise bench prints R_sink's
+       share with its thermal and 1/f parts
+   * - 23
+     - A 32.768 kHz clock through every whole-circuit transient would add about 690 000 time
+       points and take a 0.6 s run to about 35 minutes.
+     - blocks CI
+     - The microphone benches run no logic and hold every tap open from DC levels through the
+       logic's driver cells. aux_gain and aux_ramp clock only in bursts around each code
+       change and hold the clock low in between.
+     - the ctrl bench's clock-stop check; aux_ramp's CPU time at ss_cold in Recorded runs;
+       CI's wall time in the README
+   * - 24
+     - .op, .ac and .noise see no clock edge, so a linearised aux bench could not reach its
+       code through the logic and would measure every tap open while its guard passed.
+     - wrong measurement
+     - aux_noise, aux_loop, aux_dc and aux_off set the code from DC levels through the
+       driver cells, print every switch gate and the aux current, and void unless exactly the
+       code's tap conducts.
+     - ``make wrong-tap-check`` in CI, which plants a level list one tap off and requires
+       every linearised aux bench to void
+   * - 25
+     - An ideal dac bridge at a fixed 1.2 V would drive each level shifter harder than the
+       logic does at dvdd = 1.08 V, so the weakest closing edge would never be simulated.
+     - wrong measurement
+     - Each dac bridge runs at the corner's dvdd into a driver cell from the kit's netlist on
+       the bench's dvdd node, with 30 fF of route, which drives the block's level shifter.
+     - aux_gain's shift_ns at ss, 0 °C, vdd 3.0 V, dvdd 1.08 V in Recorded runs
+   * - 26
+     - Without the microphone the servo runs at 2 to 5 Hz, so a 0.6 s bench ends before it
+       settles, and an aux offset of 20 mV steps the output by about 160 mV.
+     - degrades margin, wrong measurement
+     - Benches without the microphone start from the operating point, run 40 ms from it and
+       void if out moves by more than 2 mV, and print f_L. The recorded no-microphone run
+       lasts 1.5 s. aux_ramp judges the switches' own click with aux at vref.
+     - aux_dc, aux_noise and aux_loop without the microphone; aux_ramp; the offset ramp and
+       the no-microphone run in Recorded runs
+   * - 32
+     - d_cosim's Icarus run serves one analysis, so a transient after an operating point ran
+       the logic with no ports and left every tap open.
+     - wrong measurement
+     - A bench that runs the logic runs its transient alone and checks its operating point
+       from the transient's first point.
+     - aux_gain and aux_ramp, which void unless the taps are as each code needs
+   * - 33
+     - .noise with an input source that has no AC value aborts with a convergence message, so
+       aux_noise printed no figure.
+     - blocks aux_noise
+     - The aux source carries ``ac 1``, and the settled-state check restores it.
+     - aux_noise row
+   * - 34
+     - Without a microphone the whole-circuit operating point with the loop opened at the
+       sense input ended on a singular matrix after every fallback.
+     - blocks aux_loop
+     - aux_loop sets a .nodeset near that state, in that case only.
+     - aux_loop row without the microphone

@@ -1,4 +1,5 @@
 * KOKSA auxiliary input
+.include koksa_shifter.spice
 
 .subckt koksa_aux vdd vss dvdd aux sense tap1 tap2 tap3 tap4 tap5 tap6 tap7
 
@@ -25,13 +26,13 @@ xm_switch6 string6 gate6 sense vss sg13_hv_nmos w=10u l=0.45u ng=2
 xm_switch7 string7 gate7 sense vss sg13_hv_nmos w=10u l=0.45u ng=2
 
 * shift the tap controls to vdd
-xshift1 dvdd vdd vss tap1 gate1 sg13g2_LevelUp
-xshift2 dvdd vdd vss tap2 gate2 sg13g2_LevelUp
-xshift3 dvdd vdd vss tap3 gate3 sg13g2_LevelUp
-xshift4 dvdd vdd vss tap4 gate4 sg13g2_LevelUp
-xshift5 dvdd vdd vss tap5 gate5 sg13g2_LevelUp
-xshift6 dvdd vdd vss tap6 gate6 sg13g2_LevelUp
-xshift7 dvdd vdd vss tap7 gate7 sg13g2_LevelUp
+xshift1 vdd vss dvdd tap1 gate1 koksa_shifter
+xshift2 vdd vss dvdd tap2 gate2 koksa_shifter
+xshift3 vdd vss dvdd tap3 gate3 koksa_shifter
+xshift4 vdd vss dvdd tap4 gate4 koksa_shifter
+xshift5 vdd vss dvdd tap5 gate5 koksa_shifter
+xshift6 vdd vss dvdd tap6 gate6 koksa_shifter
+xshift7 vdd vss dvdd tap7 gate7 koksa_shifter
 
 * sink about 1.5 uA from sense
 * The sink carries DC, so it is made 1 um wide to keep its 1/f noise near 1.5 uVrms at the output.
