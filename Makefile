@@ -122,9 +122,16 @@ pending:
 	@echo "signoff/pending, what is not met or not built yet:"
 	@cat signoff/pending
 
+# The drawn core's sign-off runs beside the whole circuit's, which keeps the cores busy, and
+# its report follows once both have ended.
 check: test model void-check wrong-tap-check $(GDS)
-	$(SIGNOFF) run $(CORE)
 	$(PYTHON) tools/check_lu_b.py $(GDS)
 	$(PYTHON) tools/check_wide_spacing.py $(GDS)
-	$(SIGNOFF) run $(CONFIG)
+	mkdir -p build
+	status=0; \
+	$(SIGNOFF) run $(CORE) > build/koksa_core.signoff.log 2>&1 & core=$$!; \
+	$(SIGNOFF) run $(CONFIG) || status=1; \
+	wait $$core || status=1; \
+	echo "$(SIGNOFF) run $(CORE)"; cat build/koksa_core.signoff.log; \
+	exit $$status
 	@$(MAKE) --no-print-directory pending

@@ -1,13 +1,20 @@
 * Auxiliary input idle
-.include benches/tap_drive.spice
 
 * logic supply
 vlogic dvdd 0 {dvdd}
 
-* hold every tap open from a DC level through the logic's drivers
+* Hold every tap open from a DC level through one of the logic's driver cells, over the
+* seven routes, to keep the microphone benches' device count down.
 vtaps_open taps_open 0 0
-xtaps dvdd 0 taps_open taps_open taps_open taps_open taps_open taps_open taps_open
-+ tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap_drive
+xdrive_open taps taps_open dvdd 0 sg13g2_buf_1
+cw_taps taps 0 210f
+rtap1 taps tap1 1
+rtap2 taps tap2 1
+rtap3 taps tap3 1
+rtap4 taps tap4 1
+rtap5 taps tap5 1
+rtap6 taps tap6 1
+rtap7 taps tap7 1
 
 * auxiliary source at the reference through its source resistance
 vaux aux_in 0 1.2

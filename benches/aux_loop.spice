@@ -38,6 +38,7 @@ vtone tone 0 0
 
 .options method=gear reltol=1e-4 abstol=1e-14 rshunt=1e14 gmin=1e-15
 .include benches/optran.spice
+.include benches/optran_slow.spice
 .control
 set aux_path = xaux
 set probe_driver = mic

@@ -17,11 +17,14 @@ vaux aux 0 dc 1.2 ac 1
 xmic drain tone 0 mic_linear imic={imic} rgate=100meg
 .else
 cpad drain 0 5p
+* Start Newton near the state without a microphone, where ctl sits about 0.6 V below vdd.
+.nodeset v(out)=1.2 v(mic)=1.2 v(xdut.ctl)={vdd - 0.6}
 .endif
 vtone tone 0 0
 
 .options reltol=1e-4 abstol=1e-14 rshunt=1e14 gmin=1e-15
 .include benches/optran.spice
+.include benches/optran_slow.spice
 .control
 set aux_acmag = 1
 op
