@@ -13,6 +13,10 @@ buffer's source voltage is not amplified directly, its poor supply rejection doe
 the output (Baker and Sarpeshkar, "A Low-Power High-PSRR Current-Mode Microphone
 Preamplifier", Sections III and IV).
 
+An auxiliary voltage input is summed into the same sense node through a tapped rppd string.
+The control logic koksa_ctrl, on the platform's 1.2 V supply, sets its gain from 0 to 18 dB in
+3 dB steps and moves one step a millisecond, closing each new tap before it opens the old one.
+
 Block diagram
 -------------
 
@@ -31,21 +35,33 @@ Block diagram
                                                       └─────────────── out ── 100 pF
     koksa_bias: beta multiplier with start-up, filtered bias lines to the op-amp and the servo
 
+    aux ── R1 ─┬─ R2 ─┬─ ... ─ R7 ─┐      koksa_aux: rppd taps, 18 dB at tap 1 ... 0 dB at tap 7
+               S1     S2           S7     HV NMOS switches to sense, gates from level shifters
+    sense ─────┴──────┴────────────┘
+    sense ── R_sink, 800 kΩ of rhigh to vss
+    aux_gain[2:0], clk, rst_n ── koksa_ctrl ── tap_on[6:0] ── level shifters (dvdd to vdd)
+
 The drawn core holds the op-amp, its feedback network and the cancellation source (492.2 ×
-317.1 µm). The servo OTA and the bias are schematics with estimated wire loads.
+317.1 µm). The servo OTA, the bias and the auxiliary input are schematics with estimated wire
+loads, and koksa_ctrl is routed by the stock OpenROAD flow.
 
 Ports
 -----
 
-======  ======  ================================================================
-Port    Kind    Description
-======  ======  ================================================================
-vdd     supply  2.6 to 3.0 V
-vss     ground  0 V, substrate
-vref    input   1.2 V reference from the platform, drives gates only
-mic     analog  sense node, connects to the microphone buffer's drain
-out     output  vref plus the signal current times Rf, drives 100 pF
-======  ======  ================================================================
+=============  ============  =========================================================
+Port           Kind          Description
+=============  ============  =========================================================
+vdd            supply        2.6 to 3.0 V
+vss            ground        0 V, substrate
+vref           input         1.2 V reference from the platform, drives gates only
+mic            analog        sense node, connects to the microphone buffer's drain
+out            output        vref plus the signal current times Rf, drives 100 pF
+aux            analog input  auxiliary voltage, DC within 20 mV of vref
+dvdd           supply        1.2 V ±10 %, the logic and the level shifters' inputs
+clk            input, dvdd   32.768 kHz, clocks koksa_ctrl
+rst_n          input, dvdd   reset, active low, asynchronous, opens every tap
+aux_gain[2:0]  input, dvdd   0 turns aux off, 1 to 7 give 0 to 18 dB, asynchronous
+=============  ============  =========================================================
 
 Operating conditions
 --------------------
@@ -60,6 +76,8 @@ Microphone bias current    15 to 30 µA DC into the mic pad
 Microphone drain voltage   held at vref by the fast loop
 Microphone source          JFET buffer with a 20 kΩ source resistor (gain Rf/Rs)
 Load on out                100 pF
+Logic supply dvdd          1.08 to 1.32 V (1.08 V at ss_cold, 1.32 V at ff_hot)
+Auxiliary source           DC within 20 mV of vref
 =========================  =====================================================
 
 Only vref = 1.2 V was simulated. Every figure below holds at the corners tt (2.8 V, 27 °C),
@@ -69,42 +87,87 @@ ff_hot (fast transistors, 3.0 V, 70 °C, low extreme), at 15 and 30 µA.
 Electrical characteristics
 --------------------------
 
-The figures come from sign-off run S3, ``signoff run signoff/koksa.toml`` within ``.ci/run``
-on a clean clone of commit 06eb0de. Transistor figures simulate the extracted core with the
-schematics of the servo OTA and the bias. Model figures come from the real-number model, whose
-parameters the same run took from block simulations at each corner and bias. Typical is tt at
-30 µA. The range spans every corner and both biases.
+The figures come from sign-off run S5, ``signoff run signoff/koksa.toml`` within ``.ci/run``
+on a clean clone of commit cca956f. Transistor figures simulate the extracted core with the
+schematics of the servo OTA, the bias and the auxiliary input, every tap held open through the
+logic's driver cell. Model figures come from the real-number model, whose parameters the same
+run took from block simulations at each corner and bias. Typical is tt at 30 µA. The range
+spans every corner and both biases.
 
 =========================================  ===========  =====================  ==============  ==========
 Parameter                                  Typical      Range                  Limit           Source
 =========================================  ===========  =====================  ==============  ==========
 Gain at 1 kHz from the source voltage      19.95 dB     19.11 to 20.74 dB      18 to 22 dB     extracted
-Low corner (-3 dB)                         7.63 Hz      5.88 to 9.77 Hz        at most 80 Hz   extracted
-Upper corner (-3 dB, fast loop)            21.2 kHz     17.4 to 26.9 kHz                       extracted
-THD at 1 kHz, 310 mVrms out                0.00015 %    at most 0.00025 %      at most 1 %     extracted
-Output level at 1 % THD, 1 kHz             868 mVrms    867.5 to 869.1 mVrms                   extracted
-Output noise, 100 Hz to 10 kHz             23.2 µVrms   20.7 to 24.4 µVrms     at most 30 µV   extracted
-Dynamic range at 1 % THD                   91.5 dB      91.0 to 92.4 dB        at least 83 dB  model
-Supply attenuation at 1 kHz                56.4 dB      55.9 to 57.5 dB        at least 50 dB  extracted
+Low corner (-3 dB)                         7.66 Hz      5.92 to 9.84 Hz        at most 80 Hz   extracted
+Upper corner (-3 dB, fast loop)            21.0 kHz     17.2 to 26.5 kHz                       extracted
+THD at 1 kHz, 310 mVrms out                0.00016 %    at most 0.00028 %      at most 1 %     extracted
+Output level at 1 % THD, 1 kHz             868 mVrms    867.0 to 868.6 mVrms                   extracted
+Output noise, 100 Hz to 10 kHz             23.8 µVrms   21.2 to 25.3 µVrms     at most 30 µV   extracted
+Dynamic range at 1 % THD                   91.2 dB      90.7 to 92.2 dB        at least 83 dB  model
+Supply attenuation at 1 kHz                56.3 dB      55.8 to 57.4 dB        at least 50 dB  extracted
 Supply attenuation, 2 to 25 MHz (least)    56.8 dB      56.1 to 57.3 dB        at least 40 dB  extracted
-Fast-loop phase margin                     71.6°        69.3 to 72.9°          at least 50°    extracted
-Servo phase margin                         73.1°        72.1 to 76.3°          at least 50°    extracted
-Output DC error, 30 mismatch samples       7.3 mV       at most 8.2 mV         at most 100 mV  extracted
-Output DC error after start-up from 0 V    3.8 mV       0.6 to 3.8 mV          at most 100 mV  extracted
-Settling into 100 mV after start-up        231 ms       180 to 276 ms                          extracted
-Power less the microphone current (tt)     103.2 µW     103.2 µW               at most 200 µW  extracted
+Fast-loop phase margin                     72.2°        70.1 to 73.4°          at least 50°    extracted
+Servo phase margin                         73.0°        72.1 to 76.0°          at least 50°    extracted
+Output DC error, 30 mismatch samples       7.0 mV       at most 7.1 mV         at most 100 mV  extracted
+Output DC error after start-up from 0 V    3.8 mV       0.5 to 4.5 mV          at most 100 mV  extracted
+Settling into 100 mV after start-up        233 ms       180 to 283 ms                          extracted
+Power less the microphone current (tt)     107.4 µW     107.4 µW               at most 200 µW  extracted
 Model against transistors, 1 kHz           0.004 dB     at most 0.007 dB       at most 0.5 dB  model
 =========================================  ===========  =====================  ==============  ==========
 
 The output level at 1 % THD is read by the model bench on the transistors' stair of tones, and
 the upper corner on the fast loop's transimpedance. The typical DC error with mismatch is the
 worst of the 30 samples at tt and 30 µA. Under a 300 mVrms tone at 100 Hz, at 10 kHz or with a
-lopsided 100 Hz signal, the output DC stays within 3.9 mV of the reference (run S3).
+lopsided 100 Hz signal, the output DC stays within 3.9 mV of the reference (run S5). R_sink
+adds 2.7 to 3.9 µVrms to the output noise, of which its 1/f part is 1.8 µVrms at ff_hot and
+30 µA (the noise bench's share lines, run S5).
+
+Auxiliary input
+---------------
+
+Code k closes tap 8 − k of the string, so the output adds −(aux − vref)·Rf/R_aux with
+R_aux = Rf·10^(−3(k−1)/20). The gain is a ratio of rppd and holds over corners. Gain is stepped
+by koksa_ctrl in Icarus, noise is taken with the linear microphone at 30 µA and aux at vref
+through 0 Ω, and the dynamic range divides the least 1 % THD level (867 mVrms) by the worst
+noise (extracted core, run S5).
+
+====  ===  ===============  ==========  ===================  ========================  ===============
+Code  Tap  R_aux, nominal   Gain, tt    Gain over corners    Noise at 30 µA, worst     Dynamic range
+====  ===  ===============  ==========  ===================  ========================  ===============
+1     7    200.0 kΩ         -0.01 dB    -0.02 to -0.01 dB    27.5 µVrms (ff_hot)       90.0 dB        
+2     6    141.6 kΩ         2.99 dB     2.98 to 2.99 dB      28.5 µVrms (ff_hot)       89.7 dB        
+3     5    100.2 kΩ         5.99 dB     5.97 to 5.99 dB      30.0 µVrms (ff_hot)       89.2 dB        
+4     4    71.0 kΩ          8.98 dB     8.97 to 8.99 dB      32.3 µVrms (ff_hot)       88.6 dB        
+5     3    50.2 kΩ          11.99 dB    11.96 to 11.99 dB    35.7 µVrms (ff_hot)       87.7 dB        
+6     2    35.6 kΩ          14.98 dB    14.95 to 14.99 dB    40.8 µVrms (ff_hot)       86.5 dB        
+7     1    25.2 kΩ          17.98 dB    17.93 to 17.99 dB    48.5 µVrms (ff_hot)       85.0 dB        
+====  ===  ===============  ==========  ===================  ========================  ===============
+
+=========================================  =====================  ==============  ===========
+Parameter                                  Range                  Limit           Source
+=========================================  =====================  ==============  ===========
+Gain error from 3(k − 1) dB, codes 1 to 7  at most 0.069 dB       at most 0.5 dB  extracted
+THD at 300 mVrms out, codes 1 and 7        at most 0.0033 %       at most 1 %     extracted
+Output noise at code 7, no microphone      37.1 to 41.8 µVrms     at most 85 µV   extracted
+Output DC at code 7, aux at vref ± 20 mV   1.2 to 2.6 mV          at most 100 mV  extracted
+Fast-loop phase margin at code 7           79.7 to 90.0°          at least 50°    extracted
+Step of the mean during a 0-7-0 ramp       0.54 to 1.56 mV        at most 5 mV    extracted
+Attenuation at code 0 against code 1       176.3 to 178.0 dB      at least 80 dB  extracted
+Low corner without a microphone, code 7    3.3 to 5.8 Hz                          extracted
+=========================================  =====================  ==============  ===========
+
+The THD figures come from the six aux_thd runs repeated after run S5 with the record's start
+restored to 49 ms, on the extracted core (README, Results, run R1). koksa_ctrl passes its
+testbench around the model with no failure and no unknown output after reset, and the stock
+flow routes it with no DRC violation and 0.365 ns and 0.125 ns of worst slack (hold) at the
+slow and fast corners with a 5 % derate (run S5).
 
 Main curves
 -----------
 
-The curves are drawn by ``python3 tools/plot_datasheet.py`` from the records of run S3, at 30 µA.
+The curves are drawn by ``python3 tools/plot_datasheet.py`` from the records of run S3, at 30 µA,
+which was made before the auxiliary input and R_sink were fitted. They were not drawn again from
+run S5, whose figures are in the table above.
 
 .. image:: plots/gain.png
 
@@ -166,6 +229,16 @@ Without a microphone
    output settles at the reference. The fast loop keeps 56.3 to 62.0° of phase margin over the
    three corners, and a start from a supply ramp ends within 0.5 mV of vref (Recorded runs,
    Without a microphone, extracted core).
+
+Driving the auxiliary input
+   Drive aux from a source whose DC lies within 20 mV of vref, and whose AC stays under the
+   output's 1 % THD level divided by the gain. The servo cancels an offset's current, but each
+   code change first steps the output by the new gain times the offset: with aux 20 mV above
+   vref and no microphone, a ramp from code 0 to 7 moves the output's mean by 152.6 mV, and it
+   is back within 10 mV 115 ms after the ramp began (Recorded runs, Offset on aux without a
+   microphone, schematic). Hold aux_gain at 0 while aux is unused: every tap then stays open,
+   and aux reaches the output more than 176 dB below code 1. Change aux_gain freely, since the
+   logic only acts on a code that two samples agree on and moves one 3 dB step a millisecond.
 
 Start-up and overload
    At power-up the output first runs to the upper rail while the servo charges, then slews to

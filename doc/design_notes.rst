@@ -342,10 +342,17 @@ The kit's level shifter has no place in the drawn core's configuration
    configuration could name that netlist for the cell, but the drawn core's configuration,
    whose loop bench fits the auxiliary input at sense, requires a layout for every cell it
    names and found no schematic for one it does not. The level shifter is now the block's own
-   (koksa_shifter): an LV inverter on dvdd, a cross-coupled HV latch whose pull-downs are
-   wide against long, narrow loads, and an HV output inverter. At ss, 0 °C, vdd 3.0 V and
-   dvdd 1.08 V it closes a switch in 1.03 ns and opens it in 1.95 ns, and at rest the seven
-   shifters draw 0.15 pA at ss_cold and 353 pA at ff_hot (aux_shifter block bench).
+   (koksa_shifter): an LV inverter on dvdd and a cross-coupled HV latch whose pull-downs are
+   wide against long, narrow loads.
+
+The auxiliary input doubled the cost of every microphone bench
+   With seven level shifters of eight devices and a driver cell for each tap, the THD bench
+   took 57.6 s of CPU at tt on the schematic against 28.3 s without the auxiliary input, and
+   the first whole-circuit sign-off run took 31 minutes for its rows alone. Runs with parts
+   removed showed the shifters at about 15 s and the drivers at about 6 s, with the string,
+   switches and sink at 2 s. The switch gate now hangs on the shifter's latch, without an
+   output inverter, because it has a whole clock to settle, and the microphone benches hold
+   every tap through one driver cell over the seven routes. The THD bench then takes 43.2 s.
 
 A control-language variable swallows the dot after it
    The switch-gate guard first probed ``v($aux_path.gate$tap)``, which ngspice read as the
@@ -355,3 +362,28 @@ A control-language variable swallows the dot after it
 The flow target did nothing
    ``make flow`` answered that flow was up to date, because the folder flow/ exists. The
    target is phony.
+
+R_sink stops Newton at ff_hot and 15 µA
+   With R_sink at sense, the whole circuit's operating point at ff_hot and 15 µA fails Newton,
+   gmin stepping and source stepping, and every bench there falls back on the 600 ms transient.
+   The same run with R_sink removed, or replaced by an ideal 800 kΩ, converges at once, and a
+   .nodeset on ctl alone, even at its settled value, does not help. The fallback's result is
+   judged by the same guards, so the figures stand, but each analysis of such a run repeats
+   the fallback. A .nodeset of every node from a settled state converges, which leaves the
+   fallback as the cheaper course for now.
+
+The fallback does not settle the circuit without a microphone at ss_cold
+   aux_noise and aux_loop without the microphone voided at ss_cold on the extracted core,
+   with out 237 mV from vref after the 600 ms fallback, because the servo runs at about 3 Hz
+   there. A .nodeset that lets the schematic converge does not help the extracted core. Runs
+   without a microphone now fall back on a 1.5 s transient (benches/optran_slow.spice), and
+   then hold within 0.11 mV over the 40 ms check. One such run of aux_noise takes about
+   9 minutes, so the row without the microphone is judged at code 7 only, and the row over
+   every code runs with the microphone.
+
+A shorter THD record for the auxiliary input held a repeated time point
+   To save CI time, aux_thd's record was moved to start at 24 ms instead of 49 ms. In run S5
+   three of its six runs then gave no value, because the written record held two rows at one
+   time and the THD script refuses a time that does not increase. The record starts at 49 ms
+   again, as in the microphone's THD bench, and the six runs repeated on the extracted core
+   read at most 0.0033 % (ss_cold, code 7).

@@ -231,7 +231,7 @@ Review of the drawn core and of the auxiliary input's plan
 The landed design with its drawn core and model was reviewed on a clean-clone CI run and by
 short runs of cases that its rows do not use, and every one of those held. One case came back
 from the landed design (21), and five from the plan for the auxiliary input and its control
-logic (22 to 26). Cases 32 to 34 were found while the auxiliary input was built. The cases
+logic (22 to 26). Cases 32 to 35 were found while the auxiliary input was built. The cases
 numbered 27 to 31 concern the fast-settle and power-down modes, which are not built yet.
 
 .. list-table::
@@ -260,9 +260,9 @@ numbered 27 to 31 concern the fast-settle and power-down modes, which are not bu
      - A 32.768 kHz clock through every whole-circuit transient would add about 690 000 time
        points and take a 0.6 s run to about 35 minutes.
      - blocks CI
-     - The microphone benches run no logic and hold every tap open from DC levels through the
-       logic's driver cells. aux_gain and aux_ramp clock only in bursts around each code
-       change and hold the clock low in between.
+     - The microphone benches run no logic and hold every tap open from a DC level through
+       one of the logic's driver cells. aux_gain and aux_ramp clock only in bursts around each
+       code change and hold the clock low in between.
      - the ctrl bench's clock-stop check; aux_ramp's CPU time at ss_cold in Recorded runs;
        CI's wall time in the README
    * - 24
@@ -309,3 +309,11 @@ numbered 27 to 31 concern the fast-settle and power-down modes, which are not bu
      - blocks aux_loop
      - aux_loop sets a .nodeset near that state, in that case only.
      - aux_loop row without the microphone
+   * - 35
+     - Without a microphone at ss_cold the 600 ms transient fallback left out 237 mV from
+       vref, because the servo settles over about a second there, and the guard voided the
+       runs.
+     - blocks aux_noise and aux_loop
+     - Runs without a microphone fall back on a 1.5 s transient, and the 40 ms drift check
+       still judges the state they start from.
+     - aux_noise and aux_loop rows without the microphone at ss_cold

@@ -2,8 +2,9 @@ Recorded runs
 =============
 
 These runs back the design review's findings that no row covers directly. Each was made with the
-command shown, at the state of the project in which this file last changed, and its output is
-quoted as printed. Runs through signoff/koksa.toml or benches/blocks/corners.toml simulate the
+command shown and its output is quoted as printed. The runs up to "The model and the C_int
+fault" were made before the auxiliary input was fitted (commit 0774199), and each run of the
+auxiliary input's sections names the commit it was made at. Runs through signoff/koksa.toml or benches/blocks/corners.toml simulate the
 extracted core once ``make gds`` has drawn it, and the schematics of the servo OTA and the bias.
 signoff's row lines then still read "met on the schematic", while its last line names only
 koksa_ota and koksa_bias as schematics.
@@ -499,3 +500,71 @@ The servo bench in the same copy, at every corner (row lines)::
    signoff sim signoff/koksa.toml servo --corner ss_cold --at imic=15u,30u --out build/ss
    row low_corner, met on the schematic: 22.56479 Hz (at most 80) at ss_cold imic=30u; 2 values from 21.382 to 22.565
    row servo_margin, missed on the schematic: 24.6754 deg (at least 50) at ss_cold imic=30u; 2 values from 24.675 to 27.247, 2 outside
+
+Auxiliary input
+---------------
+
+Wrong tap
+~~~~~~~~~
+
+``make wrong-tap-check`` plants tests/faults/aux_wrong_tap.patch in a copy of the project, which
+drives each DC level into the driver of the next tap, and runs the linearised aux benches at
+tt, code 7, on the schematic. Every run voids on the switch-gate guard and prints no figure
+(Design review, case 24). It runs in ``make check``; this output is from the CI run of commit
+cca956f::
+
+   wrong-tap-check: aux_noise voided: void: 2 switch gates are not as tap 1 needs
+   wrong-tap-check: aux_dc voided: void: 2 switch gates are not as tap 1 needs
+   wrong-tap-check: aux_dc voided: void: 2 switch gates are not as tap 1 needs
+   wrong-tap-check: aux_loop voided: void: 2 switch gates are not as tap 1 needs
+   wrong-tap-check: PASS, every linearised aux bench voided its run
+
+Level shifters at the slow crossing
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+aux_gain steps the code 1 to 7 through koksa_ctrl in Icarus, with each dac bridge at the
+corner's dvdd into a driver cell on the bench's dvdd node. At ss, 0 °C, vdd 3.0 V and dvdd
+1.08 V every level shifter moves its switch gate through vdd/2 within shift_ns of its driver's
+input, against a clock of clock_ns (Design review, case 25). shift_ns is bounded by the
+transient's time points at the edges, so it reads the same 10 ns at every corner run. Extracted
+core, commit cca956f (the figures of each code and the row line)::
+
+   signoff sim signoff/koksa.toml aux_gain --corner ss_cold --at vdd=3.0
+   aux_gain ss_cold imic=30u vdd=3.0: gain_db_code1=-0.013512, gain_db_code2=2.9908, gain_db_code3=5.9912, gain_db_code4=8.9926, gain_db_code5=11.998, gain_db_code6=15, gain_db_code7=18.006, gain_err_db=0.013512, shift_ns=10, clock_ns=30520
+   row aux_gain, met on the schematic: 0.013512 dB (at most 0.5) at ss_cold imic=30u vdd=3.0
+
+aux_ramp's CPU time
+~~~~~~~~~~~~~~~~~~~
+
+One aux_ramp run at ss_cold with the tone, on the extracted core, measured with GNU time while
+the CI run of the same commit (cca956f) shared the machine (Design review, case 23)::
+
+   signoff sim signoff/koksa.toml aux_ramp --corner ss_cold --at tone_on=1 --at imic=30u -j 1
+   aux_ramp ss_cold imic=30u tone_on=1.0: vout_rms=1.2425, vout_mean=1.198, vout_mvrms=329.56, period_mean=1.1948..1.1989, step_mv=0.873, offset_mv=4.091, t_back_ms=15, gate_before=6.9445e-12..6.9446e-12, gate_top=1.0356e-11..2.6, gate_after=6.9447e-12..6.9448e-12
+   row aux_ramp, met on the schematic: 0.873 mV (at most 5) at ss_cold imic=30u tone_on=1.0
+   cpu 160.52 s user, 164.69 s wall
+
+The same run on the schematic of commit 535bec9 took 61.9 s of CPU.
+
+Offset on aux without a microphone
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With aux 20 mV above vref and only the pad on the mic node, the control logic ramps the code
+from 0 to 7 at 3 ms and holds it. The output's mean over each 1 ms period moves by up to
+60.6 mV from one period to the next and by 152.6 mV in all, which is the gain of 18 dB times the
+offset, and it is back within 10 mV of its start 115 ms after the ramp began, as the servo
+takes the step back at its low corner (Design review, case 26). Schematic, tt, commit 5f5dae8::
+
+   signoff sim benches/blocks/corners.toml aux_offset --corner tt --schematic --at imic=30u --at with_mic=0 --at aux_offset=20m --at tone_on=0 --at back_mv=10 --at t_down=10 --at t_stop=1.2
+   aux_offset tt aux_offset=20m back_mv=10.0 imic=30u t_down=10.0 t_stop=1.2 tone_on=0.0 with_mic=0.0: vout_rms=1.1998, vout_mean=1.1998, vout_mvrms=0, period_mean=1.0472..1.1998, step_mv=60.569, offset_mv=152.64, t_back_ms=115, gate_before=3.3051e-10..3.3051e-10, gate_top=3.3051e-10..2.8, gate_after=3.3051e-10..2.8
+
+Without a microphone for 1.5 s
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The no-microphone bench now runs 1.5 s from the supply ramp and prints the servo's low corner
+from a current into the sense node. With R_sink at sense the fast loop keeps 60.7° and the
+servo runs at 4.3 Hz, and the output ends 0.18 mV from vref. Schematic, tt, commit 535bec9
+(the other corners were not run again)::
+
+   signoff sim benches/blocks/corners.toml no_mic --corner tt --schematic
+   no_mic tt: sense_err_mv=-0.23101, out_err_mv=-0.1716, ctl_below_vdd=0.61943, gate1_v=3.0646e-10, gate2_v=3.0646e-10, gate3_v=3.0646e-10, gate4_v=3.0646e-10, gate5_v=3.0646e-10, gate6_v=3.0646e-10, gate7_v=3.0646e-10, ugf_hz=4.1053e+05, loop_phase=-119.31, pm_deg=60.69, ugf_khz=410.53, gain_1k=105.97, corner_at=4.2712, f_low_hz=4.2712, out_end=1.1998, start_err_mv=-0.179
