@@ -3,13 +3,7 @@
 # Plants the open OTA tail in a copy of the project and runs the noise bench there at tt.
 # Passes only when the bench voids its run instead of printing a noise figure.
 set -euo pipefail
-root=$(cd "$(dirname "$0")/.." && pwd)
-copy=$(mktemp -d)
-trap 'rm -rf "$copy"' EXIT
-
-echo "void-check: copying the project to $copy"
-(cd "$root" && git ls-files -z --cached --others --exclude-standard | xargs -0 cp --parents -t "$copy")
-(cd "$copy" && patch -s -p1 < tests/faults/ota_tail_open.patch)
+source "$(dirname "$0")/planted_copy.sh" tests/faults/ota_tail_open.patch
 
 echo "void-check: noise bench on the schematic at tt, 30 uA, with the OTA's tail opened"
 (cd "$copy" && signoff sim signoff/koksa.toml noise --schematic --corner tt --at imic=30u) | tee "$copy/sim.txt" || true

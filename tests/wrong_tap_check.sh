@@ -3,13 +3,7 @@
 # Plants a level list that sets the wrong tap in a copy of the project and runs the linearised
 # aux benches there at tt. Passes only when each of them voids its run instead of printing a figure.
 set -euo pipefail
-root=$(cd "$(dirname "$0")/.." && pwd)
-copy=$(mktemp -d)
-trap 'rm -rf "$copy"' EXIT
-
-echo "wrong-tap-check: copying the project to $copy"
-(cd "$root" && git ls-files -z --cached --others --exclude-standard | xargs -0 cp --parents -t "$copy")
-(cd "$copy" && patch -s -p1 < tests/faults/aux_wrong_tap.patch)
+source "$(dirname "$0")/planted_copy.sh" tests/faults/aux_wrong_tap.patch
 
 # run the three benches at once, each on the schematic with the microphone fitted
 status=0
