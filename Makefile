@@ -122,16 +122,19 @@ pending:
 	@echo "signoff/pending, what is not met or not built yet:"
 	@cat signoff/pending
 
-# The drawn core's sign-off runs beside the whole circuit's, which keeps the cores busy, and
-# its report follows once both have ended.
-check: test model void-check wrong-tap-check $(GDS)
+# The drawn core's sign-off and the two guard checks run beside the whole circuit's sign-off,
+# which keeps the cores busy, and their reports follow once all have ended.
+check: test model $(GDS)
 	$(PYTHON) tools/check_lu_b.py $(GDS)
 	$(PYTHON) tools/check_wide_spacing.py $(GDS)
 	mkdir -p build
 	status=0; \
 	$(SIGNOFF) run $(CORE) > build/koksa_core.signoff.log 2>&1 & core=$$!; \
+	tests/void_check.sh > build/void_check.log 2>&1 & void=$$!; \
+	tests/wrong_tap_check.sh > build/wrong_tap_check.log 2>&1 & tap=$$!; \
 	$(SIGNOFF) run $(CONFIG) || status=1; \
-	wait $$core || status=1; \
-	echo "$(SIGNOFF) run $(CORE)"; cat build/koksa_core.signoff.log; \
+	wait $$void || status=1; echo "tests/void_check.sh"; cat build/void_check.log; \
+	wait $$tap || status=1; echo "tests/wrong_tap_check.sh"; cat build/wrong_tap_check.log; \
+	wait $$core || status=1; echo "$(SIGNOFF) run $(CORE)"; cat build/koksa_core.signoff.log; \
 	exit $$status
 	@$(MAKE) --no-print-directory pending

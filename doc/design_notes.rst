@@ -354,6 +354,17 @@ The auxiliary input doubled the cost of every microphone bench
    output inverter, because it has a whole clock to settle, and the microphone benches hold
    every tap through one driver cell over the seven routes. The THD bench then takes 43.2 s.
 
+The extraction writes one device a finger
+   Magic writes every finger of the drawn core as a device of its own, so the core's 257
+   transistors in the extraction were most of each whole-circuit run's device evaluations.
+   The two op-amp cascodes need no unit matching, so they are now drawn with fewer, wider
+   fingers: M_tail_cas in 16 fingers of 16 µm (was 32 of 8 µm) and M_load_cas in 40 of
+   20 µm (was 100 of 8 µm). A finger over about 20 µm leaves part of its P+ more than 20 µm
+   from the row's well tie (LU.a), which is also why M_c keeps its 40 fingers of 20 µm. The
+   core's extraction falls to 181 transistors, and the THD bench at tt and 30 µA takes
+   102.3 s on one thread against 128.1 s before, run side by side on an idle machine. The
+   core grows from 492.2 × 317.1 µm to 492.2 × 329.1 µm, because the cascode row is taller.
+
 A control-language variable swallows the dot after it
    The switch-gate guard first probed ``v($aux_path.gate$tap)``, which ngspice read as the
    variable ``aux_path.gate``. Variables in vector names are now written as ``{$aux_path}``,
@@ -371,6 +382,37 @@ R_sink stops Newton at ff_hot and 15 µA
    judged by the same guards, so the figures stand, but each analysis of such a run repeats
    the fallback. A .nodeset of every node from a settled state converges, which leaves the
    fallback as the cheaper course for now.
+
+   It is the sink's current, not the rhigh model, that decides. Run on the deck of mismatch
+   sample 1 of the dc bench at ff_hot and 15 µA, where R_sink reads about 560 kΩ: an ideal
+   560 kΩ in its place fails the same way, while an ideal 650 kΩ or 800 kΩ converges by
+   dynamic gmin stepping. One rhigh of the whole length instead of four segments, each
+   segment's body on its own lower terminal, a .nodeset on the segments' joints, abstol at
+   1e-12 and itl1 at 1000 all still fail. In the 30 mismatch samples of the dc row the
+   fallback ran in 8 at ff_hot and 15 µA, 9 at tt and 15 µA, 4 at ss_cold and 15 µA, and in
+   1 to 3 at 30 µA (the clean-clone CI of commit 0c72684).
+
+A larger step for the fallback leaves it unsettled
+   ngspice's transient fallback takes its step from the optran command as the largest step,
+   and at 50 µs the fallbacks were most of CI's time: the dc bench's mismatch sample 18 at
+   ff_hot and 15 µA, which falls back once, took 76.3 s on one thread, where a run that
+   converges takes a few seconds. On that deck the output error read 1.386 mV at 50 µs,
+   1.355 mV at 100 µs (57.3 s) and 1.437 mV at 200 µs (30.6 s), and at 1 ms the guard voided
+   the run with the microphone's current 9.2 % off. A whole ``make check`` outside CI with the
+   cap at 200 µs then voided two of the 180 dc runs (ff_hot, 15 µA sample 14 and 30 µA sample 22)
+   and the drawn core's loop bench at ss_cold and 30 µA: on sample 14 the fallback ended
+   with out 455 mV above vref and ctl 135 mV from its settled value, where the 50 µs and
+   100 µs fallbacks end with out 0.65 mV from vref. The cap stays at 50 µs.
+
+Newton needs a start near the bias's running state
+   On the deck of the dc bench's mismatch sample 1 at ff_hot and 15 µA, a .nodeset of every
+   node from the settled state (written by ngspice's wrnodev after the fallback) lets Newton
+   converge at once, and it reads 0.996 mV where the fallback's end state read 1.480 mV. The
+   bias's nodes, the named nodes of the extracted core and the top-level nodes (48 in all)
+   are enough; any of those groups left out, or the OTA's nodes alone, and Newton fails as
+   before. The same 48 values converge mismatch sample 22 at ff_hot and 30 µA, but not
+   samples at tt and ss_cold, even with the nodes near vdd written relative to vdd. A .nodeset
+   for each corner is the next step to remove most fallbacks; it is not built.
 
 The fallback does not settle the circuit without a microphone at ss_cold
    aux_noise and aux_loop without the microphone voided at ss_cold on the extracted core,
