@@ -137,7 +137,7 @@ The datasheet's plots are redrawn from a sign-off run's records with `python3 to
 
 ![koksa_core layout](doc/koksa_core_layout.png)
 
-layout/koksa_core.py draws the core (op-amp, feedback network, cancellation source) from the kit's KLayout PCells, one at a time, with every route written out in the script. The core measures 492.2 × 317.1 µm (156,089 µm²). The op-amp's input pair is split into four quarters a side in common centroid with dummies, its NMOS mirror and the PMOS tail, load and cascode pairs are interdigitated, and Rf's four segments lie side by side. The sense and mic routes stay short and reach out only through Cf, ctl returns over a vdd shield, Cf's bottom plates sit on out and the gate-filter capacitors' bottom plates on vdd. The servo OTA, the bias and the auxiliary input are not drawn yet; their schematics are simulated with estimated wire loads.
+layout/koksa_core.py draws the core (op-amp, feedback network, cancellation source) from the kit's KLayout PCells, one at a time, with every route written out in the script. The core measures 492.2 × 329.1 µm (161,996 µm²). The op-amp's input pair is split into four quarters a side in common centroid with dummies, its NMOS mirror and the PMOS tail, load and cascode pairs are interdigitated, and Rf's four segments lie side by side. The sense and mic routes stay short and reach out only through Cf, ctl returns over a vdd shield, Cf's bottom plates sit on out and the gate-filter capacitors' bottom plates on vdd. The servo OTA, the bias and the auxiliary input are not drawn yet; their schematics are simulated with estimated wire loads.
 
 ## Ports
 
