@@ -411,8 +411,27 @@ Newton needs a start near the bias's running state
    bias's nodes, the named nodes of the extracted core and the top-level nodes (48 in all)
    are enough; any of those groups left out, or the OTA's nodes alone, and Newton fails as
    before. The same 48 values converge mismatch sample 22 at ff_hot and 30 µA, but not
-   samples at tt and ss_cold, even with the nodes near vdd written relative to vdd. A .nodeset
-   for each corner is the next step to remove most fallbacks; it is not built.
+   samples at tt and ss_cold, even with the nodes near vdd written relative to vdd.
+
+   The benches that fit the whole circuit with the microphone now include a .nodeset for
+   each corner, picked by the corner's supply (benches/nodeset.spice), and so does the servo
+   bench, which fits the blocks one by one (benches/nodeset_blocks.spice).
+   tools/make_nodeset.py (``make nodeset``) writes both from the op_state bench, which solves
+   the operating point at 30 µA at each corner without a .nodeset. The runs without a
+   microphone keep their own start. A .nodeset only starts Newton; where Newton still fails,
+   the 600 ms fallback runs, but it starts from the nodeset's voltages with every other node
+   at zero. In the clean-clone CI of commit 0438259, which gave the loop, aux_loop and
+   psrr_paths benches the blocks' .nodeset too, that start spoiled two fallbacks: the drawn
+   core's loop bench at tt and 30 µA voided with out 1.53 V from vref, and the wrong-tap
+   check's aux_loop run on the schematic, where the core's extracted node names are absent,
+   stopped on a too small time step instead of voiding. Those three benches start Newton
+   from nothing again. The same CI met every row of the whole circuit, and every fallback
+   of a bench with benches/nodeset.spice (three dc mismatch samples) passed its guards. Of the six tt mismatch samples
+   of the dc row that had fallen back in a clean-clone CI of commit aad1378 (stopped before
+   its end), five converged with it, and the four whose fallbacks had ended read 0.45 to
+   0.69 mV less output error than those, whose end states had not quite settled; the sixth
+   (sample 11, 15 µA) still falls back. The noise bench at
+   ff_hot and 15 µA, which fell back twice, now takes 15.6 s.
 
 The fallback does not settle the circuit without a microphone at ss_cold
    aux_noise and aux_loop without the microphone voided at ss_cold on the extracted core,
