@@ -14,7 +14,7 @@ GDS := build/layout/koksa_core.gds
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
 .PHONY: typ corners mc test check pending gds layout drc lvs pex layout-png crossings restart levels \
-	mic-check psrr-paths noise-contributors void-check wrong-tap-check model no-mic ctrl flow nodeset
+	mic-check psrr-paths noise-contributors void-check wrong-tap-check model no-mic ctrl flow
 
 # function bench at typical, both microphone biases
 typ: $(GDS)
@@ -105,10 +105,6 @@ psrr-paths: $(GDS)
 noise-contributors: $(GDS)
 	$(SIGNOFF) sim $(CONFIG) noise --corner ff_hot --at imic=30u
 	cat build/signoff/koksa.sim.noise/spec/noise/ff_hot_imic_30u/post.log
-
-# Newton's start at each corner for the benches, from the op_state bench; commit what it writes
-nodeset: $(GDS)
-	$(PYTHON) tools/make_nodeset.py
 
 void-check:
 	tests/void_check.sh

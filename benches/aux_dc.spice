@@ -24,10 +24,6 @@ vtone tone 0 0
 
 .options reltol=1e-4 abstol=1e-14 rshunt=1e14 gmin=1e-15
 .include benches/optran.spice
-* start Newton near the operating point of the corner, with the microphone fitted only
-.if (with_mic == 1)
-.include benches/nodeset.spice
-.endif
 .include benches/optran_slow.spice
 .control
 op

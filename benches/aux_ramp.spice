@@ -50,8 +50,6 @@ cclock clk 0 5f
 
 .options method=gear reltol=1e-4 abstol=1e-14 rshunt=1e14 gmin=1e-15
 .include benches/optran.spice
-* start Newton near the operating point of the corner
-.include benches/nodeset.spice
 .control
 * Run one transient alone, because d_cosim's Icarus run serves a single analysis.
 tran 2u $&t_stop 0 5u

@@ -21,8 +21,6 @@ btone tone tone_ac v=v(amp)*sin(2*pi*{freq}*time)*({burst} > 0 ? 2*(time < {t_bu
 
 .options method=gear reltol=1e-4 abstol=1e-14 rshunt=1e14 gmin=1e-15
 .include benches/optran.spice
-* start Newton near the operating point of the corner
-.include benches/nodeset.spice
 .control
 op
 .endc

@@ -12,8 +12,6 @@ vtone tone 0 0
 
 .options reltol=1e-4 abstol=1e-14 rshunt=1e14 gmin=1e-15
 .include benches/optran.spice
-* start Newton near the operating point of the corner
-.include benches/nodeset.spice
 .control
 op
 .endc

@@ -30,8 +30,6 @@ vtone tone 0 dc 0 ac 0
 
 .options reltol=1e-4 abstol=1e-14 rshunt=1e14 gmin=1e-15
 .include benches/optran.spice
-* start Newton near the operating point of the corner
-.include benches/nodeset_blocks.spice
 .control
 set probe_driver = out
 set probe_load = sensed

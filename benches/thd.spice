@@ -12,8 +12,6 @@ vtone tone 0 dc 0 ac 1 sin(0 10m 1k)
 
 .options method=gear reltol=1e-4 abstol=1e-14 rshunt=1e14 gmin=1e-15
 .include benches/optran.spice
-* start Newton near the operating point of the corner
-.include benches/nodeset.spice
 .control
 op
 .endc

@@ -42,7 +42,7 @@ Block diagram
     aux_gain[2:0], clk, rst_n ── koksa_ctrl ── tap_on[6:0] ── level shifters (dvdd to vdd)
 
 The drawn core holds the op-amp, its feedback network and the cancellation source (492.2 ×
-329.1 µm). The servo OTA, the bias and the auxiliary input are schematics with estimated wire
+317.1 µm). The servo OTA, the bias and the auxiliary input are schematics with estimated wire
 loads, and koksa_ctrl is routed by the stock OpenROAD flow.
 
 Ports
@@ -205,7 +205,7 @@ reference and enters the 100 mV band after 180 to 276 ms.
 
 .. image:: koksa_core_layout.png
 
-The drawn core, 492.2 × 329.1 µm (161,996 µm²), drawn by layout/koksa_core.py.
+The drawn core, 492.2 × 317.1 µm (156,089 µm²), drawn by layout/koksa_core.py.
 
 Application notes
 -----------------

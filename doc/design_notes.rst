@@ -354,16 +354,18 @@ The auxiliary input doubled the cost of every microphone bench
    output inverter, because it has a whole clock to settle, and the microphone benches hold
    every tap through one driver cell over the seven routes. The THD bench then takes 43.2 s.
 
-The extraction writes one device a finger
-   Magic writes every finger of the drawn core as a device of its own, so the core's 257
-   transistors in the extraction were most of each whole-circuit run's device evaluations.
-   The two op-amp cascodes need no unit matching, so they are now drawn with fewer, wider
-   fingers: M_tail_cas in 16 fingers of 16 µm (was 32 of 8 µm) and M_load_cas in 40 of
-   20 µm (was 100 of 8 µm). A finger over about 20 µm leaves part of its P+ more than 20 µm
-   from the row's well tie (LU.a), which is also why M_c keeps its 40 fingers of 20 µm. The
-   core's extraction falls to 181 transistors, and the THD bench at tt and 30 µA takes
-   102.3 s on one thread against 128.1 s before, run side by side on an idle machine. The
-   core grows from 492.2 × 317.1 µm to 492.2 × 329.1 µm, because the cascode row is taller.
+Fewer, wider cascode fingers broke the drawn core's loop bench (tried, taken back)
+   Magic writes every finger of the drawn core as a device of its own, and the core's 257
+   transistors in the extraction are most of each whole-circuit run's device evaluations.
+   Commit aad1378 drew the op-amp's two cascodes, which need no unit matching, with fewer,
+   wider fingers: M_tail_cas in 16 fingers of 16 µm (was 32 of 8 µm) and M_load_cas in 40 of
+   20 µm (was 100 of 8 µm); fingers over about 20 µm left P+ more than 20 µm from the row's
+   well tie (LU.a). The core's extraction fell to 181 transistors and the THD bench at tt and
+   30 µA took 102.3 s on one thread against 128.1 s, run side by side on an idle machine. But
+   in the drawn core's own configuration the loop bench at tt and 30 µA then failed Newton,
+   and its 600 ms fallback stopped on a too small time step at iboost (clean-clone CI of
+   commit 61b0675), with or without method=gear; the whole circuit's configuration met every
+   row. The cascodes are drawn as before until that is understood.
 
 A control-language variable swallows the dot after it
    The switch-gate guard first probed ``v($aux_path.gate$tap)``, which ngspice read as the
@@ -413,25 +415,20 @@ Newton needs a start near the bias's running state
    before. The same 48 values converge mismatch sample 22 at ff_hot and 30 µA, but not
    samples at tt and ss_cold, even with the nodes near vdd written relative to vdd.
 
-   The benches that fit the whole circuit with the microphone now include a .nodeset for
-   each corner, picked by the corner's supply (benches/nodeset.spice), and so does the servo
-   bench, which fits the blocks one by one (benches/nodeset_blocks.spice).
-   tools/make_nodeset.py (``make nodeset``) writes both from the op_state bench, which solves
-   the operating point at 30 µA at each corner without a .nodeset. The runs without a
-   microphone keep their own start. A .nodeset only starts Newton; where Newton still fails,
-   the 600 ms fallback runs, but it starts from the nodeset's voltages with every other node
-   at zero. In the clean-clone CI of commit 0438259, which gave the loop, aux_loop and
-   psrr_paths benches the blocks' .nodeset too, that start spoiled two fallbacks: the drawn
-   core's loop bench at tt and 30 µA voided with out 1.53 V from vref, and the wrong-tap
-   check's aux_loop run on the schematic, where the core's extracted node names are absent,
-   stopped on a too small time step instead of voiding. Those three benches start Newton
-   from nothing again. The same CI met every row of the whole circuit, and every fallback
-   of a bench with benches/nodeset.spice (three dc mismatch samples) passed its guards. Of the six tt mismatch samples
-   of the dc row that had fallen back in a clean-clone CI of commit aad1378 (stopped before
-   its end), five converged with it, and the four whose fallbacks had ended read 0.45 to
-   0.69 mV less output error than those, whose end states had not quite settled; the sixth
-   (sample 11, 15 µA) still falls back. The noise bench at
-   ff_hot and 15 µA, which fell back twice, now takes 15.6 s.
+   Commit 0438259 gave the benches a .nodeset for each corner, picked by the corner's supply
+   and written by a generator from an operating-point bench at 30 µA: the bias's nodes, the
+   extracted core's named nodes and the nodes between the blocks. Of the six tt mismatch
+   samples of the dc row that had fallen back, five then converged, and read 0.45 to 0.69 mV
+   less output error than their fallbacks, whose end states had not quite settled. But where
+   Newton still fails, the fallback starts from the .nodeset's voltages with every other node
+   at zero. The wrong-tap check's aux_loop run on the schematic, where the extracted names
+   are absent, then stopped on a too small time step instead of voiding, and the drawn core's
+   loop bench at tt and 30 µA, on the wider cascode fingers above, voided with out 1.53 V from
+   vref (without the .nodeset its fallback stopped on a too small time step). With the .nodeset kept to the
+   whole-circuit benches and the servo bench and the wider cascode fingers above, the
+   clean-clone CI of commit 61b0675 took 1740 s and met every row of the whole circuit, but
+   the drawn core's loop bench failed as described above. Both changes are taken back; the
+   .nodeset needs a start for every node, or a fallback that ignores it, before it can stay.
 
 The fallback does not settle the circuit without a microphone at ss_cold
    aux_noise and aux_loop without the microphone voided at ss_cold on the extracted core,

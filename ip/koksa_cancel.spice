@@ -8,7 +8,7 @@ xr_deg2 deg_mid source  vss rppd w=3u l=104u   ; second half, two segments keep 
 
 * drive the sense node, both wells on vdd
 * Keep every well here on vdd, because a well tied to source or drain puts its substrate capacitance on a node that follows vdd.
-xm_source  drain ctl     source vdd sg13_hv_pmos w=800u l=5u   ng=20   ; weak inversion holds ctl near 0.9 V at ss_cold, 30 uA; 40 um fingers, each one device in the extraction
+xm_source  drain ctl     source vdd sg13_hv_pmos w=800u l=5u   ng=40   ; weak inversion holds ctl near 0.9 V at ss_cold, 30 uA
 xm_cascode sense cascode drain  vdd sg13_hv_pmos w=60u  l=1.5u ng=6    ; small drain, its capacitance to the vdd well couples into sense
 
 * mirror the bias sink at a quarter

@@ -13,7 +13,7 @@ xc_gate2 pgate vdd cap_cmim w=36u l=36u                                     ; se
 
 * mirror 8 uA into the tail
 xm_tail_top  tail_mid pgate vdd      vdd sg13_hv_pmos w=32u  l=16u ng=8    ; 8 units
-xm_tail_cas  tail     pgate tail_mid vdd sg13_hv_pmos w=256u l=1u  ng=8    ; wide and short, so it takes little of the tail's headroom; 32 um fingers, each one device in the extraction
+xm_tail_cas  tail     pgate tail_mid vdd sg13_hv_pmos w=256u l=1u  ng=32   ; wide and short, so it takes little of the tail's headroom
 
 * sense with the input pair
 * Each side is four 40/10 um quarters, as drawn in common centroid. LVS merges the quarters and drops the shorted dummies.
@@ -33,7 +33,7 @@ xm_mirror_o  drain_p drain_n vss vss sg13_hv_nmos w=8u l=20u ng=1   ; equal to t
 * drive the output with 25 uA
 xm_drive     out      drain_p vss      vss sg13_hv_nmos w=100u l=1u  ng=10    ; g_m2 above 420 uS at every corner
 xm_load_top  load_mid pgate   vdd      vdd sg13_hv_pmos w=100u l=16u ng=25    ; 25 units
-xm_load_cas  out      pgate   load_mid vdd sg13_hv_pmos w=800u l=1u  ng=20    ; cascode, referred to vdd for supply rejection; 40 um fingers, each one device in the extraction
+xm_load_cas  out      pgate   load_mid vdd sg13_hv_pmos w=800u l=1u  ng=100   ; cascode, referred to vdd for supply rejection
 
 * compensate with a nulled Miller capacitor
 xr_null drain_p comp vss rppd w=1u l=30u                      ; about 7.8 kohm, zero well above the crossover

@@ -321,7 +321,7 @@ def opamp():
         Row([Mos(p, 52, 16, 13, "load_mid", "pgate", "vdd")], tap="n", well="vdd"),
         Row([Mos(p, 32, 16, 8, "tail_mid", "pgate", "vdd"), Mos(p, 4, 16, 1, "bias_mid", "ibias", "vdd")],
             tap="n", well="vdd"),
-        Row([Mos(p, 256, 1, 16, "tail", "pgate", "tail_mid"), Mos(p, 800, 1, 40, "out", "pgate", "load_mid"),
+        Row([Mos(p, 256, 1, 32, "tail", "pgate", "tail_mid"), Mos(p, 800, 1, 100, "out", "pgate", "load_mid"),
              Mos(p, 32, 1, 4, "ibias", "ibias", "bias_mid")], tap="n", well="vdd"),
         Row(pair("abba"), tap="n", well="tail"),
         Row(pair("baab"), tap="n", well="tail"),
