@@ -31,7 +31,7 @@ An auxiliary voltage input is summed into the same virtual ground through a tapp
 
 Every figure below comes from run S5, the `signoff run signoff/koksa.toml` inside `.ci/run` on a clean clone of commit cca956f on 2026-12-25, unless its row says otherwise. The core (op-amp, feedback network, cancellation source) is simulated from its extraction, and the servo OTA, the bias and the auxiliary input from their schematics with estimated wire loads. The model rows come from the real-number model, whose parameters the same run took from block simulations at each corner and bias. The corners are tt (2.8 V, 27 °C, dvdd 1.2 V), ss_cold (ss, 2.6 V, 0 °C, resistors and capacitors at wcs, dvdd 1.08 V) and ff_hot (ff, 3.0 V, 70 °C, bcs, dvdd 1.32 V), each at microphone bias 15 and 30 µA where the row says so. The worst value over corners and biases is shown, with where it occurred.
 
-S5 met every row but aux_thd, and caught all four planted faults (the C_int, servo-filter and C_int-at-a-tenth circuit faults and the break-before-make logic fault). Its verdict was SIGNOFF FAIL because three of aux_thd's six runs gave no value: the bench's record had been shortened to start at 24 ms, and the record then held a repeated time point, which the THD script refuses. The record was put back to start at 49 ms, and the six aux_thd runs were repeated with `signoff sim signoff/koksa.toml aux_thd --corner CORNER` on the extracted core of that state, run R1 in the table. In S5, `signoff run signoff/koksa_core.toml` ends SIGNOFF PASS, with zero DRC errors, an LVS match and the core's phase margin met on the extraction. S5's wall time was 2899 s on 8 cores, over the 30 minutes that CI aims at (signoff/pending). Run S6, the same `.ci/run` on a clean clone of commit 0c72684 on 2026-12-25, which holds the same circuit, benches and rows as S5 with aux_thd's record back at 49 ms, reproduced the worst figure of every row in the table to the digits shown (its report was read, not its other records), read 0.00327 % for aux_thd (ss_cold, code 7), caught all four faults, and ended SIGNOFF PASS for both configurations; its 4272 s wall time is not a measure of CI, because other simulations ran on the same machine beside it. The three attempts to bring CI under 30 minutes, and why each was taken back, are in doc/design_notes.rst. doc/datasheet.rst gives the typical figures.
+S5 met every row but aux_thd, and caught all four planted faults (the C_int, servo-filter and C_int-at-a-tenth circuit faults and the break-before-make logic fault). Its verdict was SIGNOFF FAIL because three of aux_thd's six runs gave no value: the bench's record had been shortened to start at 24 ms, and the record then held a repeated time point, which the THD script refuses. The record was put back to start at 49 ms, and the six aux_thd runs were repeated with `signoff sim signoff/koksa.toml aux_thd --corner CORNER` on the extracted core of that state, run R1 in the table. In S5, `signoff run signoff/koksa_core.toml` ends SIGNOFF PASS, with zero DRC errors, an LVS match and the core's phase margin met on the extraction. S5's wall time was 2899 s on 8 cores, over the 30 minutes that CI aims at (signoff/pending). Run S6, the same `.ci/run` on a clean clone of commit 0c72684 on 2026-12-25, which holds the same circuit, benches and rows as S5 with aux_thd's record back at 49 ms, reproduced the worst figure of every row in the table to the digits shown (its report was read, not its other records), read 0.00327 % for aux_thd (ss_cold, code 7), caught all four faults, and ended SIGNOFF PASS for both configurations; its 4272 s wall time is not a measure of CI, because other simulations ran on the same machine beside it. Run S7, the same on a clean clone of commit 8874c84 with nothing else running, gave the same row figures, ended SIGNOFF PASS for both configurations, and took 3624 s. The three attempts to bring CI under 30 minutes, and why each was taken back, are in doc/design_notes.rst. doc/datasheet.rst gives the typical figures.
 
 | row | limit | worst | where | source | run |
 |---|---|---|---|---|---|
