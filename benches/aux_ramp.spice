@@ -49,7 +49,11 @@ rclock clock_d clk 100
 cclock clk 0 5f
 
 .options method=gear reltol=1e-4 abstol=1e-14 rshunt=1e14 gmin=1e-15
-.include benches/optran.spice
+* Without the microphone Newton circles about 0.1 mV around the point at reltol 1e-4, so
+* these runs take 1e-3, which .ac and .noise use for the operating point alone.
+.if (with_mic == 0)
+.options reltol=1e-3
+.endif
 .control
 * Run one transient alone, because d_cosim's Icarus run serves a single analysis.
 tran 2u $&t_stop 0 5u

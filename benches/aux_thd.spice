@@ -16,7 +16,6 @@ vaux aux_in 0 dc 1.2 ac 1 sin(1.2 10m 1k)
 raux aux_in aux 1k
 
 .options method=gear reltol=1e-4 abstol=1e-14 rshunt=1e14 gmin=1e-15
-.include benches/optran.spice
 .control
 op
 .endc

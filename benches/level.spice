@@ -20,7 +20,6 @@ vac tone_ac 0 dc 0 ac 1
 btone tone tone_ac v=v(amp)*sin(2*pi*{freq}*time)*({burst} > 0 ? 2*(time < {t_burst}) : 1)
 
 .options method=gear reltol=1e-4 abstol=1e-14 rshunt=1e14 gmin=1e-15
-.include benches/optran.spice
 .control
 op
 .endc

@@ -4,15 +4,16 @@
 
 import math
 import os
-import subprocess
 import sys
 
 import numpy as np
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "tools"))
+sys.path.insert(0, os.path.join(ROOT, "benches"))
 
 import koksa_measure as measure  # noqa: E402
+import two_pass  # noqa: E402
 import koksa_model as model  # noqa: E402
 
 DECKS = ["fast", "servo", "noise", "clip", "tone"]
@@ -29,47 +30,19 @@ CLIP_ORDERS = (1.0, 400.0)
 SWEEP_VRMS = [0.3, 0.5, 0.6, 0.7, 0.75, 0.8, 0.85, 0.9, 0.95, 1.0, 1.05, 1.1, 1.2]
 
 
-class BenchError(Exception):
-    pass
+BenchError = two_pass.BenchError
+environment = two_pass.environment
 
 
-def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise BenchError(f"${name} is not set; run this bench through signoff")
-    return value
-
-
-def write_top(run_dir):
-    """Copy the top level without its includes, because the netlist carries every block."""
-    with open(os.path.join(ROOT, "ip", "koksa.spice")) as handle:
-        lines = [line for line in handle if not line.lower().startswith(".include")]
-    path = os.path.join(run_dir, "koksa_top.spice")
-    with open(path, "w") as handle:
-        handle.writelines(lines)
-    return path
-
-
-def simulate(name, run_dir, header, netlist, top):
-    """Run one block deck under the corner's header and netlist."""
-    with open(os.path.join(ROOT, "benches", "model", f"{name}.spice")) as handle:
-        body = handle.read()
-    deck = os.path.join(run_dir, f"{name}.sp")
-    with open(deck, "w") as handle:
-        handle.write(f"KOKSA model parameters, {name}\n")
-        handle.write(f".include {header}\n.include {netlist}\n.include {top}\n")
-        handle.write(body)
+def simulate(name, run_dir, header, netlist, cells):
+    """Run one block deck under the corner's header and netlist, from the state of a first pass."""
+    top = two_pass.flatten(os.path.join(ROOT, "ip", "koksa.spice"), cells)
+    body = top + two_pass.flatten(os.path.join(ROOT, "benches", "model", f"{name}.spice"), cells)
     print(f"model: simulating {name}", flush=True)
-    with open(os.path.join(run_dir, f"{name}.log"), "w") as log:
-        result = subprocess.run(["ngspice", "-b", deck], cwd=run_dir, stdout=log, stderr=subprocess.STDOUT)
-    if result.returncode != 0:
-        raise BenchError(f"ngspice failed on {name} (exit {result.returncode}), see {name}.log")
-    with open(os.path.join(run_dir, f"{name}.log")) as handle:
-        text = handle.read()
-    for marker in ("void:", "Error", "error:"):
-        if marker in text:
-            line = next(line for line in text.splitlines() if marker in line)
-            raise BenchError(f"{name}: {line.strip()}")
+    try:
+        two_pass.run(run_dir, name, f"KOKSA model parameters, {name}", body, header, netlist)
+    except BenchError as error:
+        raise BenchError(f"{name}: {error.args[0]}") from error
 
 
 def parameters(run_dir):
@@ -150,9 +123,9 @@ def main():
         run_dir = environment("SIGNOFF_DIR")
         header = environment("SIGNOFF_HEADER")
         netlist = environment("SIGNOFF_NETLIST")
-        top = write_top(run_dir)
+        cells = two_pass.netlist_cells(netlist)
         for name in DECKS:
-            simulate(name, run_dir, header, netlist, top)
+            simulate(name, run_dir, header, netlist, cells)
         values, transistor_1pct, transistor_noise = parameters(run_dir)
         source_v, out_v = transistor_tone(run_dir)
         driver = model.Driver(os.path.join(ROOT, "model"), run_dir, values, STEP)

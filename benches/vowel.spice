@@ -12,7 +12,6 @@ vtone tone tone_2 dc 0 ac 1 sin(0 10m 100)
 vtone_2 tone_2 0 dc 0 sin(0 5m 200)
 
 .options method=gear reltol=1e-4 abstol=1e-14 rshunt=1e14 gmin=1e-15
-.include benches/optran.spice
 .control
 op
 let out_settled = v(out)

@@ -17,7 +17,6 @@ vac tone_ac 0 dc 0 ac 1
 btone tone tone_ac v=v(scale)*v(stair)*sin(2*pi*1k*time)
 
 .options method=gear reltol=1e-4 abstol=1e-14 rshunt=1e14 gmin=1e-15
-.include benches/optran.spice
 .control
 op
 .endc

@@ -10,7 +10,6 @@ vtone tone 0 0
 iinject 0 mic dc 0 ac 1
 
 .options reltol=1e-4 abstol=1e-14 rshunt=1e14 gmin=1e-15
-.include benches/optran.spice
 .control
 op
 .endc

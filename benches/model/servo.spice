@@ -9,7 +9,6 @@ xmic drain tone 0 mic_jfet imic={imic} rgate=100meg
 vtone tone 0 dc 0 ac 1
 
 .options reltol=1e-4 abstol=1e-14 rshunt=1e14 gmin=1e-15
-.include benches/optran.spice
 .control
 op
 .endc

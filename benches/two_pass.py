@@ -1,0 +1,283 @@
+#!/usr/bin/env python3
+"""KOKSA two-pass bench"""
+
+import os
+import re
+import subprocess
+import sys
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+
+# The first passes find the state with a coarser shunt and tolerance, because from zero Newton's
+# gmin stepping drains the servo's integrator, which only tens of pA hold, and rails out. The
+# coarse shunt moves out by about 0.1 V, too far for Newton to follow in one jump to the bench's
+# own shunt, so the shunt then rises toward it in steps that Newton alone can follow, each
+# from the last one's state.
+FIRST_SHUNT = 1e12
+BENCH_SHUNT = 1e14
+FIRST_PASS_RELTOL = "1e-3"
+CTL_BELOW_VDD = 1.0
+
+# Neither pass may fall back on a transient operating point, and the steps take plain Newton.
+NO_FALLBACK = "optran 1 1 1 0 1 0"
+NEWTON_ONLY = "optran 1 0 0 0 1 0"
+SMALLEST_STEP = 1.5
+
+
+class BenchError(Exception):
+    pass
+
+
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise BenchError(f"${name} is not set; run this bench through signoff")
+    return value
+
+
+def netlist_cells(netlist):
+    """Names of the subcircuits that signoff's netlist defines."""
+    names = set()
+    with open(netlist) as handle:
+        for line in handle:
+            words = line.split()
+            if len(words) > 1 and words[0].lower() == ".subckt":
+                names.add(words[1].lower())
+    return names
+
+
+def resolve(path, including_dir):
+    for base in (including_dir, ROOT):
+        candidate = os.path.join(base, path)
+        if os.path.isfile(candidate):
+            return candidate
+    raise BenchError(f"cannot find the included file {path}")
+
+
+def flatten(path, cells, depth=0):
+    """The deck's lines with every include expanded and every cell of the netlist left out."""
+    if depth > 10:
+        raise BenchError(f"includes nest too deep at {path}")
+    lines = []
+    skipping = None
+    with open(path) as handle:
+        text = handle.read().splitlines()
+    for line in text:
+        words = line.split()
+        keyword = words[0].lower() if words else ""
+
+        # drop the deck's own copy of a cell
+        if skipping:
+            if keyword == ".ends":
+                skipping = None
+            continue
+        if keyword == ".subckt" and len(words) > 1 and words[1].lower() in cells:
+            skipping = words[1]
+            continue
+
+        if keyword == ".include" and len(words) > 1:
+            included = resolve(words[1].strip("'\""), os.path.dirname(path))
+            lines.extend(flatten(included, cells, depth + 1))
+            continue
+        lines.append(line)
+    return lines
+
+
+def deck_body(deck, cells):
+    """Title and body of a bench deck, without its final .end."""
+    lines = flatten(os.path.join(ROOT, deck), cells)
+    title, body = lines[0], lines[1:]
+    while body and body[-1].strip().lower() in ("", ".end"):
+        body.pop()
+    return title, body
+
+
+def without_control(body):
+    """The netlist alone, keeping only the shell commands of the control blocks (the logic's build)."""
+    lines = []
+    inside = False
+    for line in body:
+        keyword = line.strip().lower()
+        if keyword.startswith(".control"):
+            inside = True
+            continue
+        if keyword.startswith(".endc"):
+            inside = False
+            continue
+        if not inside or keyword.startswith("shell "):
+            if inside:
+                lines.append(".control")
+                lines.append(line)
+                lines.append(".endc")
+            else:
+                lines.append(line)
+    return lines
+
+
+def ctl_node(body):
+    """The servo's integrator node: inside the whole preamplifier, or at the top of a bench that joins its blocks."""
+    top = []
+    depth = 0
+    for line in body:
+        words = [word.lower() for word in line.split()]
+        if words and words[0] == ".subckt":
+            depth += 1
+        elif words and words[0] == ".ends":
+            depth -= 1
+        elif words and depth == 0:
+            top.append(words)
+    if any(words[0] == "xdut" and words[-1] == "koksa" for words in top):
+        return "xdut.ctl"
+    if any(words[0][0] in "xmrc" and "ctl" in words[1:] for words in top):
+        return "ctl"
+    return None
+
+
+def header_params(header):
+    """The corner's and the row's parameters, repeated after the deck so that they override its defaults."""
+    with open(header) as handle:
+        return [line.rstrip("\n") for line in handle if line.lower().startswith(".param")]
+
+
+def write_deck(path, title, header, netlist, lines):
+    with open(path, "w") as handle:
+        handle.write(f"{title}\n.include {header}\n.include {netlist}\n")
+        handle.write("\n".join(lines))
+        handle.write("\n.end\n")
+
+
+def simulate(run_dir, deck, log_name):
+    environment_vars = dict(os.environ, ROOT=ROOT)
+    log_path = os.path.join(run_dir, log_name)
+    with open(log_path, "w") as log:
+        result = subprocess.run(["ngspice", "-b", deck], cwd=run_dir, stdout=log,
+                                stderr=subprocess.STDOUT, env=environment_vars)
+    with open(log_path) as handle:
+        text = handle.read()
+    return result.returncode, text
+
+
+def ngspice_failure(text):
+    """The first line that shows an error or a transient operating point, if any."""
+    for line in text.splitlines():
+        if re.match(r"\s*Error\b", line) or "error:" in line or "Transient op" in line:
+            return line.strip()
+    return None
+
+
+def first_pass(run_dir, stem, title, header, netlist, body):
+    """Find the state in steps of the shunt, and write every node of it as a .nodeset."""
+    node = ctl_node(body)
+    netlist_body = without_control(body)
+    start = [f".nodeset v({node})={{vdd - {CTL_BELOW_VDD}}}"] if node else []
+
+    # from zero with every aid but the transient
+    state = operating_point(run_dir, stem, 1, title, header, netlist, start + netlist_body,
+                            FIRST_SHUNT, None, NO_FALLBACK)
+    if state is None:
+        raise BenchError(f"no operating point with rshunt {FIRST_SHUNT:g}, see {stem}_first1.log")
+
+    # raise the shunt to the bench's own, halving a step that Newton cannot follow
+    shunt, attempt = FIRST_SHUNT, 1
+    while shunt < BENCH_SHUNT:
+        target = BENCH_SHUNT
+        while True:
+            attempt += 1
+            reached = operating_point(run_dir, stem, attempt, title, header, netlist, netlist_body,
+                                      target, state, NEWTON_ONLY)
+            if reached:
+                shunt, state = target, reached
+                break
+            target = (shunt*target) ** 0.5
+            if target/shunt < SMALLEST_STEP:
+                raise BenchError(f"Newton cannot raise rshunt beyond {shunt:g}, see {stem}_first{attempt}.log")
+    return state
+
+
+def operating_point(run_dir, stem, attempt, title, header, netlist, lines, shunt, state, fallback):
+    """One operating point at a shunt, from a state if given; its nodes as a .nodeset file, or None."""
+    lines = list(lines) + header_params(header)
+    lines.append(f".options rshunt={shunt:g} reltol={FIRST_PASS_RELTOL}")
+    if state:
+        lines.append(f".include {os.path.basename(state)}")
+    written = f"{stem}_state{attempt}.ic"
+    lines.extend([".control", fallback, "op", f"wrnodev {written}", "quit 0", ".endc"])
+    deck = os.path.join(run_dir, f"{stem}_first{attempt}.sp")
+    write_deck(deck, title, header, netlist, lines)
+
+    print(f"two_pass: {stem}, operating point with rshunt {shunt:g}", file=sys.stderr, flush=True)
+    code, text = simulate(run_dir, deck, f"{stem}_first{attempt}.log")
+    written = os.path.join(run_dir, written)
+    if code != 0 or ngspice_failure(text) or not os.path.isfile(written):
+        return None
+    return nodeset_from(written)
+
+
+def nodeset_from(state):
+    """wrnodev writes .ic lines, which an operating point ignores: read them back as .nodeset."""
+    path = os.path.splitext(state)[0] + ".nodeset"
+    count = 0
+    with open(state) as source, open(path, "w") as target:
+        for line in source:
+            if line.lower().startswith(".ic "):
+                target.write(".nodeset " + line[4:])
+                count += 1
+    if count == 0:
+        raise BenchError(f"{os.path.basename(state)} holds no node")
+    return path
+
+
+def second_pass(run_dir, stem, title, header, netlist, body, state):
+    """Run the deck itself from the first passes' state, and return its log."""
+    lines = [".control", NO_FALLBACK, ".endc"]
+    lines.extend(body)
+    lines.extend(header_params(header))
+    lines.append(f".include {os.path.basename(state)}")
+    deck = os.path.join(run_dir, f"{stem}.sp")
+    write_deck(deck, title, header, netlist, lines)
+
+    print(f"two_pass: {stem}, running the deck from that state", file=sys.stderr, flush=True)
+    code, text = simulate(run_dir, deck, f"{stem}.log")
+    failure = ngspice_failure(text)
+    if code != 0 or failure:
+        raise BenchError(f"{stem} failed ({failure or f'exit {code}'}), see {stem}.log", text)
+    return text
+
+
+def run(run_dir, stem, title, body, header, netlist):
+    """Run a deck's body in two passes under the corner's header and netlist."""
+    state = first_pass(run_dir, stem, title, header, netlist, body)
+    return second_pass(run_dir, stem, title, header, netlist, body, state)
+
+
+def main(argv):
+    if len(argv) < 2:
+        print("usage: two_pass.py DECK [POST COMMAND ...]", file=sys.stderr)
+        return 2
+    deck, post = argv[1], argv[2:]
+    try:
+        run_dir = environment("SIGNOFF_DIR")
+        header = environment("SIGNOFF_HEADER")
+        netlist = environment("SIGNOFF_NETLIST")
+        title, body = deck_body(deck, netlist_cells(netlist))
+        log = run(run_dir, "run", title, body, header, netlist)
+    except BenchError as error:
+        # show the bench's own words, a void among them, before the reason
+        if len(error.args) > 1:
+            sys.stdout.write(error.args[1])
+        print(f"two_pass: {error.args[0]}", file=sys.stderr)
+        return 1
+    except OSError as error:
+        print(f"two_pass: {error}", file=sys.stderr)
+        return 1
+    sys.stdout.write(log)
+    sys.stdout.flush()
+
+    # measure the records that the bench wrote
+    if post:
+        return subprocess.run(post, cwd=ROOT).returncode
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
