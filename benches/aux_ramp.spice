@@ -49,8 +49,8 @@ rclock clock_d clk 100
 cclock clk 0 5f
 
 .options method=gear reltol=1e-4 abstol=1e-14 rshunt=1e14 gmin=1e-15
-* Without the microphone Newton circles about 0.1 mV around the point at reltol 1e-4, so
-* these runs take 1e-3, which .ac and .noise use for the operating point alone.
+* Without the microphone Newton circles about 0.1 mV around the point at reltol 1e-4, so the
+* offset ramp, which runs without it, takes 1e-3.
 .if (with_mic == 0)
 .options reltol=1e-3
 .endif

@@ -3,6 +3,7 @@
 
 import os
 import re
+import resource
 import subprocess
 import sys
 
@@ -149,9 +150,13 @@ def write_deck(path, title, header, netlist, lines):
 def simulate(run_dir, deck, log_name):
     environment_vars = dict(os.environ, ROOT=ROOT)
     log_path = os.path.join(run_dir, log_name)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     with open(log_path, "w") as log:
         result = subprocess.run(["ngspice", "-b", deck], cwd=run_dir, stdout=log,
                                 stderr=subprocess.STDOUT, env=environment_vars)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    seconds = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
+    print(f"two_pass: {os.path.basename(deck)} took {seconds:.1f} s of CPU", file=sys.stderr, flush=True)
     with open(log_path) as handle:
         text = handle.read()
     return result.returncode, text
