@@ -34,15 +34,16 @@ BenchError = two_pass.BenchError
 environment = two_pass.environment
 
 
-def simulate(name, run_dir, header, netlist, cells):
+def simulate(name, run_dir, header, netlist, cells, known):
     """Run one block deck under the corner's header and netlist, from the state of a first pass."""
     top = two_pass.flatten(os.path.join(ROOT, "ip", "koksa.spice"), cells)
     body = top + two_pass.flatten(os.path.join(ROOT, "benches", "model", f"{name}.spice"), cells)
     print(f"model: simulating {name}", flush=True)
     try:
-        two_pass.run(run_dir, name, f"KOKSA model parameters, {name}", body, header, netlist)
+        _, state = two_pass.run(run_dir, name, f"KOKSA model parameters, {name}", body, header, netlist, known)
     except BenchError as error:
         raise BenchError(f"{name}: {error.args[0]}") from error
+    return state
 
 
 def parameters(run_dir):
@@ -123,9 +124,11 @@ def main():
         run_dir = environment("SIGNOFF_DIR")
         header = environment("SIGNOFF_HEADER")
         netlist = environment("SIGNOFF_NETLIST")
+        # the block decks share one bias, so each starts from the state of the one before
         cells = two_pass.netlist_cells(netlist)
+        state = None
         for name in DECKS:
-            simulate(name, run_dir, header, netlist, cells)
+            state = simulate(name, run_dir, header, netlist, cells, state)
         values, transistor_1pct, transistor_noise = parameters(run_dir)
         source_v, out_v = transistor_tone(run_dir)
         driver = model.Driver(os.path.join(ROOT, "model"), run_dir, values, STEP)

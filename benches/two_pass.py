@@ -170,20 +170,31 @@ def ngspice_failure(text):
     return None
 
 
-def first_pass(run_dir, stem, title, header, netlist, body):
-    """Find the state in steps of the shunt, and write every node of it as a .nodeset."""
+def first_pass(run_dir, stem, title, header, netlist, body, known=None):
+    """Find the state in steps of the shunt, and write every node of it as a .nodeset.
+
+    A known state of the same circuit from another deck is tried first, by Newton alone.
+    """
     node = ctl_node(body)
     netlist_body = without_control(body)
     start = [f".nodeset v({node})={{vdd - {CTL_BELOW_VDD}}}"] if node else []
+    attempt = 0
+    if known:
+        attempt += 1
+        state = operating_point(run_dir, stem, attempt, title, header, netlist, netlist_body,
+                                BENCH_SHUNT, known, NEWTON_ONLY)
+        if state:
+            return state
 
     # from zero with every aid but the transient
-    state = operating_point(run_dir, stem, 1, title, header, netlist, start + netlist_body,
+    attempt += 1
+    state = operating_point(run_dir, stem, attempt, title, header, netlist, start + netlist_body,
                             FIRST_SHUNT, None, NO_FALLBACK)
     if state is None:
-        raise BenchError(f"no operating point with rshunt {FIRST_SHUNT:g}, see {stem}_first1.log")
+        raise BenchError(f"no operating point with rshunt {FIRST_SHUNT:g}, see {stem}_first{attempt}.log")
 
     # raise the shunt to the bench's own, halving a step that Newton cannot follow
-    shunt, attempt = FIRST_SHUNT, 1
+    shunt = FIRST_SHUNT
     while shunt < BENCH_SHUNT:
         target = BENCH_SHUNT
         while True:
@@ -249,10 +260,10 @@ def second_pass(run_dir, stem, title, header, netlist, body, state):
     return text
 
 
-def run(run_dir, stem, title, body, header, netlist):
-    """Run a deck's body in two passes under the corner's header and netlist."""
-    state = first_pass(run_dir, stem, title, header, netlist, body)
-    return second_pass(run_dir, stem, title, header, netlist, body, state)
+def run(run_dir, stem, title, body, header, netlist, known=None):
+    """Run a deck's body in two passes under the corner's header and netlist; its log and state."""
+    state = first_pass(run_dir, stem, title, header, netlist, body, known)
+    return second_pass(run_dir, stem, title, header, netlist, body, state), state
 
 
 def main(argv):
@@ -265,7 +276,7 @@ def main(argv):
         header = environment("SIGNOFF_HEADER")
         netlist = environment("SIGNOFF_NETLIST")
         title, body = deck_body(deck, netlist_cells(netlist))
-        log = run(run_dir, "run", title, body, header, netlist)
+        log, _ = run(run_dir, "run", title, body, header, netlist)
     except BenchError as error:
         # show the bench's own words, a void among them, before the reason
         if len(error.args) > 1:
