@@ -23,10 +23,10 @@ cpad drain 0 5p
 vtone tone 0 0
 
 .options reltol=1e-4 abstol=1e-14 rshunt=1e14 gmin=1e-15
-* Without the microphone Newton circles about 0.1 mV around the point at reltol 1e-4, so
-* these runs take 1e-3, which .ac and .noise use for the operating point alone.
+* Without the microphone Newton circles about 0.1 mV around the point, so these runs take
+* looser tolerances, which .ac and .noise use for the operating point alone.
 .if (with_mic == 0)
-.options reltol=1e-3
+.options reltol=1e-3 abstol=1e-10
 .endif
 .control
 op

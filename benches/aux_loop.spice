@@ -37,11 +37,10 @@ cpad drain 0 5p
 vtone tone 0 0
 
 .options method=gear reltol=1e-4 abstol=1e-14 rshunt=1e14 gmin=1e-15
-* Without the microphone Newton circles about 0.1 mV around the point at reltol 1e-4, so
-* these runs take 1e-3, which .ac and .noise use for the operating point alone.
-.if (with_mic == 0)
-.options reltol=1e-3
-.endif
+* Newton circles about the point with the probe in the loop, and sense's wiggle of tens of uV
+* moves the branch currents by nA, so this bench takes looser tolerances, which its .ac
+* analyses use for the operating point alone.
+.options reltol=1e-3 abstol=1e-10
 .control
 set aux_path = xaux
 set probe_driver = mic

@@ -49,10 +49,10 @@ rclock clock_d clk 100
 cclock clk 0 5f
 
 .options method=gear reltol=1e-4 abstol=1e-14 rshunt=1e14 gmin=1e-15
-* Without the microphone Newton circles about 0.1 mV around the point at reltol 1e-4, so the
-* offset ramp, which runs without it, takes 1e-3.
+* Without the microphone Newton circles about 0.1 mV around the point, so the offset ramp,
+* which runs without it, takes looser tolerances.
 .if (with_mic == 0)
-.options reltol=1e-3
+.options reltol=1e-3 abstol=1e-10
 .endif
 .control
 * Run one transient alone, because d_cosim's Icarus run serves a single analysis.

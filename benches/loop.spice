@@ -28,6 +28,10 @@ xmic drain tone 0 mic_jfet imic={imic} rgate=100meg
 vtone tone 0 0
 
 .options reltol=1e-4 abstol=1e-14 rshunt=1e14 gmin=1e-15
+* Newton circles about the point with the probe in the loop, and sense's wiggle of tens of uV
+* moves the branch currents by nA, so this bench takes looser tolerances, which its .ac
+* analyses use for the operating point alone.
+.options reltol=1e-3 abstol=1e-10
 .control
 set probe_driver = mic
 set probe_load = sense

@@ -9,23 +9,29 @@ import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
-# The first passes find the state with a coarser shunt and tolerance, because from zero Newton's
+# The first passes find the state with a coarser shunt and tolerances, because from zero Newton's
 # gmin stepping drains the servo's integrator, which only tens of pA hold, and rails out. The
 # coarse shunt moves out by about 0.1 V, too far for Newton to follow in one jump to the bench's
 # own shunt, so the shunt then rises toward it in steps that Newton alone can follow, each
 # from the last one's state.
 FIRST_SHUNT = 1e12
 BENCH_SHUNT = 1e14
-FIRST_PASS_RELTOL = "1e-3"
+FIRST_PASS_TOLERANCES = "reltol=1e-3 abstol=1e-10"
 CTL_BELOW_VDD = 1.0
 
-# Neither pass may fall back on a transient operating point, and the steps take plain Newton.
+# No pass may fall back on a transient operating point, and from a state Newton runs alone.
 NO_FALLBACK = "optran 1 1 1 0 1 0"
 NEWTON_ONLY = "optran 1 0 0 0 1 0"
+NO_OPERATING_POINT = "The operating point could not be simulated"
 SMALLEST_STEP = 1.5
+STARTS = 3
 
 
 class BenchError(Exception):
+    pass
+
+
+class NoOperatingPoint(BenchError):
     pass
 
 
@@ -171,27 +177,25 @@ def ngspice_failure(text):
 
 
 def first_pass(run_dir, stem, title, header, netlist, body, known=None):
-    """Find the state in steps of the shunt, and write every node of it as a .nodeset.
+    """Find the state in steps of the shunt; every state reached, the nearest to the bench's first.
 
-    A known state of the same circuit from another deck is tried first, by Newton alone.
+    A known state of the same circuit from another deck is tried alone, by Newton.
     """
     node = ctl_node(body)
     netlist_body = without_control(body)
     start = [f".nodeset v({node})={{vdd - {CTL_BELOW_VDD}}}"] if node else []
-    attempt = 0
     if known:
-        attempt += 1
-        state = operating_point(run_dir, stem, attempt, title, header, netlist, netlist_body,
+        state = operating_point(run_dir, stem, "known", title, header, netlist, netlist_body,
                                 BENCH_SHUNT, known, NEWTON_ONLY)
-        if state:
-            return state
+        return [state] if state else []
 
     # from zero with every aid but the transient
-    attempt += 1
+    attempt = 1
     state = operating_point(run_dir, stem, attempt, title, header, netlist, start + netlist_body,
                             FIRST_SHUNT, None, NO_FALLBACK)
     if state is None:
         raise BenchError(f"no operating point with rshunt {FIRST_SHUNT:g}, see {stem}_first{attempt}.log")
+    states = [state]
 
     # raise the shunt to the bench's own, halving a step that Newton cannot follow
     shunt = FIRST_SHUNT
@@ -203,21 +207,23 @@ def first_pass(run_dir, stem, title, header, netlist, body, known=None):
                                       target, state, NEWTON_ONLY)
             if reached:
                 shunt, state = target, reached
+                states.insert(0, state)
                 break
             target = (shunt*target) ** 0.5
             if target/shunt < SMALLEST_STEP:
-                raise BenchError(f"Newton cannot raise rshunt beyond {shunt:g}, see {stem}_first{attempt}.log")
-    return state
+                print(f"two_pass: {stem}, Newton stops at rshunt {shunt:g}", file=sys.stderr, flush=True)
+                return states
+    return states
 
 
 def operating_point(run_dir, stem, attempt, title, header, netlist, lines, shunt, state, fallback):
     """One operating point at a shunt, from a state if given; its nodes as a .nodeset file, or None."""
     lines = list(lines) + header_params(header)
-    lines.append(f".options rshunt={shunt:g} reltol={FIRST_PASS_RELTOL}")
+    lines.append(f".options rshunt={shunt:g} {FIRST_PASS_TOLERANCES}")
     if state:
         lines.append(f".include {os.path.basename(state)}")
-    written = f"{stem}_state{attempt}.ic"
-    lines.extend([".control", fallback, "op", f"wrnodev {written}", "quit 0", ".endc"])
+    written = f"{stem}_state{attempt}.raw"
+    lines.extend([".control", fallback, "op", "set filetype=ascii", f"write {written}", "quit 0", ".endc"])
     deck = os.path.join(run_dir, f"{stem}_first{attempt}.sp")
     write_deck(deck, title, header, netlist, lines)
 
@@ -229,31 +235,49 @@ def operating_point(run_dir, stem, attempt, title, header, netlist, lines, shunt
     return nodeset_from(written)
 
 
-def nodeset_from(state):
-    """wrnodev writes .ic lines, which an operating point ignores: read them back as .nodeset."""
-    path = os.path.splitext(state)[0] + ".nodeset"
-    count = 0
-    with open(state) as source, open(path, "w") as target:
-        for line in source:
-            if line.lower().startswith(".ic "):
-                target.write(".nodeset " + line[4:])
-                count += 1
-    if count == 0:
-        raise BenchError(f"{os.path.basename(state)} holds no node")
+def nodeset_from(raw):
+    """Every node voltage of an operating point's ASCII raw file as a .nodeset, to full precision.
+
+    wrnodev rounds to six digits, and from a state rounded so, Newton fails on the loop benches.
+    """
+    with open(raw) as handle:
+        lines = handle.read().splitlines()
+    try:
+        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        names_at = lines.index("Variables:") + 1
+        values_at = lines.index("Values:") + 1
+        names = [lines[names_at + index].split()[1] for index in range(count)]
+        values = [float(lines[values_at].split()[1])]
+        values += [float(lines[values_at + index].split()[0]) for index in range(1, count)]
+    except (StopIteration, ValueError, IndexError):
+        raise BenchError(f"{os.path.basename(raw)} is not an operating point's ASCII raw file") from None
+
+    # node voltages only, without the models' internal nodes
+    path = os.path.splitext(raw)[0] + ".nodeset"
+    written = 0
+    with open(path, "w") as target:
+        for name, value in zip(names, values):
+            if name.startswith("v(") and "#" not in name:
+                target.write(f".nodeset {name}={value!r}\n")
+                written += 1
+    if written == 0:
+        raise BenchError(f"{os.path.basename(raw)} holds no node voltage")
     return path
 
 
 def second_pass(run_dir, stem, title, header, netlist, body, state):
-    """Run the deck itself from the first passes' state, and return its log."""
-    lines = [".control", NO_FALLBACK, ".endc"]
+    """Run the deck itself from a state, and return its log."""
+    lines = [".control", NEWTON_ONLY, ".endc"]
     lines.extend(body)
     lines.extend(header_params(header))
     lines.append(f".include {os.path.basename(state)}")
     deck = os.path.join(run_dir, f"{stem}.sp")
     write_deck(deck, title, header, netlist, lines)
 
-    print(f"two_pass: {stem}, running the deck from that state", file=sys.stderr, flush=True)
+    print(f"two_pass: {stem}, running the deck from {os.path.basename(state)}", file=sys.stderr, flush=True)
     code, text = simulate(run_dir, deck, f"{stem}.log")
+    if NO_OPERATING_POINT in text:
+        raise NoOperatingPoint(f"{stem}: Newton failed from {os.path.basename(state)}, see {stem}.log", text)
     failure = ngspice_failure(text)
     if code != 0 or failure:
         raise BenchError(f"{stem} failed ({failure or f'exit {code}'}), see {stem}.log", text)
@@ -261,9 +285,19 @@ def second_pass(run_dir, stem, title, header, netlist, body, state):
 
 
 def run(run_dir, stem, title, body, header, netlist, known=None):
-    """Run a deck's body in two passes under the corner's header and netlist; its log and state."""
-    state = first_pass(run_dir, stem, title, header, netlist, body, known)
-    return second_pass(run_dir, stem, title, header, netlist, body, state), state
+    """Run a deck's body in two passes under the corner's header and netlist; its log and state.
+
+    Newton lands or circles by chance near this circuit's point, so a deck that fails from one
+    state is run again from the next, up to STARTS states.
+    """
+    failure = None
+    for start in ([known, None] if known else [None]):
+        for state in first_pass(run_dir, stem, title, header, netlist, body, start)[:STARTS]:
+            try:
+                return second_pass(run_dir, stem, title, header, netlist, body, state), state
+            except NoOperatingPoint as error:
+                failure = error
+    raise failure or BenchError(f"{stem}: no state to start from")
 
 
 def main(argv):

@@ -18,7 +18,8 @@ Operating point lands on the power-up state at ff_hot
    usable Jacobian (the OTA alone fails the same way). Each bench that starts from an operating
    point now sets ``optran 1 1 1 50u 600m 0``, so that a failed Newton falls back on a 600 ms
    transient, long enough for the servo to settle. The guard still judges the result, and
-   signoff notes each run that needed the fallback.
+   signoff notes each run that needed the fallback. The fallback has since given way to a
+   first pass that finds the state (Operating point and run time, below).
 
 The transient operating point holds the microphone's gate charge
    ngspice's transient operating point keeps its sources at DC, so the gate of the bench
@@ -438,6 +439,8 @@ The fallback does not settle the circuit without a microphone at ss_cold
    then hold within 0.11 mV over the 40 ms check. One such run of aux_noise takes about
    9 minutes, so the row without the microphone is judged at code 7 only, and the row over
    every code runs with the microphone.
+   Both fallbacks are gone now (Operating point and run time, below), and these runs start
+   from Newton's point.
 
 A shorter THD record for the auxiliary input held a repeated time point
    To save CI time, aux_thd's record was moved to start at 24 ms instead of 49 ms. In run S5
@@ -445,3 +448,58 @@ A shorter THD record for the auxiliary input held a repeated time point
    time and the THD script refuses a time that does not increase. The record starts at 49 ms
    again, as in the microphone's THD bench, and the six runs repeated on the extracted core
    read at most 0.0033 % (ss_cold, code 7).
+
+Operating point and run time
+----------------------------
+
+The transient fallback was most of CI's time
+   Every bench that starts from an operating point fell back on a 600 ms transient (1.5 s
+   without a microphone) wherever Newton, gmin stepping and source stepping failed, and each
+   analysis of a run repeated it. From zero, Newton diverges, and dynamic gmin stepping then
+   follows a branch on which its added conductance drains ctl faster than the servo's 75 pA
+   tail and the boost can supply, so out rails near vss and the last step of about 1.2 V on
+   out lands by chance. R_sink's value, the finger count and partial .nodesets only moved that
+   chance.
+
+   Each bench now runs through benches/two_pass.py. A first pass finds the state from zero at
+   ``rshunt=1e12`` and ``reltol=1e-3`` with ctl started 1 V below vdd, which gmin or source
+   stepping reach every time. Newton alone then raises the shunt to the bench's own 1e14 Ω from
+   that state, and halves a step that it cannot follow. The bench itself runs from every node
+   of the last state, read back from ngspice's wrnodev as .nodeset lines, with the transient
+   fallback switched off (``optran 1 1 1 0 1 0``), so a failed operating point is an error and
+   voids the run. On the dc row at ff_hot and 15 µA (30 mismatch samples, the extracted core),
+   every sample converged and the 30 runs took 26 s on 8 cores against 95 s before. The 22
+   samples that Newton had solved before read the same to within 1.5 µV, and the 8 former
+   fallbacks read 0.30 to 0.49 mV apart, because the fallback had not quite settled.
+
+One jump from the coarse shunt is too far for the drawn core's loop bench
+   At tt and 15 µA the first pass leaves out at 1.097 V, because 1 pS on every node moves it by
+   about 0.1 V (A 1 pS shunt moves the output DC by 10 mV, above). The drawn core's loop bench
+   then failed Newton at 1e14 Ω from there, and gmin and source stepping, which start from
+   zero, failed after it. From a state at 1e13 Ω it converged at once and read 71.2736° against
+   71.2722° from the bench's own Newton before. The first pass therefore raises the shunt in
+   steps, each tried by Newton alone.
+
+Without a microphone Newton circles around the point
+   With only R_sink's 1.5 µA in the cancellation source, Newton at ``reltol=1e-4`` started from
+   the converged state (aux_loop at ff_hot, 30 µA) moved sense by about 0.1 mV and ctl by
+   0.16 mV each iteration and never met its tolerance. reltol at 2e-4 and 5e-4, abstol at
+   1e-12, vntol at 10 µV and itl1 at 1000 all failed the same way. The runs without a
+   microphone (aux_dc, aux_noise, aux_loop, the offset ramp and the no-microphone bench) take
+   ``reltol=1e-3``, which .ac and .noise use for the operating point alone, and every other run
+   keeps 1e-4. These runs no longer need the 1.5 s fallback.
+
+The operating point against a settled start-up
+   benches/blocks/op_check.spice finds the operating point of the whole circuit with the JFET
+   microphone at 15 µA through the two passes, then starts the same circuit from a supply ramp
+   at 0 V and averages its last 20 ms (``signoff sim benches/blocks/corners.toml op_check
+   --corner CORNER``, extracted core). Sense, the bias currents and the microphone's current
+   agree at every corner (sense within 0.21 µV, the currents within 2.3e-5 % and 8.3e-4 %).
+   Out and ctl agree within 0.11 µV and 1.9 µV at tt, but the transient ends 0.22 mV and 35 µV
+   below the operating point at ff_hot and 0.27 mV and 44 µV below it at ss_cold. That is not
+   a slow settling that the operating point misses: run for 2 s at ss_cold, the transient
+   moves out by 6 µV after 0.8 s, and Newton restarted from the operating point at
+   ``reltol=1e-5`` and 1e-6 holds it to the digits that wrnodev writes (out 1.19881 V, ctl
+   1.35366 V at ss_cold, 1.19822 V and 1.99024 V at ff_hot). The transient's own tolerance on
+   the pA integrator node is the likelier cause, and 0.27 mV is under a tenth of a percent of
+   every output DC limit.

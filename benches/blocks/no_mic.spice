@@ -26,9 +26,9 @@ vprobe sense mic dc 0 ac 0
 iprobe 0 sense dc 0 ac 0
 
 .options method=gear reltol=1e-4 abstol=1e-14 rshunt=1e14 gmin=1e-15
-* Without the microphone Newton circles about 0.1 mV around the point at reltol 1e-4, so
-* this bench takes 1e-3.
-.options reltol=1e-3
+* Without the microphone Newton circles about 0.1 mV around the point, so this bench takes
+* looser tolerances.
+.options reltol=1e-3 abstol=1e-10
 .control
 op
 let sense_err_mv = 1000*(v(mic) - v(vref))
