@@ -122,6 +122,43 @@ def clip_stair(name="clip_stair", levels=(0.75, 0.8, 0.84, 0.88, 0.92, 1.0, 1.3)
     write(os.path.join(HERE, name, "clip.txt"), {"time": time, "out": out})
 
 
+def raw_state(name, values, garble=False):
+    # an operating point as ngspice writes it with filetype=ascii, node voltages, an internal node and a branch current
+    path = os.path.join(HERE, name, "op.raw")
+    os.makedirs(os.path.dirname(path), exist_ok=True)
+    lines = ["Title: KOKSA state case", "Date: -", "Plotname: Operating Point", "Flags: real",
+             f"No. Variables: {len(values)}", "No. Points: 1", "Variables:"]
+    lines += [f"\t{index}\t{node}\t{'current' if '#branch' in node else 'voltage'}"
+              for index, node in enumerate(values)]
+    lines.append("Values:")
+    numbers = [f"{value:.15e}" for value in values.values()]
+    if garble:
+        numbers[2] = "1.2.3"
+    lines.append(f" 0\t{numbers[0]}")
+    lines += [f"\t{number}" for number in numbers[1:]]
+    with open(path, "w") as handle:
+        handle.write("\n".join(lines) + "\n")
+    print(f"wrote {os.path.relpath(path, HERE)} ({len(values)} variables)")
+
+
+def run_cost(name):
+    # a signoff output folder: two command runs with their passes' CPU lines, one with a transient operating point
+    runs = {
+        ("dc", "tt_sample_1"): "two_pass: run_first1.sp took 4.5 s of CPU\ntwo_pass: run.sp took 1.5 s of CPU\n",
+        ("treble", "tt"): "two_pass: run_first1.sp took 4.0 s of CPU\ntwo_pass: run.sp took 300.0 s of CPU\n",
+        ("servo", "ff_hot"): "Note: Transient op started\nNote: Transient op finished successfully\n"
+                             "Note: Transient op started\ntwo_pass: run.sp took 90.0 s of CPU\n",
+    }
+    for (bench, run), text in runs.items():
+        folder = os.path.join(HERE, name, "spec", bench, run)
+        os.makedirs(folder, exist_ok=True)
+        with open(os.path.join(folder, "command.log"), "w") as handle:
+            handle.write(text)
+        with open(os.path.join(folder, "command.log.cmd"), "w") as handle:
+            handle.write("cd . && true\n")
+    print(f"wrote {name} ({len(runs)} runs)")
+
+
 if __name__ == "__main__":
     distorted_sine()
     distorted_sine("thd_rising", second=1e-4, third=0.0, ramp=1.9e-3)
@@ -142,3 +179,8 @@ if __name__ == "__main__":
     response("response_servo", "gain", 10.0, 7.5, 21e3)
     response("response_fast", "z_ohm", 2e5, 7.5, 21e3, start=1.0)
     clip_stair()
+    state = {"v(vdd)": 2.8, "v(out)": 1.1986043219876543, "v(xdut.ctl)": 1.666481234567891,
+             "v(n.xdut.xm1.nsg13_hv_nmos#bi)": 0.3, "vsupply#branch": -4.2e-5}
+    raw_state("raw_state", state)
+    raw_state("raw_garbled", state, garble=True)
+    run_cost("run_cost")
