@@ -462,15 +462,15 @@ The transient fallback was most of CI's time
    chance.
 
    Each bench now runs through benches/two_pass.py. A first pass finds the state from zero at
-   ``rshunt=1e12`` and ``reltol=1e-3`` with ctl started 1 V below vdd, which gmin or source
-   stepping reach every time. Newton alone then raises the shunt to the bench's own 1e14 Ω from
-   that state, and halves a step that it cannot follow. The bench itself runs from every node
-   of the last state, read back from ngspice's wrnodev as .nodeset lines, with the transient
-   fallback switched off (``optran 1 1 1 0 1 0``), so a failed operating point is an error and
-   voids the run. On the dc row at ff_hot and 15 µA (30 mismatch samples, the extracted core),
-   every sample converged and the 30 runs took 26 s on 8 cores against 95 s before. The 22
-   samples that Newton had solved before read the same to within 1.5 µV, and the 8 former
-   fallbacks read 0.30 to 0.49 mV apart, because the fallback had not quite settled.
+   ``rshunt=1e12``, ``reltol=1e-3`` and ``abstol=1e-10`` with ctl started 1 V below vdd, which
+   gmin or source stepping reach every time. Newton alone then raises the shunt to the bench's
+   own 1e14 Ω from that state, and halves a step that it cannot follow. The bench itself runs
+   from every node of the last state as .nodeset lines, with gmin and source stepping and the
+   transient fallback switched off (``optran 1 0 0 0 1 0``), so a failed operating point is an
+   error. On the dc row at ff_hot and 15 µA (30 mismatch samples, the extracted core), every
+   sample converged and the 30 runs took 26 s on 8 cores against 95 s before. The 22 samples
+   that Newton had solved before read the same to within 1.5 µV, and the 8 former fallbacks
+   read 0.30 to 0.49 mV apart, because the fallback had not quite settled.
 
 One jump from the coarse shunt is too far for the drawn core's loop bench
    At tt and 15 µA the first pass leaves out at 1.097 V, because 1 pS on every node moves it by
@@ -480,14 +480,27 @@ One jump from the coarse shunt is too far for the drawn core's loop bench
    71.2722° from the bench's own Newton before. The first pass therefore raises the shunt in
    steps, each tried by Newton alone.
 
-Without a microphone Newton circles around the point
-   With only R_sink's 1.5 µA in the cancellation source, Newton at ``reltol=1e-4`` started from
-   the converged state (aux_loop at ff_hot, 30 µA) moved sense by about 0.1 mV and ctl by
-   0.16 mV each iteration and never met its tolerance. reltol at 2e-4 and 5e-4, abstol at
-   1e-12, vntol at 10 µV and itl1 at 1000 all failed the same way. The runs without a
-   microphone (aux_dc, aux_noise, aux_loop, the offset ramp and the no-microphone bench) take
-   ``reltol=1e-3``, which .ac and .noise use for the operating point alone, and every other run
-   keeps 1e-4. These runs no longer need the 1.5 s fallback.
+wrnodev's six digits spoil the start
+   The first cut carried the state through ngspice's wrnodev, which writes six significant
+   digits. In the first sign-off run with it, every run of the loop bench and one of aux_loop
+   failed Newton in the bench from the state at 1e14 Ω, although the same state had just
+   converged. At ss_cold and 15 µA the loop bench converged from the state written to full
+   precision (72.3722°), and also from the coarser state at 1e12 Ω (72.3727°). Each state is
+   now written as an ASCII raw file and read back to full precision.
+
+Newton circles around the point in the loop benches and without a microphone
+   Even from a full-precision state, Newton in the loop benches and in every run without a
+   microphone moved sense by tens of µV each iteration and never met its tolerance. The nodes
+   that ngspice flagged were the boost's dead_hi at about 5 mV, which moved by about 7 µV, and
+   the branch current of the aux source, which moved by 2 nA through the 26 kΩ of code 7. The
+   same happened with reltol at 2e-4 and 5e-4, vntol at 10 µV and itl1 at 1000. With
+   ``reltol=1e-3`` and ``abstol=1e-10`` Newton converges, so the loop benches and the runs
+   without a microphone (aux_dc, aux_noise, aux_loop, the offset ramp and the no-microphone
+   bench) take those tolerances, which their .ac and .noise analyses use for the operating
+   point alone. Every other run keeps ``reltol=1e-4`` and ``abstol=1e-14``. Where Newton still
+   fails in the bench, the bench runs again from the state before, up to three states. The
+   loop bench then read 70.063° at ff_hot and 15 µA (70.1° in run S5) and aux_noise without the
+   microphone 41.788 µVrms at ff_hot (41.8 µVrms in S5).
 
 The operating point against a settled start-up
    benches/blocks/op_check.spice finds the operating point of the whole circuit with the JFET

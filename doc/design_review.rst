@@ -314,6 +314,40 @@ numbered 27 to 31 concern the fast-settle and power-down modes, which are not bu
        vref, because the servo settles over about a second there, and the guard voided the
        runs.
      - blocks aux_noise and aux_loop
-     - Runs without a microphone fall back on a 1.5 s transient, and the 40 ms drift check
-       still judges the state they start from.
+     - Runs without a microphone fell back on a 1.5 s transient, and the 40 ms drift check
+       still judges the state they start from. The fallback has since given way to the two
+       passes of case 36.
      - aux_noise and aux_loop rows without the microphone at ss_cold
+
+Review of the auxiliary input and its control logic
+---------------------------------------------------
+
+The landed design with its auxiliary input, level shifters, R_sink and koksa_ctrl was reviewed
+on a clean-clone CI run, by reading its netlists, logic, flow script and benches, by short runs
+of cases that its rows do not use, and by measuring why the whole circuit's operating point
+fell back on a transient. Two cases came back.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 10 30 16
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 36
+     - CI took about 3300 s against the 30 minutes aimed at. 42 runs of the sign-off fell back
+       on the transient operating point (73 transient operating points in all, each analysis
+       of a run repeating it) and took 7360 s of its 16 070 s of run time. From zero, Newton
+       diverges, and dynamic gmin stepping follows a branch on which its added conductance
+       drains ctl faster than the servo's 75 pA tail can supply, so out rails and the last
+       jump of about 1.2 V on out lands by chance.
+     - blocks CI's time
+     - Every bench with an operating point runs through benches/two_pass.py: a first pass finds
+       the state at a coarse shunt and tolerance, Newton alone raises the shunt to the bench's
+       own, and the bench runs from every node of that state with every fallback switched off.
+       The optran files are gone. Design notes, Operating point and run time.
+     - the count of transient operating points and the ten longest runs in Recorded runs; the
+       op_check recorded run at every corner; CI's wall time
+
