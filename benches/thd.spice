@@ -23,8 +23,8 @@ let amplitude = 0.31*sqrt(2)/gain
 echo "tone_v = $&amplitude"
 alter @vtone[sin] = [ 0 $&amplitude 1k ]
 
-* record the last ten periods after fifty, once the servo has settled from the tone's onset
-tran 1u 60m 49m 2u
+* record the last ten periods after forty, once the servo has settled from the tone's onset
+tran 5u 50m 39m 5u
 let out = v(out)
 set wr_singlescale
 set wr_vecnames

@@ -10,6 +10,10 @@ xdut vdd 0 vref mic out aux dvdd tap1 tap2 tap3 tap4 tap5 tap6 tap7 koksa
 xmic drain tone 0 mic_linear imic={imic} rgate=100meg
 vtone tone 0 dc 0 ac 1 sin(0 10m 10k)
 
+* Put time points on the window edges, because ngspice's averages otherwise run up to a
+* step past them and read a sliver of the tone as a shift.
+vedges edges 0 pwl(0 0 20m 0 30m 0 40m 0)
+
 .options method=gear reltol=1e-4 abstol=1e-14 rshunt=1e14 gmin=1e-15
 .control
 op
@@ -24,13 +28,17 @@ let amplitude = 0.3*sqrt(2)/gain
 echo "tone_v = $&amplitude"
 alter @vtone[sin] = [ 0 $&amplitude 10k ]
 
-* Play the tone for five servo time constants, then average the last hundred periods.
-tran 1u 100m 89m 2u
-meas tran out_mean avg v(out) from=90m to=100m
-meas tran reference avg v(vref) from=90m to=100m
+* Play the tone for 40 ms, past the ripple of its onset through the servo, and average the
+* last hundred periods, then the hundred before them for the drift.
+tran 4u 40m 20m 4u
+meas tran out_mean avg v(out) from=30m to=40m
+meas tran out_before avg v(out) from=20m to=30m
+meas tran reference avg v(vref) from=30m to=40m
 let vout_err_mv = 1000*abs(out_mean - reference)
 let shift_mv = 1000*(out_mean - op1.out_settled)
+let drift_mv = 1000*(out_mean - out_before)
 echo "vout_err_mv = $&vout_err_mv"
 echo "shift_mv = $&shift_mv"
+echo "drift_mv = $&drift_mv"
 .endc
 .end

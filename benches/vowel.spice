@@ -11,6 +11,10 @@ xmic drain tone 0 mic_linear imic={imic} rgate=100meg
 vtone tone tone_2 dc 0 ac 1 sin(0 10m 100)
 vtone_2 tone_2 0 dc 0 sin(0 5m 200)
 
+* Put time points on the window edges, because ngspice's averages otherwise run up to a
+* step past them and read a sliver of the tone as a shift.
+vedges edges 0 pwl(0 0 0.4 0 0.5 0 0.6 0)
+
 .options method=gear reltol=1e-4 abstol=1e-14 rshunt=1e14 gmin=1e-15
 .control
 op
@@ -32,13 +36,13 @@ echo "tone_v = $amplitude_1"
 alter @vtone[sin] = [ 0 $amplitude_1 100 0 0 0 ]
 alter @vtone_2[sin] = [ 0 $&amplitude_2 200 0 0 $&phase_source_2 ]
 
-* Play the signal for 1.1 s and average the last ten periods, then the ten before them for the drift.
-tran 20u 1.1 0.9 50u
-meas tran out_mean avg v(out) from=1.0 to=1.1
-meas tran out_before avg v(out) from=0.9 to=1.0
-meas tran reference avg v(vref) from=1.0 to=1.1
-meas tran out_peak max v(out) from=1.0 to=1.1
-meas tran out_trough min v(out) from=1.0 to=1.1
+* Play the signal for 0.6 s and average the last ten periods, then the ten before them for the drift.
+tran 100u 0.6 0.4 100u
+meas tran out_mean avg v(out) from=0.5 to=0.6
+meas tran out_before avg v(out) from=0.4 to=0.5
+meas tran reference avg v(vref) from=0.5 to=0.6
+meas tran out_peak max v(out) from=0.5 to=0.6
+meas tran out_trough min v(out) from=0.5 to=0.6
 let vout_err_mv = 1000*abs(out_mean - reference)
 let shift_mv = 1000*(out_mean - op1.out_settled)
 let drift_mv = 1000*(out_mean - out_before)
