@@ -25,7 +25,7 @@ set wr_singlescale
 set wr_vecnames
 
 * start from a discharged microphone, gate at 0 V
-tran 50u 0.6 0 100u
+tran 200u 0.6 0 200u
 let out = v(out)
 wrdata cold.txt out
 destroy all
@@ -34,7 +34,7 @@ destroy all
 alterparam vg_start = $&vg_settled
 alterparam tone_amp = 16m
 reset
-tran 20u 0.6 0.57 20u
+tran 40u 0.6 0.57 40u
 let out = v(out)
 let source = v(xmic.s)
 let imic = i(vmeter)
