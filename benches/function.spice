@@ -34,7 +34,10 @@ destroy all
 alterparam vg_start = $&vg_settled
 alterparam tone_amp = 16m
 reset
-tran 40u 0.6 0.57 40u
+
+* Cap the step at 200 us only, because the truncation error keeps about 28 points a tone
+* period, and the servo's slow start before the tone needs no finer step.
+tran 40u 0.6 0.57 200u
 let out = v(out)
 let source = v(xmic.s)
 let imic = i(vmeter)
