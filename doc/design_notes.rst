@@ -66,6 +66,39 @@ The guard check needed a GDS it could not have
    bench in a fresh copy of the project, which has no GDS, and failed for the missing file. The
    check now runs that bench on the schematic, which holds the servo that it opens.
 
+ngspice's averages read past the window's end
+   A ``meas tran avg`` ends on the first time point past its ``to`` time, so under a loud tone
+   it takes in part of a step beyond the window. A 0.42 V cosine at 100 Hz, averaged over ten
+   periods at 100 µs steps, read -0.42 mV instead of zero. The vowel bench at 100 µs steps read
+   a drift of -0.17 mV where its written record, averaged over the same windows, moved by
+   0.001 mV. The DC benches now hold a 0 V PWL source whose corners lie on the window edges.
+   Each edge then holds a time point, and only the first short step after it is misplaced, so
+   the cosine's two windows read 0.2 µV and -42 µV.
+
+The DC and THD benches ran far longer than their signals need
+   The DC shift under a tone builds up and settles long before the old 1.1 s and 100 ms ends.
+   The 100 Hz tone's mean, averaged over ten periods at a time, moves by 0.23 mV into the
+   window that ends at 0.3 s and by 0.11 mV into the one that ends at 0.4 s (ff_hot, 15 µA),
+   and it ends within 0.06 mV of its mean from 1.0 to 1.1 s. The lopsided signal settles more
+   slowly, with a time constant of about 90 ms. Between the windows that end at 0.5 and 0.6 s
+   its mean moves by 0.36 mV at ss_cold and 15 µA and by 0.23 mV at ff_hot and 30 µA, and it
+   ends within 0.19 mV and 0.11 mV of its mean from 1.0 to 1.1 s. The 10 kHz tone's mean moves
+   by less than 0.1 mV between the windows that end at 30 and 40 ms at every corner. The THD
+   record's drift, which the THD script limits to 2 mV, peaks at about 1 mV 25 ms after the
+   onset at ss_cold and falls to 0.34 mV by 50 ms.
+
+   Each bench now stops once its figure has settled to well within a tenth of its margin, and
+   takes the largest step that its tone needs. The truncation error holds the 10 kHz tone near
+   3 µs steps whatever the cap, so only the treble bench's length counts. The 100 Hz benches
+   take 100 points a period and the THD benches 200. The function bench's start from 0 V has
+   no tone, and 200 µs steps read its output within 0.2 mV of the 100 µs steps. Its warm start
+   is capped at 200 µs too, because the truncation error alone keeps about 28 points a period
+   of the 1 kHz tone, and the gain then reads within 0.01 dB of the 20 µs steps.
+
+   The filter-bypass fault still reads more than 130 mV on the 0.6 s vowel bench at tt,
+   ss_cold and ff_hot, at 30 µA. The bass bench, though cheaper, reads only 5 to 8 mV with the
+   fault, because a symmetric tone's median is its mean.
+
 Op-amp and cancellation source
 ------------------------------
 
