@@ -23,12 +23,13 @@ cpad drain 0 5p
 vtone tone 0 0
 
 .options reltol=1e-4 abstol=1e-14 rshunt=1e14 gmin=1e-15
-* Without the microphone Newton circles about 0.1 mV around the point, so these runs take
-* looser tolerances, which .ac and .noise use for the operating point alone.
-.if (with_mic == 0)
-.options reltol=1e-3 abstol=1e-10
-.endif
 .control
+* Without the microphone Newton circles about 0.1 mV around the point, so these runs take
+* looser tolerances, which .ac and .noise use for the operating point alone. ngspice applies
+* .options even inside a false .if, so they are set here.
+if with_mic eq 0
+  option reltol=1e-3 abstol=1e-10
+end
 set aux_acmag = 1
 op
 let aux_na = 1e9*i(vaux)

@@ -49,12 +49,13 @@ rclock clock_d clk 100
 cclock clk 0 5f
 
 .options method=gear reltol=1e-4 abstol=1e-14 rshunt=1e14 gmin=1e-15
-* Without the microphone Newton circles about 0.1 mV around the point, so the offset ramp,
-* which runs without it, takes looser tolerances.
-.if (with_mic == 0)
-.options reltol=1e-3 abstol=1e-10
-.endif
 .control
+* Without the microphone Newton circles about 0.1 mV around the point, so the offset ramp,
+* which runs without it, takes looser tolerances. ngspice applies .options even inside a
+* false .if, so they are set here.
+if with_mic eq 0
+  option reltol=1e-3 abstol=1e-10
+end
 * Run one transient alone, because d_cosim's Icarus run serves a single analysis.
 tran 2u $&t_stop 0 5u
 

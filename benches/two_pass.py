@@ -13,11 +13,11 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 # gmin stepping drains the servo's integrator, which only tens of pA hold, and rails out. The
 # coarse shunt moves out by about 0.1 V, too far for Newton to follow in one jump to the bench's
 # own shunt, so the shunt then rises toward it in steps that Newton alone can follow, each
-# from the last one's state.
+# from the last one's state. Where stepping fails from one start of ctl, the next is tried.
 FIRST_SHUNT = 1e12
 BENCH_SHUNT = 1e14
 FIRST_PASS_TOLERANCES = "reltol=1e-3 abstol=1e-10"
-CTL_BELOW_VDD = 1.0
+CTL_BELOW_VDD = (1.0, 0.6, 1.4)
 
 # No pass may fall back on a transient operating point, and from a state Newton runs alone.
 NO_FALLBACK = "optran 1 1 1 0 1 0"
@@ -183,16 +183,21 @@ def first_pass(run_dir, stem, title, header, netlist, body, known=None):
     """
     node = ctl_node(body)
     netlist_body = without_control(body)
-    start = [f".nodeset v({node})={{vdd - {CTL_BELOW_VDD}}}"] if node else []
     if known:
         state = operating_point(run_dir, stem, "known", title, header, netlist, netlist_body,
                                 BENCH_SHUNT, known, NEWTON_ONLY)
         return [state] if state else []
 
-    # from zero with every aid but the transient
-    attempt = 1
-    state = operating_point(run_dir, stem, attempt, title, header, netlist, start + netlist_body,
-                            FIRST_SHUNT, None, NO_FALLBACK)
+    # from zero with every aid but the transient, from one start of ctl after another
+    attempt = 0
+    state = None
+    for below in CTL_BELOW_VDD if node else (None,):
+        attempt += 1
+        start = [f".nodeset v({node})={{vdd - {below}}}"] if node else []
+        state = operating_point(run_dir, stem, attempt, title, header, netlist, start + netlist_body,
+                                FIRST_SHUNT, None, NO_FALLBACK)
+        if state:
+            break
     if state is None:
         raise BenchError(f"no operating point with rshunt {FIRST_SHUNT:g}, see {stem}_first{attempt}.log")
     states = [state]
