@@ -500,10 +500,11 @@ The transient fallback was most of CI's time
    own 1e14 Ω from that state, and halves a step that it cannot follow. The bench itself runs
    from every node of the last state as .nodeset lines, with gmin and source stepping and the
    transient fallback switched off (``optran 1 0 0 0 1 0``), so a failed operating point is an
-   error. On the dc row at ff_hot and 15 µA (30 mismatch samples, the extracted core), every
-   sample converged and the 30 runs took 26 s on 8 cores against 95 s before. The 22 samples
-   that Newton had solved before read the same to within 1.5 µV, and the 8 former fallbacks
-   read 0.30 to 0.49 mV apart, because the fallback had not quite settled.
+   error. On the dc row at ff_hot and 15 µA (30 mismatch samples, the extracted core,
+   ``signoff sim signoff/koksa.toml dc --corner ff_hot --at imic=15u``), every sample
+   converged, and the 30 runs took 232 s of CPU against 576 s before. The 22 samples that
+   Newton had solved before read the same to within 1.1 µV, and the 8 former fallbacks read
+   0.30 to 0.48 mV apart, because the fallback had not quite settled.
 
 One jump from the coarse shunt is too far for the drawn core's loop bench
    At tt and 15 µA the first pass leaves out at 1.097 V, because 1 pS on every node moves it by
@@ -534,6 +535,14 @@ Newton circles around the point in the loop benches and without a microphone
    fails in the bench, the bench runs again from the state before, up to three states. The
    loop bench then read 70.063° at ff_hot and 15 µA (70.1° in run S5) and aux_noise without the
    microphone 41.788 µVrms at ff_hot (41.8 µVrms in S5).
+
+ngspice applies .options inside a false .if
+   The looser tolerances of the runs without a microphone were first set by ``.options``
+   inside ``.if (with_mic == 0)``. ngspice applied them to every run, so the microphone runs of
+   aux_dc, aux_noise and aux_ramp ran at ``reltol=1e-3`` too, and aux_ramp's transient at
+   ss_cold then stopped on "time reversal" errors from d_cosim's Icarus shim, which it never
+   gave at 1e-4. The tolerances are now set by the control language's ``option`` command
+   under ``if with_mic eq 0``.
 
 The operating point against a settled start-up
    benches/blocks/op_check.spice finds the operating point of the whole circuit with the JFET
