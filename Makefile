@@ -14,7 +14,7 @@ GDS := build/layout/koksa_core.gds
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
 .PHONY: typ corners mc test check pending gds layout drc lvs pex layout-png crossings restart levels \
-	mic-check psrr-paths noise-contributors void-check wrong-tap-check model no-mic ctrl flow
+	mic-check psrr-paths noise-contributors void-check wrong-tap-check model no-mic ctrl flow run-cost
 
 # function bench at typical, both microphone biases
 typ: $(GDS)
@@ -117,6 +117,10 @@ no-mic: $(GDS)
 	for corner in $(CORNERS); do \
 	  $(SIGNOFF) sim $(BLOCKS) no_mic --corner $$corner --out build/runs/no_mic_$$corner || exit 1; \
 	done
+
+# the ten longest runs of the last whole-circuit sign-off and its count of transient operating points
+run-cost:
+	$(PYTHON) tools/run_cost.py build/signoff/koksa
 
 pending:
 	@echo "signoff/pending, what is not met or not built yet:"

@@ -568,3 +568,84 @@ servo runs at 4.3 Hz, and the output ends 0.18 mV from vref. Schematic, tt, comm
 
    signoff sim benches/blocks/corners.toml no_mic --corner tt --schematic
    no_mic tt: sense_err_mv=-0.23101, out_err_mv=-0.1716, ctl_below_vdd=0.61943, gate1_v=3.0646e-10, gate2_v=3.0646e-10, gate3_v=3.0646e-10, gate4_v=3.0646e-10, gate5_v=3.0646e-10, gate6_v=3.0646e-10, gate7_v=3.0646e-10, ugf_hz=4.1053e+05, loop_phase=-119.31, pm_deg=60.69, ugf_khz=410.53, gain_1k=105.97, corner_at=4.2712, f_low_hz=4.2712, out_end=1.1998, start_err_mv=-0.179
+
+Operating point and run time
+----------------------------
+
+Operating point against a settled start-up
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+benches/blocks/op_check.spice finds the whole circuit's operating point with the JFET microphone
+at 15 µA through benches/two_pass.py, then starts the same circuit from a supply ramp at 0 V
+for 0.8 s and compares its last 20 ms with the operating point (Design notes, Operating point and
+run time). Extracted core, commit edb8e54::
+
+   signoff sim benches/blocks/corners.toml op_check --corner CORNER
+   op_check tt: op_out_v=1.1986, op_ctl_v=1.6665, out_end=1.1986, mic_end=1.1998, ctl_end=1.6665, iop_end=9.9911e-07, icas_end=9.9912e-07, itail_end=-7.5243e-11, iboost_end=-9.0282e-10, imic_end=1.5e-05, out_before=1.1986, out_diff_uv=-0.14052, mic_diff_uv=0.0037646, ctl_diff_uv=-1.9076, iop_diff_pct=5.1999e-06, icas_diff_pct=2.9076e-06, itail_diff_pct=9.6065e-06, iboost_diff_pa=-8.875e-05, imic_diff_pct=0.00046162, out_drift_uv=1
+   op_check ss_cold: op_out_v=1.1988, op_ctl_v=1.3537, out_end=1.1985, mic_end=1.1998, ctl_end=1.3536, iop_end=8.2729e-07, icas_end=8.273e-07, itail_end=-6.1726e-11, iboost_end=-7.4068e-10, imic_end=1.5e-05, out_before=1.1985, out_diff_uv=-270.81, mic_diff_uv=-0.21279, ctl_diff_uv=-43.943, iop_diff_pct=9.9051e-07, icas_diff_pct=4.5694e-06, itail_diff_pct=2.2847e-05, iboost_diff_pa=-0.00022093, imic_diff_pct=0.00083183, out_drift_uv=2
+   op_check ff_hot: op_out_v=1.1982, op_ctl_v=1.9902, out_end=1.198, mic_end=1.1996, ctl_end=1.9902, iop_end=1.2657e-06, icas_end=1.2657e-06, itail_end=-9.8848e-11, iboost_end=-1.1776e-09, imic_end=1.5003e-05, out_before=1.198, out_diff_uv=-218.35, mic_diff_uv=-0.13128, ctl_diff_uv=-34.56, iop_diff_pct=-3.8179e-06, icas_diff_pct=-2.3406e-05, itail_diff_pct=2.7401e-05, iboost_diff_pa=0.00017369, imic_diff_pct=0.00023205, out_drift_uv=0
+
+At ss_cold a 2 s start-up (``--at t_stop=2``, commit edb8e54) read out 264.81 µV and ctl
+38.94 µV below the operating point, 6 µV and 5 µV closer than at 0.8 s, and Newton restarted
+from the operating point at ``reltol=1e-5`` and 1e-6 held it to six digits.
+
+Runs before the two passes
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The runs that the transient fallback made longest, timed at commit 1ae85f7, the last before the
+two passes, each as one ``signoff sim signoff/koksa.toml BENCH --corner CORNER --at ...`` under
+GNU time while other simulations shared the machine. CPU time is user plus system time of
+signoff and its ngspice run. The table lists every run that was timed, not the whole sign-off.
+
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - CPU s
+     - transient operating points
+   * - aux_loop, ss_cold, 30 µA, without the microphone
+     - 889.1
+     - 5
+   * - aux_noise, ss_cold, code 7, 30 µA, without the microphone
+     - 699.3
+     - 4
+   * - servo, ff_hot, 15 µA
+     - 365.2
+     - 4
+   * - treble, tt, 15 µA
+     - 356.9
+     - 0
+   * - thd, ff_hot, 15 µA
+     - 340.2
+     - 3
+   * - loop, ff_hot, 15 µA
+     - 231.4
+     - 3
+   * - aux_loop, ff_hot, 30 µA, without the microphone
+     - 30.7
+     - 0
+   * - aux_loop, tt, 30 µA, without the microphone
+     - 28.8
+     - 0
+   * - aux_dc, ss_cold, +20 mV, 15 µA, without the microphone
+     - 24.7
+     - 0
+   * - servo, tt, 15 µA
+     - 23.8
+     - 0
+   * - aux_noise, tt, code 7, 30 µA, without the microphone
+     - 20.4
+     - 0
+   * - aux_noise, ff_hot, code 7, 30 µA, without the microphone
+     - 19.3
+     - 0
+   * - aux_dc, tt, +20 mV, 15 µA, without the microphone
+     - 18.0
+     - 0
+   * - aux_dc, ff_hot, +20 mV, 15 µA, without the microphone
+     - 17.4
+     - 0
+
+The review of the auxiliary input counted 73 transient operating points in 42 runs of a whole
+sign-off run at that commit (Design review, case 36). The dc row's fallbacks took about 92 s a
+run against about 7 s for a run that converged.
