@@ -586,8 +586,10 @@ run time). Extracted core, commit edb8e54::
    op_check ff_hot: op_out_v=1.1982, op_ctl_v=1.9902, out_end=1.198, mic_end=1.1996, ctl_end=1.9902, iop_end=1.2657e-06, icas_end=1.2657e-06, itail_end=-9.8848e-11, iboost_end=-1.1776e-09, imic_end=1.5003e-05, out_before=1.198, out_diff_uv=-218.35, mic_diff_uv=-0.13128, ctl_diff_uv=-34.56, iop_diff_pct=-3.8179e-06, icas_diff_pct=-2.3406e-05, itail_diff_pct=2.7401e-05, iboost_diff_pa=0.00017369, imic_diff_pct=0.00023205, out_drift_uv=0
 
 At ss_cold a 2 s start-up (``--at t_stop=2``, commit edb8e54) read out 264.81 µV and ctl
-38.94 µV below the operating point, 6 µV and 5 µV closer than at 0.8 s, and Newton restarted
-from the operating point at ``reltol=1e-5`` and 1e-6 held it to six digits.
+38.94 µV below the operating point, 6 µV and 5 µV closer than at 0.8 s. Newton restarted at
+``reltol=1e-5`` and 1e-6 from the same operating point, found by the first cut of the two
+passes (commit ff88a01) at ss_cold and ff_hot, held it to the six digits that ngspice's
+wrnodev printed.
 
 Runs before the two passes
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
