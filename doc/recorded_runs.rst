@@ -444,6 +444,14 @@ and fails at the end), and the rest of it at ff_hot by hand with the same comman
    row vowel_dc, met on the schematic: 3.28 mV (at most 50) at ff_hot imic=30u
    row vowel_dc_mismatch, met on the schematic: 10.474 mV (at most 50) at ff_hot imic=30u sample 12; 30 values from 0.006 to 10.474
 
+The lopsided signal's 30 samples at ss_cold were run again with the two passes and the 0.6 s
+vowel bench (commit edb8e54, extracted core). Every sample ran, sample 22 read 1.921 mV, and the
+worst was 8.044 mV (sample 15)::
+
+   signoff sim benches/blocks/corners.toml vowel --corner ss_cold --samples 30 --at imic=30u -j 6
+   row vowel_dc, met on the schematic: 0.971 mV (at most 50) at ss_cold imic=30u
+   row vowel_dc_mismatch, met on the schematic: 8.044 mV (at most 50) at ss_cold imic=30u sample 15; 30 values from 0.037 to 8.044
+
 Without a microphone
 --------------------
 
