@@ -33,7 +33,12 @@ alter vamp dc = $&amplitude
 
 if burst gt 0
   * time from the burst's end until out stays within 10 mV of vref
-  tran 20u $&t_stop 0 50u
+  * Cap the step at 1/200 of the tone's period. At 1 kHz the clipped output swings rail to rail
+  * at about 14 V/ms, and a longer step can span its whole turn into the bottom rail, from which
+  * Newton does not return.
+  let step = 1/(200*freq)
+  save out vref
+  tran $&step $&t_stop 0 $&step
   let error = abs(v(out) - v(vref))
   meas tran t_last find time when error=10m cross=last
   let t_recover_ms = 1000*(t_last - t_burst)
