@@ -66,6 +66,26 @@ The guard check needed a GDS it could not have
    bench in a fresh copy of the project, which has no GDS, and failed for the missing file. The
    check now runs that bench on the schematic, which holds the servo that it opens.
 
+A deep burst stopped at the bottom rail with trouble at vref
+   The 1 kHz bursts at twice 0.85 Vrms stopped on a 6e-17 s step with "trouble with node vref"
+   at every corner tried on the extracted core, 67.6 ms into the burst at ss_cold, 10.8 ms at
+   ff_hot and 72.1 ms at tt. The stops at ss_cold and ff_hot, and one more at ff_hot after a
+   change that only moved the trajectory, each followed an accepted step of 23 to 50 µs at the
+   bottom rail, while out fell into it at about 14 V/ms or while it left it. From that point
+   Newton did not converge at any step down to the minimum, with ``itl4=100`` at ff_hot as with
+   the default, and after the stop every node but those that sources hold read NaN. ngspice
+   names the first node of the matrix that fails, and vref is the bench's first node after the
+   supply and the reference source. With a probe node of 1 TΩ to vref placed first, the stop
+   named the probe. vref itself moves by at most 0.26 mV (581 V/s) in these bursts. That is the
+   gate charge of the op-amp's vref-side input quarters, about 0.25 µA through the 1 kΩ source,
+   when drain_p swings up to within 7 mV of the tail at each bottom clip and drives them into
+   triode. A 10 pF capacitor on vref left that excursion unchanged and is not the mend. The PSP
+   model returns NaN near 1 MV across a device, which a diverging Newton iterate can reach on a
+   step that spans the rail, and no shorter retry recovered from it. The burst benches now cap
+   the step at 1/200 of the tone's period (5 µs at 1 kHz), so that no step spans the output's
+   turn into a rail. Over the first 10.7 ms at ff_hot that took 14 073 iterations against 15 855
+   and 816 rejected steps against 1 056.
+
 Op-amp and cancellation source
 ------------------------------
 

@@ -317,3 +317,28 @@ numbered 27 to 31 concern the fast-settle and power-down modes, which are not bu
      - Runs without a microphone fall back on a 1.5 s transient, and the 40 ms drift check
        still judges the state they start from.
      - aux_noise and aux_loop rows without the microphone at ss_cold
+
+Review of the auxiliary input and its control logic
+---------------------------------------------------
+
+The landed auxiliary input was reviewed on a clean-clone CI run, by reading its netlists and
+benches, and by short runs of cases that its rows do not use. Case 37 came back from those runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 10 30 16
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 37
+     - A burst about 10 dB over the output's clip, on aux at code 7 or from the microphone at
+       1 kHz, stopped on a 6e-17 s time step with trouble at vref. vref was only the first
+       node of the matrix to fail: a Newton step of up to 50 µs spanned the output's turn
+       into the bottom rail and did not converge again at any shorter step.
+     - wrong measurement
+     - The burst benches cap the step at 1/200 of the tone's period (5 µs at 1 kHz). The aux
+       burst has a bench of its own, aux_burst.
+     - the burst runs in Recorded runs, at tt, ss_cold and ff_hot

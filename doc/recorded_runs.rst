@@ -387,8 +387,8 @@ The tone plays at twice the amplitude of the 1 % THD level above for 100 ms and 
 t_recover_ms is the time from its end until out stays within 10 mV of vref. The output
 recovers in 135 ms (ss_cold, 100 Hz), 102 ms (ff_hot, 100 Hz) and 47 ms (ff_hot, 1 kHz). The
 burst at ss_cold and 1 kHz gave no figure: ngspice stopped 7 ms into the burst on a time step
-of 6e-17 s with trouble at vref, and the case stands in signoff/pending. The sweep's own bursts,
-at twice 0.7 Vrms, recover in 39 to 98 ms and are quoted above.
+of 6e-17 s with trouble at vref. The sweep's own bursts, at twice 0.7 Vrms, recover in 39 to
+98 ms and are quoted above.
 
 The bursts, with the 1 % THD levels read from the sweep::
 
@@ -402,6 +402,21 @@ The bursts, with the 1 % THD levels read from the sweep::
    tools/run_sims.sh bursts_ff_1k 1 < list
    (list) benches/blocks/corners.toml level ff_hot --at imic=30u --at freq=1k --at level=0.85 --at burst=1
    ok   001 level ff_hot --at imic=30u --at freq=1k --at level=0.85 --at burst=1:  tone_v=0.21779, t_last=0.14747, out_end=1.1986, t_recover_ms=47.472, vout_err_mv=1.392
+
+The bench now caps the burst's time step at 1/200 of the tone's period (Design review, case 37),
+which leaves the 100 Hz bursts at their 50 µs and takes the 1 kHz bursts from 50 µs to 5 µs.
+Before the cap, the 1 kHz burst at twice 0.85 Vrms stopped on a 6e-17 s step with trouble at
+vref at every corner tried on the extracted core, 10.8 ms into the burst at ff_hot, 67.6 ms at
+ss_cold and 72.1 ms at tt. With the cap it runs to the end and recovers in 50.6 ms at tt,
+50.3 ms at ss_cold and 46.1 ms at ff_hot. Each run takes 21 to 29 minutes. Extracted core,
+commit c4a90b6::
+
+   signoff sim benches/blocks/corners.toml level --corner tt --at imic=30u --at freq=1k --at level=0.85 --at burst=1 --out build/runs/burst_tt_1k_step
+   level tt burst=1.0 freq=1k imic=30u level=0.85: gate1_v=2.4397e-11, gate2_v=2.4397e-11, gate3_v=2.4397e-11, gate4_v=2.4397e-11, gate5_v=2.4397e-11, gate6_v=2.4397e-11, gate7_v=2.4397e-11, tone_v=0.19768, t_last=0.15062, out_end=1.1991, t_recover_ms=50.624, vout_err_mv=0.909
+   signoff sim benches/blocks/corners.toml level --corner ss_cold --at imic=30u --at freq=1k --at level=0.85 --at burst=1 --out build/runs/burst_ss_cold_1k_step
+   level ss_cold burst=1.0 freq=1k imic=30u level=0.85: gate1_v=4.3727e-12, gate2_v=4.3727e-12, gate3_v=4.3727e-12, gate4_v=4.3728e-12, gate5_v=4.3728e-12, gate6_v=4.3728e-12, gate7_v=4.3726e-12, tone_v=0.1806, t_last=0.15026, out_end=1.1992, t_recover_ms=50.259, vout_err_mv=0.764
+   signoff sim benches/blocks/corners.toml level --corner ff_hot --at imic=30u --at freq=1k --at level=0.85 --at burst=1 --out build/runs/burst_ff_hot_1k_step
+   level ff_hot burst=1.0 freq=1k imic=30u level=0.85: gate1_v=1.408e-09, gate2_v=1.408e-09, gate3_v=1.408e-09, gate4_v=1.408e-09, gate5_v=1.408e-09, gate6_v=1.408e-09, gate7_v=1.408e-09, tone_v=0.2178, t_last=0.14613, out_end=1.1987, t_recover_ms=46.13, vout_err_mv=1.282
 
 Mismatch beyond the DC row
 --------------------------
@@ -568,3 +583,25 @@ servo runs at 4.3 Hz, and the output ends 0.18 mV from vref. Schematic, tt, comm
 
    signoff sim benches/blocks/corners.toml no_mic --corner tt --schematic
    no_mic tt: sense_err_mv=-0.23101, out_err_mv=-0.1716, ctl_below_vdd=0.61943, gate1_v=3.0646e-10, gate2_v=3.0646e-10, gate3_v=3.0646e-10, gate4_v=3.0646e-10, gate5_v=3.0646e-10, gate6_v=3.0646e-10, gate7_v=3.0646e-10, ugf_hz=4.1053e+05, loop_phase=-119.31, pm_deg=60.69, ugf_khz=410.53, gain_1k=105.97, corner_at=4.2712, f_low_hz=4.2712, out_end=1.1998, start_err_mv=-0.179
+
+Burst on aux at code 7
+~~~~~~~~~~~~~~~~~~~~~~
+
+The aux_burst bench holds code 7, plays 0.4 Vrms at 1 kHz on aux through its 1 kΩ source for
+20 ms from the operating point, about 10 dB over the output's clip, with the linear microphone
+at 30 µA and silent, and prints t_recover_ms, the time from the burst's end until out stays
+within 10 mV of vref. Its step is capped at 5 µs, as in the level bench. The output recovers in
+25.7 ms at tt, 28.3 ms at ss_cold and 13.3 ms at ff_hot (Design review, case 37). Extracted
+core, commit d90625d::
+
+   signoff sim benches/blocks/corners.toml aux_burst --corner tt --at imic=30u --at code=7 --at level=0.4 --at freq=1k --out build/runs/aux_burst_tt
+   aux_burst tt code=7.0 freq=1k imic=30u level=0.4: gate1_v=2.8, gate2_v=2.4397e-11, gate3_v=2.4397e-11, gate4_v=2.4397e-11, gate5_v=2.4397e-11, gate6_v=2.4397e-11, gate7_v=2.4397e-11, out_end=0.00092117, t_last=0.045743, t_recover_ms=25.743
+   signoff sim benches/blocks/corners.toml aux_burst --corner ss_cold --at imic=30u --at code=7 --at level=0.4 --at freq=1k --out build/runs/aux_burst_ss_cold
+   aux_burst ss_cold code=7.0 freq=1k imic=30u level=0.4: gate1_v=2.6, gate2_v=4.3726e-12, gate3_v=4.3726e-12, gate4_v=4.3728e-12, gate5_v=4.3728e-12, gate6_v=4.3728e-12, gate7_v=4.3728e-12, out_end=0.00083493, t_last=0.048258, t_recover_ms=28.258
+   signoff sim benches/blocks/corners.toml aux_burst --corner ff_hot --at imic=30u --at code=7 --at level=0.4 --at freq=1k --out build/runs/aux_burst_ff_hot
+   aux_burst ff_hot code=7.0 freq=1k imic=30u level=0.4: gate1_v=3, gate2_v=1.408e-09, gate3_v=1.408e-09, gate4_v=1.408e-09, gate5_v=1.408e-09, gate6_v=1.408e-09, gate7_v=1.408e-09, out_end=0.0012759, t_last=0.033318, t_recover_ms=13.318
+
+A first draft of the bench with a 50 µs step also ran to the end at every corner, but read
+17.3 ms at tt, 22.8 ms at ss_cold and 8.0 ms at ff_hot. The same ff_hot run with the step capped
+at 2.5 µs reads 13.2 ms, within 0.1 ms of the 5 µs run, so the recovery times need the cap as
+well.
