@@ -350,4 +350,12 @@ fell back on a transient. Two cases came back.
        The optran files are gone. Design notes, Operating point and run time.
      - the count of transient operating points and the ten longest runs in Recorded runs; the
        op_check recorded run at every corner; CI's wall time
-
+   * - 37
+     - A burst about 10 dB over the output's clip, on aux at code 7 or from the microphone at
+       1 kHz, stopped on a 6e-17 s time step with trouble at vref. vref was only the first
+       node of the matrix to fail: a Newton step of up to 50 µs spanned the output's turn
+       into the bottom rail and did not converge again at any shorter step.
+     - wrong measurement
+     - The burst benches cap the step at 1/200 of the tone's period (5 µs at 1 kHz). The aux
+       burst has a bench of its own, aux_burst.
+     - the burst runs in Recorded runs, at tt, ss_cold and ff_hot
