@@ -696,3 +696,60 @@ signoff and its ngspice run. The table lists every run that was timed, not the w
 The review of the auxiliary input counted 73 transient operating points in 42 runs of a whole
 sign-off run at that commit (Design review, case 36). The dc row's fallbacks took about 92 s a
 run against about 7 s for a run that converged.
+
+Runs after the two passes
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Run S8 is the `signoff run signoff/koksa.toml` inside ``.ci/run`` on a clean clone of commit
+139d7f4 with an empty HOME and nothing else running on the 8 cores. Its run folders were
+counted with ``python3 tools/run_cost.py build/signoff/koksa``, which adds up the CPU time that
+benches/two_pass.py prints for its ngspice passes and takes a deck's wall time where a bench
+runs no two passes (function, bias_startup, ctrl and flow). Every operating point in the table
+came from Newton.
+
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - CPU s
+     - transient operating points
+   * - aux_ramp, ss_cold, 30 µA, tone off
+     - 272.6
+     - 0
+   * - model, ss_cold, 15 µA
+     - 256.1
+     - 0
+   * - model, ff_hot, 15 µA
+     - 242.4
+     - 0
+   * - model, tt, 15 µA
+     - 240.9
+     - 0
+   * - model, tt, 30 µA
+     - 232.6
+     - 0
+   * - model, ff_hot, 30 µA
+     - 226.0
+     - 0
+   * - model, ss_cold, 30 µA
+     - 225.2
+     - 0
+   * - aux_ramp, tt, 30 µA, tone off
+     - 221.8
+     - 0
+   * - aux_ramp, ff_hot, 30 µA, tone off
+     - 220.4
+     - 0
+   * - aux_ramp, ss_cold, 30 µA, tone on
+     - 204.4
+     - 0
+
+The 307 runs took 7889 s in all (7323 s of CPU in the 296 two-pass runs and 566 s of wall
+time in the 11 others), and no log of any of them holds a transient operating point. In 10
+first passes a start of ctl failed Newton and the next start converged (aux_dc, aux_loop and
+aux_noise without a microphone, and one dc sample at tt, 30 µA). The spec phase took 1063 s
+of wall time against 2545 s at commit 1ae85f7, and the whole of ``.ci/run`` 1321 s. The six
+runs of the drawn core's loop bench in ``signoff run signoff/koksa_core.toml`` took 62 s of
+CPU, also with no transient operating point. The model bench is now among the longest: at tt
+and 15 µA its clip stair took 133 s of CPU and its 1 kHz tone 91 s, and its three small-signal
+block simulations and their first passes 16 s together.

@@ -29,52 +29,52 @@ An auxiliary voltage input is summed into the same virtual ground through a tapp
 
 ## Results
 
-Every figure below comes from run S5, the `signoff run signoff/koksa.toml` inside `.ci/run` on a clean clone of commit cca956f on 2026-12-25, unless its row says otherwise. The core (op-amp, feedback network, cancellation source) is simulated from its extraction, and the servo OTA, the bias and the auxiliary input from their schematics with estimated wire loads. The model rows come from the real-number model, whose parameters the same run took from block simulations at each corner and bias. The corners are tt (2.8 V, 27 °C, dvdd 1.2 V), ss_cold (ss, 2.6 V, 0 °C, resistors and capacitors at wcs, dvdd 1.08 V) and ff_hot (ff, 3.0 V, 70 °C, bcs, dvdd 1.32 V), each at microphone bias 15 and 30 µA where the row says so. The worst value over corners and biases is shown, with where it occurred.
+Every figure below comes from run S8, the `signoff run signoff/koksa.toml` inside `.ci/run` on a clean clone of commit 139d7f4 on 2026-12-25, with an empty HOME and nothing else running, unless its row says otherwise. The core (op-amp, feedback network, cancellation source) is simulated from its extraction, and the servo OTA, the bias and the auxiliary input from their schematics with estimated wire loads. The model rows come from the real-number model, whose parameters the same run took from block simulations at each corner and bias. The corners are tt (2.8 V, 27 °C, dvdd 1.2 V), ss_cold (ss, 2.6 V, 0 °C, resistors and capacitors at wcs, dvdd 1.08 V) and ff_hot (ff, 3.0 V, 70 °C, bcs, dvdd 1.32 V), each at microphone bias 15 and 30 µA where the row says so. The worst value over corners and biases is shown, with where it occurred.
 
-S5 met every row but aux_thd, and caught all four planted faults (the C_int, servo-filter and C_int-at-a-tenth circuit faults and the break-before-make logic fault). Its verdict was SIGNOFF FAIL because three of aux_thd's six runs gave no value: the bench's record had been shortened to start at 24 ms, and the record then held a repeated time point, which the THD script refuses. The record was put back to start at 49 ms, and the six aux_thd runs were repeated with `signoff sim signoff/koksa.toml aux_thd --corner CORNER` on the extracted core of that state, run R1 in the table. In S5, `signoff run signoff/koksa_core.toml` ends SIGNOFF PASS, with zero DRC errors, an LVS match and the core's phase margin met on the extraction. S5's wall time was 2899 s on 8 cores, over the 30 minutes that CI aims at (signoff/pending). Run S6, the same `.ci/run` on a clean clone of commit 0c72684 on 2026-12-25, which holds the same circuit, benches and rows as S5 with aux_thd's record back at 49 ms, reproduced the worst figure of every row in the table to the digits shown (its report was read, not its other records), read 0.00327 % for aux_thd (ss_cold, code 7), caught all four faults, and ended SIGNOFF PASS for both configurations; its 4272 s wall time is not a measure of CI, because other simulations ran on the same machine beside it. Run S7, the same on a clean clone of commit 8874c84 with nothing else running, gave the same row figures, ended SIGNOFF PASS for both configurations, and took 3624 s. The three attempts to bring CI under 30 minutes, and why each was taken back, are in doc/design_notes.rst. doc/datasheet.rst gives the typical figures.
+S8 met every row and caught all four planted faults of the whole circuit (the C_int, servo-filter and C_int-at-a-tenth circuit faults and the break-before-make logic fault), and `signoff run signoff/koksa.toml` ended SIGNOFF PASS. `signoff run signoff/koksa_core.toml` ended SIGNOFF PASS too, with zero DRC errors, an LVS match, the core's phase margin met on the extraction and its layout fault caught. Every bench that starts from an operating point runs through two passes (benches/two_pass.py): the first finds the circuit's state, and the bench then starts from every node of it with the transient fallback switched off, so no run of S8 took its operating point from a transient. The whole `.ci/run` took 1321 s on 8 cores, within the 30 minutes that CI aims at. Runs S5 to S7, before the two passes, took 2899 to 3624 s. Recorded runs lists the longest runs before and after, and doc/datasheet.rst gives the typical figures.
 
 | row | limit | worst | where | source | run |
 |---|---|---|---|---|---|
-| gain at 1 kHz, typical | 19 to 21 dB | 19.951 dB | tt, 30 µA | extracted core | S5 |
-| gain at 1 kHz, every corner | 18 to 22 dB | 19.111 dB (up to 20.740 dB) | ff_hot, 30 µA | extracted core | S5 |
-| output DC after start-up from 0 V | at most 100 mV | 4.52 mV (slowest settling 283 ms) | ss_cold, 30 µA | extracted core | S5 |
-| output DC, 30 mismatch samples | at most 100 mV | 7.11 mV | ss_cold, 30 µA, sample 15 | extracted core | S5 |
-| THD at 300 mVrms, 1 kHz | at most 1 % | 0.00028 % | ss_cold, 30 µA | extracted core | S5 |
-| output level of the THD row | at least 300 mVrms | 309.99 mVrms | ss_cold, 15 µA | extracted core | S5 |
-| output noise, 100 Hz to 10 kHz | at most 30 µVrms | 25.3 µVrms (R_sink's share 3.8 µVrms there) | ff_hot, 30 µA | extracted core | S5 |
-| supply attenuation at 1 kHz | at least 50 dB | 55.8 dB | ff_hot, 30 µA | extracted core | S5 |
-| fast-loop phase margin | at least 50° | 70.1° | ff_hot, 15 µA | extracted core | S5 |
-| servo low corner | at most 80 Hz | 9.8 Hz (5.9 Hz least) | ff_hot, 30 µA | extracted core | S5 |
-| servo phase margin | at least 50° | 72.1° | ss_cold, 30 µA | extracted core | S5 |
-| power less the microphone current | at most 200 µW | 107.4 µW | tt, 15 µA | extracted core | S5 |
-| supply attenuation 2 to 25 MHz (stretch) | at least 40 dB | 56.1 dB | ss_cold, 15 µA | extracted core | S5 |
-| dynamic range at 1 % THD over the noise (stretch) | at least 83 dB | 90.686 dB (up to 92.229 dB) | ff_hot, 30 µA | model | S5 |
-| model's 1 kHz amplitude against the transistors' | at most 0.5 dB | 0.0068 dB | ss_cold, 15 µA | model against extracted core | S5 |
-| control logic's testbench around the model, failed checks | 0 | 0 | Icarus | logic | S5 |
-| control logic's outputs unknown after reset | 0 | 0 | Icarus | logic | S5 |
-| routed DRC violations of koksa_ctrl | 0 | 0 | stock flow | routed logic | S5 |
-| worst slack at the slow corner, 5 % derate | at least 0 ns | 0.365 ns (hold) | stock flow | routed logic | S5 |
-| worst slack at the fast corner, 5 % derate | at least 0 ns | 0.125 ns (hold) | stock flow | routed logic | S5 |
-| output DC under a 10 kHz tone at 300 mVrms | at most 100 mV | 1.96 mV | ff_hot, 15 µA | extracted core | S5 |
-| output DC under a 100 Hz tone at 300 mVrms | at most 50 mV | 3.82 mV | ff_hot, 15 µA | extracted core | S5 |
-| output DC under a lopsided 100 Hz signal at 300 mVrms | at most 50 mV | 3.39 mV | ff_hot, 30 µA | extracted core | S5 |
-| bias start-up from a 1 µs and a 10 ms ramp | at most 10 % | 0.00025 % | ff_hot | schematic (bias) | S5 |
-| aux gain at 1 kHz, codes 1 to 7, error from 3(k − 1) dB | at most 0.5 dB | 0.069 dB | ss_cold, 30 µA | extracted core, logic in Icarus | S5 |
-| aux output noise at code 7, with and without the microphone | at most 85 µVrms | 48.5 µVrms (41.8 µVrms without, ff_hot) | ff_hot, 30 µA | extracted core | S5 |
-| aux output noise at every code, with the microphone | at most 85 µVrms | 48.5 µVrms | ff_hot, code 7 | extracted core | S5 |
-| aux THD at 300 mVrms out, codes 1 and 7 | at most 1 % | 0.0033 % | ss_cold, code 7 | extracted core | R1, S6 |
-| aux output DC at code 7, aux at vref ± 20 mV | at most 100 mV | 2.60 mV | ff_hot, −20 mV, no microphone | extracted core | S5 |
-| fast-loop phase margin at code 7 | at least 50° | 79.7° | ff_hot, no microphone | extracted core | S5 |
-| step of the output's mean while the code ramps 0 to 7 and back | at most 5 mV | 1.56 mV | ff_hot, with the tone | extracted core, logic in Icarus | S5 |
-| aux to out at code 0 against code 1, 1 kHz | at least 80 dB | 176.3 dB | ss_cold | extracted core | S5 |
+| gain at 1 kHz, typical | 19 to 21 dB | 19.949 dB | tt, 30 µA | extracted core | S8 |
+| gain at 1 kHz, every corner | 18 to 22 dB | 19.109 dB (up to 20.736 dB) | ff_hot, 30 µA | extracted core | S8 |
+| output DC after start-up from 0 V | at most 100 mV | 4.46 mV (slowest settling 283 ms) | ss_cold, 30 µA | extracted core | S8 |
+| output DC, 30 mismatch samples | at most 100 mV | 7.11 mV | ss_cold, 30 µA, sample 15 | extracted core | S8 |
+| THD at 300 mVrms, 1 kHz | at most 1 % | 0.00029 % | ss_cold, 30 µA | extracted core | S8 |
+| output level of the THD row | at least 300 mVrms | 309.97 mVrms | ss_cold, 15 µA | extracted core | S8 |
+| output noise, 100 Hz to 10 kHz | at most 30 µVrms | 25.3 µVrms (R_sink's share 3.8 µVrms there) | ff_hot, 30 µA | extracted core | S8 |
+| supply attenuation at 1 kHz | at least 50 dB | 55.8 dB | ff_hot, 30 µA | extracted core | S8 |
+| fast-loop phase margin | at least 50° | 70.1° | ff_hot, 15 µA | extracted core | S8 |
+| servo low corner | at most 80 Hz | 9.8 Hz (5.9 Hz least) | ff_hot, 30 µA | extracted core | S8 |
+| servo phase margin | at least 50° | 72.1° | ss_cold, 30 µA | extracted core | S8 |
+| power less the microphone current | at most 200 µW | 107.4 µW | tt, 15 µA | extracted core | S8 |
+| supply attenuation 2 to 25 MHz (stretch) | at least 40 dB | 56.1 dB | ss_cold, 15 µA | extracted core | S8 |
+| dynamic range at 1 % THD over the noise (stretch) | at least 83 dB | 90.686 dB (up to 92.229 dB) | ff_hot, 30 µA | model | S8 |
+| model's 1 kHz amplitude against the transistors' | at most 0.5 dB | 0.0068 dB | ss_cold, 15 µA | model against extracted core | S8 |
+| control logic's testbench around the model, failed checks | 0 | 0 | Icarus | logic | S8 |
+| control logic's outputs unknown after reset | 0 | 0 | Icarus | logic | S8 |
+| routed DRC violations of koksa_ctrl | 0 | 0 | stock flow | routed logic | S8 |
+| worst slack at the slow corner, 5 % derate | at least 0 ns | 0.365 ns (hold) | stock flow | routed logic | S8 |
+| worst slack at the fast corner, 5 % derate | at least 0 ns | 0.125 ns (hold) | stock flow | routed logic | S8 |
+| output DC under a 10 kHz tone at 300 mVrms | at most 100 mV | 1.89 mV | ff_hot, 15 µA | extracted core | S8 |
+| output DC under a 100 Hz tone at 300 mVrms | at most 50 mV | 3.81 mV | ff_hot, 15 µA | extracted core | S8 |
+| output DC under a lopsided 100 Hz signal at 300 mVrms | at most 50 mV | 3.15 mV | ff_hot, 30 µA | extracted core | S8 |
+| bias start-up from a 1 µs and a 10 ms ramp | at most 10 % | 0.00025 % | ff_hot | schematic (bias) | S8 |
+| aux gain at 1 kHz, codes 1 to 7, error from 3(k − 1) dB | at most 0.5 dB | 0.069 dB | ss_cold, 30 µA | extracted core, logic in Icarus | S8 |
+| aux output noise at code 7, with and without the microphone | at most 85 µVrms | 48.5 µVrms (41.8 µVrms without, ff_hot) | ff_hot, 30 µA | extracted core | S8 |
+| aux output noise at every code, with the microphone | at most 85 µVrms | 48.5 µVrms | ff_hot, code 7 | extracted core | S8 |
+| aux THD at 300 mVrms out, codes 1 and 7 | at most 1 % | 0.0033 % | ss_cold, code 7 | extracted core | S8 |
+| aux output DC at code 7, aux at vref ± 20 mV | at most 100 mV | 2.34 mV | ff_hot, +20 mV, no microphone | extracted core | S8 |
+| fast-loop phase margin at code 7 | at least 50° | 79.8° | ff_hot, no microphone | extracted core | S8 |
+| step of the output's mean while the code ramps 0 to 7 and back | at most 5 mV | 1.56 mV | ff_hot, with the tone | extracted core, logic in Icarus | S8 |
+| aux to out at code 0 against code 1, 1 kHz | at least 80 dB | 176.3 dB | ss_cold | extracted core | S8 |
 
-The rows from the output DC under a 10 kHz tone down to the aux rows are the project's own, beside the locked rows of the specification and its logic. They guard the servo's input filter against loud treble, its linearity under loud and lopsided bass, the bias's own start-up and the auxiliary input, which the specification's rows do not exercise. The aux rows are each judged at every corner, with the microphone at the bias that each row names (30 µA, and 15 µA for aux_dc). R1 is the six aux_thd runs repeated at the commit after cca956f that restored the record's start, on the extracted core: 0.0013 % worst at tt, 0.0033 % at ss_cold and 0.00026 % at ff_hot. The crossings of the specification's ranges, start-up from slow ramps and brown-outs, output DC and THD against level, and mismatch beyond the DC row are recorded runs outside CI, quoted in Recorded runs; they were made before the auxiliary input was fitted.
+The rows from the output DC under a 10 kHz tone down to the aux rows are the project's own, beside the locked rows of the specification and its logic. They guard the servo's input filter against loud treble, its linearity under loud and lopsided bass, the bias's own start-up and the auxiliary input, which the specification's rows do not exercise. The aux rows are each judged at every corner, with the microphone at the bias that each row names (30 µA, and 15 µA for aux_dc). The crossings of the specification's ranges, start-up from slow ramps and brown-outs, output DC and THD against level, and mismatch beyond the DC row are recorded runs outside CI, quoted in Recorded runs; they were made before the auxiliary input was fitted.
 
 ## Auxiliary input
 
 The auxiliary input is a voltage input that is summed at the sense node. Code k closes tap 8 − k of the string, whose resistance to aux is R_aux = Rf·10^(−3(k−1)/20), so the output adds −(aux − vref)·Rf/R_aux. The switches sit on the virtual-ground side, with vref on both terminals, so their on-resistance does not move with the signal. Each tap's segment is the nominal R_aux less the switch's 352 Ω at tt. R_sink, 800 kΩ of rhigh from sense to vss, keeps about 1.5 µA in the cancellation source, so the servo also cancels the DC current of an aux offset of either sign and stays linear without a microphone.
 
-The code table gives each code's gain from aux to out at 1 kHz, stepped by koksa_ctrl in Icarus (aux_gain), and its output noise from 100 Hz to 10 kHz with the linear microphone at 30 µA and aux at vref through 0 Ω (aux_noise), both at tt, ss_cold and ff_hot on the extracted core in run S5. The dynamic range divides the transistors' least 1 % THD level, 867 mVrms from the model bench of the same run, by the worst noise. The gain's sign is inverting.
+The code table gives each code's gain from aux to out at 1 kHz, stepped by koksa_ctrl in Icarus (aux_gain), and its output noise from 100 Hz to 10 kHz with the linear microphone at 30 µA and aux at vref through 0 Ω (aux_noise), both at tt, ss_cold and ff_hot on the extracted core in run S5, whose circuit was the same as S8's. The dynamic range divides the transistors' least 1 % THD level, 867 mVrms from the model bench of the same run, by the worst noise. The gain's sign is inverting.
 
 | code | tap | R_aux, nominal | gain, tt | gain over corners | noise at 30 µA, worst | dynamic range, least |
 |---|---|---|---|---|---|---|
