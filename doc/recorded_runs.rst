@@ -429,7 +429,8 @@ output DC (limit 100 mV), 55.9 dB of supply rejection (at least 50 dB), 69.7° o
 lies within 3 dB or 20 % of its limit, so no row of the sign-off configuration takes samples
 beyond dc_error. Sample 22 of the lopsided signal at ss_cold gave no figure, because its
 operating point failed (Newton, gmin and source stepping, then the transient fallback on a too
-small time step at vref), and it stands in signoff/pending.
+small time step at vref). It stood in signoff/pending until the 30 samples were run again
+with the two passes (below).
 
 ``make mc JOBS=4``, which then stopped at the first bench that failed (it now runs every bench
 and fails at the end), and the rest of it at ff_hot by hand with the same commands. The row lines of each run::
