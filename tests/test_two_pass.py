@@ -10,7 +10,9 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CASES = os.path.join(ROOT, "tests", "cases")
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 sys.path.insert(0, os.path.join(ROOT, "tools"))
+sys.path.insert(0, CASES)
 
+import make_cases  # noqa: E402
 import run_cost  # noqa: E402
 import two_pass  # noqa: E402
 
@@ -22,8 +24,8 @@ def copy_case(name, tmp_path):
 
 
 def test_state_keeps_every_node_voltage_to_full_precision(tmp_path):
-    raw = copy_case("raw_state", tmp_path) / "op.raw"
-    path = two_pass.nodeset_from(str(raw))
+    raw = make_cases.raw_state(str(tmp_path))
+    path = two_pass.nodeset_from(raw)
     with open(path) as handle:
         lines = handle.read().splitlines()
 
@@ -36,9 +38,9 @@ def test_state_keeps_every_node_voltage_to_full_precision(tmp_path):
 
 
 def test_garbled_state_fails(tmp_path):
-    raw = copy_case("raw_garbled", tmp_path) / "op.raw"
+    raw = make_cases.raw_state(str(tmp_path), garble=True)
     with pytest.raises(two_pass.BenchError):
-        two_pass.nodeset_from(str(raw))
+        two_pass.nodeset_from(raw)
 
 
 def test_missing_state_fails(tmp_path):

@@ -122,9 +122,15 @@ def clip_stair(name="clip_stair", levels=(0.75, 0.8, 0.84, 0.88, 0.92, 1.0, 1.3)
     write(os.path.join(HERE, name, "clip.txt"), {"time": time, "out": out})
 
 
-def raw_state(name, values, garble=False):
-    # an operating point as ngspice writes it with filetype=ascii, node voltages, an internal node and a branch current
-    path = os.path.join(HERE, name, "op.raw")
+# an operating point with node voltages, an internal node and a branch current
+STATE = {"v(vdd)": 2.8, "v(out)": 1.1986043219876543, "v(xdut.ctl)": 1.666481234567891,
+         "v(n.xdut.xm1.nsg13_hv_nmos#bi)": 0.3, "vsupply#branch": -4.2e-5}
+
+
+def raw_state(folder, values=STATE, garble=False):
+    # Write the state as ngspice does with filetype=ascii. The tests write it into their own
+    # folder, because a raw file is simulator output and is not committed.
+    path = os.path.join(folder, "op.raw")
     os.makedirs(os.path.dirname(path), exist_ok=True)
     lines = ["Title: KOKSA state case", "Date: -", "Plotname: Operating Point", "Flags: real",
              f"No. Variables: {len(values)}", "No. Points: 1", "Variables:"]
@@ -138,7 +144,7 @@ def raw_state(name, values, garble=False):
     lines += [f"\t{number}" for number in numbers[1:]]
     with open(path, "w") as handle:
         handle.write("\n".join(lines) + "\n")
-    print(f"wrote {os.path.relpath(path, HERE)} ({len(values)} variables)")
+    return path
 
 
 def run_cost(name):
@@ -179,8 +185,4 @@ if __name__ == "__main__":
     response("response_servo", "gain", 10.0, 7.5, 21e3)
     response("response_fast", "z_ohm", 2e5, 7.5, 21e3, start=1.0)
     clip_stair()
-    state = {"v(vdd)": 2.8, "v(out)": 1.1986043219876543, "v(xdut.ctl)": 1.666481234567891,
-             "v(n.xdut.xm1.nsg13_hv_nmos#bi)": 0.3, "vsupply#branch": -4.2e-5}
-    raw_state("raw_state", state)
-    raw_state("raw_garbled", state, garble=True)
     run_cost("run_cost")
