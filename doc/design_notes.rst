@@ -551,10 +551,20 @@ Newton circles around the point in the loop benches and without a microphone
    ``reltol=1e-3`` and ``abstol=1e-10`` Newton converges, so the loop benches and the runs
    without a microphone (aux_dc, aux_noise, aux_loop, the offset ramp and the no-microphone
    bench) take those tolerances, which their .ac and .noise analyses use for the operating
-   point alone. Every other run keeps ``reltol=1e-4`` and ``abstol=1e-14``. Where Newton still
+   point alone. The offset ramp is one transient with d_cosim, whose own operating point
+   needs them, so it runs at them throughout. Every other run keeps ``reltol=1e-4`` and ``abstol=1e-14``. Where Newton still
    fails in the bench, the bench runs again from the state before, up to three states. The
    loop bench then read 70.063° at ff_hot and 15 µA (70.1° in run S5) and aux_noise without the
    microphone 41.788 µVrms at ff_hot (41.8 µVrms in S5).
+
+A start-up from 0 V needs its reference at 0 V too
+   The no-microphone bench ramps the supply from 0 V after its operating point and .ac
+   analyses, with vref left at 1.2 V. Under the two passes its transient's operating point has
+   only Newton, which found no point with vdd at 0 V and vref at 1.2 V, so ``make no-mic``
+   failed at tt. vref now ramps with the supply, as in the function bench and op_check. The
+   bench's looser tolerances had also been set by ``.options``, so the 1.5 s start-up ran at
+   ``reltol=1e-3`` as well. They are now set by ``option`` for the operating point and the .ac
+   analyses alone, and the start-up runs at the bench's own ``reltol=1e-4``.
 
 ngspice applies .options inside a false .if
    The looser tolerances of the runs without a microphone were first set by ``.options``

@@ -593,6 +593,19 @@ servo runs at 4.3 Hz, and the output ends 0.18 mV from vref. Schematic, tt, comm
    signoff sim benches/blocks/corners.toml no_mic --corner tt --schematic
    no_mic tt: sense_err_mv=-0.23101, out_err_mv=-0.1716, ctl_below_vdd=0.61943, gate1_v=3.0646e-10, gate2_v=3.0646e-10, gate3_v=3.0646e-10, gate4_v=3.0646e-10, gate5_v=3.0646e-10, gate6_v=3.0646e-10, gate7_v=3.0646e-10, ugf_hz=4.1053e+05, loop_phase=-119.31, pm_deg=60.69, ugf_khz=410.53, gain_1k=105.97, corner_at=4.2712, f_low_hz=4.2712, out_end=1.1998, start_err_mv=-0.179
 
+With the two passes the bench's start-up failed at tt, because the transient's operating point
+has vdd at 0 V, and Newton alone found no point with vref still at 1.2 V. The reference now
+ramps with the supply, and the start-up runs at the bench's own tolerances, not at the looser
+ones of its operating point (Design notes, Operating point and run time). Extracted core, tt
+only, the commit after 6e210f8, 39 s of CPU for the bench's pass::
+
+   signoff sim benches/blocks/corners.toml no_mic --corner tt
+   no_mic tt: sense_err_mv=-0.24276, out_err_mv=-2.0074, ctl_below_vdd=0.61994, gate1_v=2.4397e-11, gate2_v=2.4397e-11, gate3_v=2.4397e-11, gate4_v=2.4397e-11, gate5_v=2.4397e-11, gate6_v=2.4397e-11, gate7_v=2.4397e-11, ugf_hz=4.0746e+05, loop_phase=-119.94, pm_deg=60.063, ugf_khz=407.46, gain_1k=105.97, corner_at=4.2745, f_low_hz=4.2745, out_end=1.198, start_err_mv=-1.976
+
+The output ends 1.98 mV below vref after 1.5 s, within 0.03 mV of the operating point's
+2.01 mV, on the extracted core where the schematic run above read 0.17 mV. ss_cold and ff_hot
+were not run again.
+
 Burst on aux at code 7
 ~~~~~~~~~~~~~~~~~~~~~~
 

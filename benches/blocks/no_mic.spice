@@ -3,7 +3,7 @@ KOKSA without a microphone, only the pad on the sense node
 
 vsupply vdd 0 dc {vdd} pwl(0 {vdd} 1 {vdd})
 .csparam supply={vdd}
-vreference vref_in 0 1.2
+vreference vref_in 0 dc 1.2 pwl(0 1.2 1 1.2)
 rreference vref_in vref 1k
 .include benches/aux_idle.spice
 .control
@@ -26,10 +26,10 @@ vprobe sense mic dc 0 ac 0
 iprobe 0 sense dc 0 ac 0
 
 .options method=gear reltol=1e-4 abstol=1e-14 rshunt=1e14 gmin=1e-15
-* Without the microphone Newton circles about 0.1 mV around the point, so this bench takes
-* looser tolerances.
-.options reltol=1e-3 abstol=1e-10
 .control
+* Without the microphone Newton circles about 0.1 mV around the point, so the operating point
+* and the .ac analyses take looser tolerances, and the start-up below takes the bench's own.
+option reltol=1e-3 abstol=1e-10
 op
 let sense_err_mv = 1000*(v(mic) - v(vref))
 let out_err_mv = 1000*(v(out) - v(vref))
@@ -64,8 +64,11 @@ echo "f_low_hz = $&f_low_hz"
 alter @iprobe[acmag] = 0
 
 * Start again from a supply ramp at 0 V, and run 1.5 s, because without the microphone the
-* servo runs at about half its low corner.
+* servo runs at about half its low corner. The reference ramps with the supply, as in the
+* function bench, because Newton alone finds no point with vdd at 0 V and vref at 1.2 V.
 alter @vsupply[pwl] = [ 0 0 1m $&supply ]
+alter @vreference[pwl] = [ 0 0 1m 1.2 ]
+option reltol=1e-4 abstol=1e-14
 tran 50u 1.5 0 200u
 meas tran out_end avg v(out) from=1.48 to=1.5
 let start_err_mv = 1000*(out_end - 1.2)
