@@ -597,7 +597,7 @@ With the two passes the bench's start-up failed at tt, because the transient's o
 has vdd at 0 V, and Newton alone found no point with vref still at 1.2 V. The reference now
 ramps with the supply, and the start-up runs at the bench's own tolerances, not at the looser
 ones of its operating point (Design notes, Operating point and run time). Extracted core, tt
-only, the commit after 6e210f8, 39 s of CPU for the bench's pass::
+only, commit 65242c1, 39 s of CPU for the bench's pass::
 
    signoff sim benches/blocks/corners.toml no_mic --corner tt
    no_mic tt: sense_err_mv=-0.24276, out_err_mv=-2.0074, ctl_below_vdd=0.61994, gate1_v=2.4397e-11, gate2_v=2.4397e-11, gate3_v=2.4397e-11, gate4_v=2.4397e-11, gate5_v=2.4397e-11, gate6_v=2.4397e-11, gate7_v=2.4397e-11, ugf_hz=4.0746e+05, loop_phase=-119.94, pm_deg=60.063, ugf_khz=407.46, gain_1k=105.97, corner_at=4.2745, f_low_hz=4.2745, out_end=1.198, start_err_mv=-1.976
