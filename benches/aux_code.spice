@@ -18,6 +18,9 @@ vlevel7 level7 0 {tap == 7 ? dvdd : 0}
 xtaps dvdd 0 level1 level2 level3 level4 level5 level6 level7
 + tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap_drive
 
+* fast window closed, power-down off
+.include benches/modes_off.spice
+
 * the switch-gate guard looks for the code's tap alone
 .control
 set aux_path = xdut.xaux

@@ -7,7 +7,7 @@ KOKSA output DC at an auxiliary code with an offset on aux, JFET microphone or n
 vsupply vdd 0 {vdd}
 .include benches/fixture.spice
 .include benches/aux_code.spice
-xdut vdd 0 vref mic out aux dvdd tap1 tap2 tap3 tap4 tap5 tap6 tap7 koksa
+xdut vdd 0 vref mic out aux dvdd tap1 tap2 tap3 tap4 tap5 tap6 tap7 fast pd koksa
 
 * auxiliary source off the reference by the offset
 vaux aux 0 {1.2 + aux_offset}

@@ -26,3 +26,6 @@ set aux_path = xdut.xaux
 set aux_tap = 0
 set aux_supply = vdd
 .endc
+
+* fast window closed, power-down off
+.include benches/modes_off.spice

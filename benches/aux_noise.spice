@@ -7,7 +7,7 @@ KOKSA output noise at an auxiliary code, linear microphone or none
 vsupply vdd 0 {vdd}
 .include benches/fixture.spice
 .include benches/aux_code.spice
-xdut vdd 0 vref mic out aux dvdd tap1 tap2 tap3 tap4 tap5 tap6 tap7 koksa
+xdut vdd 0 vref mic out aux dvdd tap1 tap2 tap3 tap4 tap5 tap6 tap7 fast pd koksa
 
 * auxiliary source at the reference through 0 ohm, so the tap string's own noise counts
 vaux aux 0 dc 1.2 ac 1

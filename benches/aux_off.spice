@@ -7,7 +7,7 @@ KOKSA auxiliary input turned off, attenuation at code 0 against code 1
 vsupply vdd 0 {vdd}
 .include benches/fixture.spice
 .include benches/aux_code.spice
-xdut vdd 0 vref mic out aux dvdd tap1 tap2 tap3 tap4 tap5 tap6 tap7 koksa
+xdut vdd 0 vref mic out aux dvdd tap1 tap2 tap3 tap4 tap5 tap6 tap7 fast pd koksa
 
 * auxiliary source at the reference through its source resistance
 vaux aux_in 0 dc 1.2 ac 1

@@ -9,7 +9,20 @@ KOKSA output mean while the control logic ramps the auxiliary code 0 to 7 and ba
 vsupply vdd 0 {vdd}
 .include benches/fixture.spice
 .include benches/ctrl_logic.spice
-xdut vdd 0 vref mic out aux dvdd tap1 tap2 tap3 tap4 tap5 tap6 tap7 koksa
+xdut vdd 0 vref mic out aux dvdd tap1 tap2 tap3 tap4 tap5 tap6 tap7 fast_held pd_held koksa
+
+* Hold the macro's fast window closed and power-down off from DC levels through the logic's
+* driver cells. The rows are judged with the window closed, and running out the window that
+* follows reset would clock the logic for another 20 ms.
+vmodes_off modes_off 0 0
+xmodes dvdd 0 modes_off modes_off fast_held pd_held mode_drive
+.include benches/mode_drive.spice
+.control
+set fast_node = xdut.fast_shifted
+set pd_node = xdut.pd_shifted
+set fast_intended = 0
+set pd_intended = 0
+.endc
 
 * auxiliary source at the reference, or off it, through its source resistance
 vaux aux_in 0 {1.2 + aux_offset}

@@ -11,7 +11,7 @@ vdd_slow vdd_slow 0 dc {vdd} pwl(0 0 10m {vdd})
 vreference vref_in 0 1.2
 
 * 1 us ramp
-xbias_fast vdd_fast 0 iop_fast icas_fast itail_fast iboost_fast koksa_bias
+xbias_fast vdd_fast 0 iop_fast icas_fast itail_fast iboost_fast ifast_fast 0 vdd_fast koksa_bias
 rref_fast vref_in vref_fast 1k    ; source resistance of the bench reference
 vm_iop_fast iop_load_fast iop_fast 0
 vm_icas_fast icas_load_fast icas_fast 0
@@ -19,10 +19,10 @@ vm_itail_fast itail_fast itail_load_fast 0
 vm_iboost_fast iboost_fast iboost_load_fast 0
 xamp_fast vdd_fast 0 vref_fast amp_fast amp_fast iop_load_fast koksa_opamp
 xcancel_fast vdd_fast 0 vdd_fast vref_fast icas_load_fast koksa_cancel
-xota_fast vdd_fast 0 vref_fast amp_fast vref_fast vdd_fast itail_load_fast iboost_load_fast koksa_ota
+xota_fast vdd_fast 0 vref_fast amp_fast vref_fast vdd_fast itail_load_fast iboost_load_fast ifast_fast 0 vdd_fast 0 vdd_fast koksa_ota
 
 * 10 ms ramp
-xbias_slow vdd_slow 0 iop_slow icas_slow itail_slow iboost_slow koksa_bias
+xbias_slow vdd_slow 0 iop_slow icas_slow itail_slow iboost_slow ifast_slow 0 vdd_slow koksa_bias
 rref_slow vref_in vref_slow 1k    ; source resistance of the bench reference
 vm_iop_slow iop_load_slow iop_slow 0
 vm_icas_slow icas_load_slow icas_slow 0
@@ -30,7 +30,7 @@ vm_itail_slow itail_slow itail_load_slow 0
 vm_iboost_slow iboost_slow iboost_load_slow 0
 xamp_slow vdd_slow 0 vref_slow amp_slow amp_slow iop_load_slow koksa_opamp
 xcancel_slow vdd_slow 0 vdd_slow vref_slow icas_load_slow koksa_cancel
-xota_slow vdd_slow 0 vref_slow amp_slow vref_slow vdd_slow itail_load_slow iboost_load_slow koksa_ota
+xota_slow vdd_slow 0 vref_slow amp_slow vref_slow vdd_slow itail_load_slow iboost_load_slow ifast_slow 0 vdd_slow 0 vdd_slow koksa_ota
 
 * Steer the operating point to the running state, because the unstarted state is a solution too.
 .nodeset v(xbias_fast.ngate)=0.56 v(xbias_fast.nstack)=1.28 v(xbias_fast.pgate)={vdd-0.86}

@@ -13,7 +13,7 @@ rreference vref_in vref 1k
 .include benches/aux_idle.spice
 
 * preamplifier, microphone and load
-xdut vdd 0 vref mic out aux dvdd tap1 tap2 tap3 tap4 tap5 tap6 tap7 koksa
+xdut vdd 0 vref mic out aux dvdd tap1 tap2 tap3 tap4 tap5 tap6 tap7 fast pd koksa
 vmeter mic drain 0
 xmic drain tone 0 mic_jfet imic={imic} vg0={vg_start}
 vtone tone 0 sin(0 {tone_amp} 1k {tone_start})

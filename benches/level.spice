@@ -10,7 +10,7 @@ KOKSA output DC and THD against output level, or recovery after a loud burst
 vsupply vdd 0 {vdd}
 .include benches/fixture.spice
 .include benches/aux_idle.spice
-xdut vdd 0 vref mic out aux dvdd tap1 tap2 tap3 tap4 tap5 tap6 tap7 koksa
+xdut vdd 0 vref mic out aux dvdd tap1 tap2 tap3 tap4 tap5 tap6 tap7 fast pd koksa
 xmic drain tone 0 mic_linear imic={imic} rgate=100meg
 
 * Drive the microphone with a tone whose amplitude is set from amp after the .ac. A burst

@@ -12,18 +12,26 @@ vsupply_bias vdd_bias 0 dc {vdd} ac 0
 .include benches/aux_idle.spice
 .control
 set aux_path = xaux
+set fast_node = fast_shifted
+set pd_node = pd_shifted
 set aux_supply = vdd_servo
 .endc
 
 * blocks as the top level joins them, with its estimated routes
 xcore vdd_servo 0 vref mic mic out ctl iop icas vdd_amp koksa_core
-xota vdd_servo 0 vref out mic ctl itail iboost koksa_ota
-xbias vdd_bias 0 iop icas itail iboost koksa_bias
+xota vdd_servo 0 vref out mic ctl itail iboost ifast fast_shifted fast_shifted_n pd_shifted pd_shifted_n koksa_ota
+xbias vdd_bias 0 iop icas itail iboost ifast pd_shifted pd_shifted_n koksa_bias
 cw_vref vref 0 30f
 cw_mic mic 0 40f
 cw_out_ota out 0 20f
 cw_ctl ctl vdd_servo 15f
-xaux vdd_servo 0 dvdd aux mic tap1 tap2 tap3 tap4 tap5 tap6 tap7 koksa_aux
+xaux vdd_servo 0 dvdd aux mic tap1 tap2 tap3 tap4 tap5 tap6 tap7 pd_shifted pd_shifted_n koksa_aux
+xshift_fast vdd_servo 0 dvdd fast fast_shifted fast_shifted_n koksa_shifter
+xshift_pd vdd_servo 0 dvdd pd pd_shifted pd_shifted_n koksa_shifter
+cw_fast fast_shifted 0 10f
+cw_fast_n fast_shifted_n 0 10f
+cw_pd pd_shifted 0 20f
+cw_pd_n pd_shifted_n 0 20f
 cw_mic_aux mic 0 20f
 
 * microphone

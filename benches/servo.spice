@@ -8,17 +8,25 @@ vsupply vdd 0 {vdd}
 .include benches/aux_idle.spice
 .control
 set aux_path = xaux
+set fast_node = fast_shifted
+set pd_node = pd_shifted
 .endc
 
 * blocks as the top level joins them, with its estimated routes, opened at the OTA's input
 xcore vdd 0 vref mic mic out ctl iop icas vdd koksa_core
-xota vdd 0 vref sensed mic ctl itail iboost koksa_ota
-xbias vdd 0 iop icas bias_tail iboost koksa_bias
+xota vdd 0 vref sensed mic ctl itail iboost ifast fast_shifted fast_shifted_n pd_shifted pd_shifted_n koksa_ota
+xbias vdd 0 iop icas bias_tail iboost ifast pd_shifted pd_shifted_n koksa_bias
 cw_vref vref 0 30f
 cw_mic mic 0 40f
 cw_out_ota out 0 20f
 cw_ctl ctl vdd 15f
-xaux vdd 0 dvdd aux mic tap1 tap2 tap3 tap4 tap5 tap6 tap7 koksa_aux
+xaux vdd 0 dvdd aux mic tap1 tap2 tap3 tap4 tap5 tap6 tap7 pd_shifted pd_shifted_n koksa_aux
+xshift_fast vdd 0 dvdd fast fast_shifted fast_shifted_n koksa_shifter
+xshift_pd vdd 0 dvdd pd pd_shifted pd_shifted_n koksa_shifter
+cw_fast fast_shifted 0 10f
+cw_fast_n fast_shifted_n 0 10f
+cw_pd pd_shifted 0 20f
+cw_pd_n pd_shifted_n 0 20f
 cw_mic_aux mic 0 20f
 vtail bias_tail itail 0
 vprobe sensed out dc 0 ac 0

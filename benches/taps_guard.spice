@@ -28,3 +28,4 @@ if gates_wrong gt 0
   quit 1
 end
 .endc
+.include benches/mode_guard.spice

@@ -1,7 +1,7 @@
 * KOKSA auxiliary input
 .include koksa_shifter.spice
 
-.subckt koksa_aux vdd vss dvdd aux sense tap1 tap2 tap3 tap4 tap5 tap6 tap7
+.subckt koksa_aux vdd vss dvdd aux sense tap1 tap2 tap3 tap4 tap5 tap6 tap7 pd pd_n
 
 * tap the string from aux
 * Each tap sits at Rf*10^(-3(k-1)/20) less the switch's 352 ohm at tt, scaled from Rf as the core
@@ -26,13 +26,13 @@ xm_switch6 string6 gate6 sense vss sg13_hv_nmos w=10u l=0.45u ng=2
 xm_switch7 string7 gate7 sense vss sg13_hv_nmos w=10u l=0.45u ng=2
 
 * shift the tap controls to vdd
-xshift1 vdd vss dvdd tap1 gate1 koksa_shifter
-xshift2 vdd vss dvdd tap2 gate2 koksa_shifter
-xshift3 vdd vss dvdd tap3 gate3 koksa_shifter
-xshift4 vdd vss dvdd tap4 gate4 koksa_shifter
-xshift5 vdd vss dvdd tap5 gate5 koksa_shifter
-xshift6 vdd vss dvdd tap6 gate6 koksa_shifter
-xshift7 vdd vss dvdd tap7 gate7 koksa_shifter
+xshift1 vdd vss dvdd tap1 gate1 gate1_n koksa_shifter
+xshift2 vdd vss dvdd tap2 gate2 gate2_n koksa_shifter
+xshift3 vdd vss dvdd tap3 gate3 gate3_n koksa_shifter
+xshift4 vdd vss dvdd tap4 gate4 gate4_n koksa_shifter
+xshift5 vdd vss dvdd tap5 gate5 gate5_n koksa_shifter
+xshift6 vdd vss dvdd tap6 gate6 gate6_n koksa_shifter
+xshift7 vdd vss dvdd tap7 gate7 gate7_n koksa_shifter
 
 * sink about 1.5 uA from sense
 * The sink carries DC, so it is made 1 um wide to keep its 1/f noise near 1.5 uVrms at the output.

@@ -1,6 +1,6 @@
 * koksa_bias
 
-.subckt koksa_bias vdd vss iop icas itail iboost
+.subckt koksa_bias vdd vss iop icas itail iboost ifast pd pd_n
 
 * beta multiplier
 * Every NMOS body is on vss, so the source of xmn_ratio settles at U_T ln(16/4)

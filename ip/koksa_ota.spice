@@ -1,6 +1,6 @@
 * KOKSA servo OTA
 
-.subckt koksa_ota vdd vss vref out sense ctl itail iboost
+.subckt koksa_ota vdd vss vref out sense ctl itail iboost ifast fast fast_n pd pd_n
 
 * input divider and low-pass
 * The pair sees half of the output's excursion from vref, behind a two-pole

@@ -3,7 +3,7 @@
 .include ip/koksa_bias.spice
 
 vsupply vdd 0 {vdd}
-xbias vdd 0 iop icas itail iboost koksa_bias
+xbias vdd 0 iop icas itail iboost ifast 0 vdd koksa_bias
 
 * hold each output at a swept voltage
 v_iop iop 0 {vdd-0.9}

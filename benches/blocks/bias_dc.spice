@@ -8,7 +8,7 @@
 * The loads ramp on a supply of their own, so that idd is the bias alone.
 vdd vdd 0 pwl(0 0 10u {vdd})
 vdd_load vdd_load 0 pwl(0 0 10u {vdd})
-xbias vdd 0 iop icas itail iboost koksa_bias
+xbias vdd 0 iop icas itail iboost ifast 0 vdd koksa_bias
 
 * reference through its source resistance
 vreference vref_in 0 1.2
@@ -23,11 +23,11 @@ vm_icas icas_load icas 0
 xcancel vdd_load 0 vdd_load vref icas_load koksa_cancel
 vm_itail itail itail_load 0
 vm_iboost iboost iboost_load 0
-xota vdd_load 0 vref amp_out vref vdd_load itail_load iboost_load koksa_ota
+xota vdd_load 0 vref amp_out vref vdd_load itail_load iboost_load ifast 0 vdd_load 0 vdd_load koksa_ota
 
 * run a second copy into ideal meters to separate leakage from the diode load
 vdd_meter vddm 0 pwl(0 0 10u {vdd})
-xbias_meter vddm 0 iop_meter icas_meter itail_meter iboost_meter koksa_bias
+xbias_meter vddm 0 iop_meter icas_meter itail_meter iboost_meter ifast_meter 0 vddm koksa_bias
 vm_iop_meter iop_meter 0 {vdd-0.9}
 vm_icas_meter icas_meter 0 {vdd-1.8}
 vm_itail_meter itail_meter 0 0.4

@@ -5,7 +5,7 @@
 .include ip/koksa_ota.spice
 
 vsupply vdd 0 {vdd} ac 1
-xbias vdd 0 iop icas itail iboost koksa_bias
+xbias vdd 0 iop icas itail iboost ifast 0 vdd koksa_bias
 
 * reference through its source resistance
 vreference vref_in 0 1.2
@@ -20,7 +20,7 @@ vm_icas icas_load icas 0
 xcancel vdd 0 vdd vref icas_load koksa_cancel
 vm_itail itail itail_load 0
 vm_iboost iboost iboost_load 0
-xota vdd 0 vref amp_out vref vdd itail_load iboost_load koksa_ota
+xota vdd 0 vref amp_out vref vdd itail_load iboost_load ifast 0 vdd 0 vdd koksa_ota
 
 * Guide the operating point to the running state. Without the hints and the
 * longer iteration limit it falls back to a transient operating point, which

@@ -16,14 +16,14 @@ vreference vref_in 0 1.2
 rreference vref_in vref 1k
 
 * bias with its real loads
-xbias vdd 0 iop icas itail iboost koksa_bias
+xbias vdd 0 iop icas itail iboost ifast 0 vdd koksa_bias
 vm_iop iop_load iop 0
 vm_icas icas_load icas 0
 vm_itail itail itail_load 0
 vm_iboost iboost iboost_load 0
 xamp vdd 0 vref amp amp iop_load koksa_opamp
 xcancel vdd 0 vdd vref icas_load koksa_cancel
-xota vdd 0 vref amp vref vdd itail_load iboost_load koksa_ota
+xota vdd 0 vref amp vref vdd itail_load iboost_load ifast 0 vdd 0 vdd koksa_ota
 
 * Steer the operating point to the running state, because the unstarted state is a solution too.
 .nodeset v(xbias.ngate)=0.56 v(xbias.nstack)=1.28 v(xbias.pgate)={vdd-0.86}

@@ -10,14 +10,14 @@
 .subckt bias_loads vdd vref iop icas itail iboost
 xamp vdd 0 vref amp_out amp_out iop koksa_opamp
 xcancel vdd 0 vdd vref icas koksa_cancel
-xota vdd 0 vref amp_out vref vdd itail iboost koksa_ota
+xota vdd 0 vref amp_out vref vdd itail iboost ifast 0 vdd 0 vdd koksa_ota
 .ends bias_loads
 
 vreference vref_in 0 1.2
 
 * ramp 1: 1 us
 vdd1 vdd1 0 pwl(0 0 1u {vdd})
-xbias1 vdd1 0 iop1 icas1 itail1 iboost1 koksa_bias
+xbias1 vdd1 0 iop1 icas1 itail1 iboost1 ifast1 0 vdd1 koksa_bias
 rref1 vref_in vref1 1k    ; source resistance of the bench reference
 vm_iop1 iop_load1 iop1 0
 vm_icas1 icas_load1 icas1 0
@@ -27,7 +27,7 @@ xload1 vdd1 vref1 iop_load1 icas_load1 itail_load1 iboost_load1 bias_loads
 
 * ramp 2: 100 us
 vdd2 vdd2 0 pwl(0 0 100u {vdd})
-xbias2 vdd2 0 iop2 icas2 itail2 iboost2 koksa_bias
+xbias2 vdd2 0 iop2 icas2 itail2 iboost2 ifast2 0 vdd2 koksa_bias
 rref2 vref_in vref2 1k    ; source resistance of the bench reference
 vm_iop2 iop_load2 iop2 0
 vm_icas2 icas_load2 icas2 0
@@ -37,7 +37,7 @@ xload2 vdd2 vref2 iop_load2 icas_load2 itail_load2 iboost_load2 bias_loads
 
 * ramp 3: 10 ms
 vdd3 vdd3 0 pwl(0 0 10m {vdd})
-xbias3 vdd3 0 iop3 icas3 itail3 iboost3 koksa_bias
+xbias3 vdd3 0 iop3 icas3 itail3 iboost3 ifast3 0 vdd3 koksa_bias
 rref3 vref_in vref3 1k    ; source resistance of the bench reference
 vm_iop3 iop_load3 iop3 0
 vm_icas3 icas_load3 icas3 0

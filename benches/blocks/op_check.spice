@@ -13,13 +13,21 @@ rreference vref_in vref 1k
 .include benches/aux_idle.spice
 .control
 set aux_path = xaux
+set fast_node = fast_shifted
+set pd_node = pd_shifted
 .endc
 
 * blocks as the top level joins them, with a meter in each bias line
 xcore vdd 0 vref mic mic out ctl iop icas vdd koksa_core
-xota vdd 0 vref out mic ctl itail iboost koksa_ota
-xbias vdd 0 iop_bias icas_bias itail_bias iboost_bias koksa_bias
-xaux vdd 0 dvdd aux mic tap1 tap2 tap3 tap4 tap5 tap6 tap7 koksa_aux
+xota vdd 0 vref out mic ctl itail iboost ifast fast_shifted fast_shifted_n pd_shifted pd_shifted_n koksa_ota
+xbias vdd 0 iop_bias icas_bias itail_bias iboost_bias ifast pd_shifted pd_shifted_n koksa_bias
+xaux vdd 0 dvdd aux mic tap1 tap2 tap3 tap4 tap5 tap6 tap7 pd_shifted pd_shifted_n koksa_aux
+xshift_fast vdd 0 dvdd fast fast_shifted fast_shifted_n koksa_shifter
+xshift_pd vdd 0 dvdd pd pd_shifted pd_shifted_n koksa_shifter
+cw_fast fast_shifted 0 10f
+cw_fast_n fast_shifted_n 0 10f
+cw_pd pd_shifted 0 20f
+cw_pd_n pd_shifted_n 0 20f
 cw_vref vref 0 30f
 cw_mic mic 0 40f
 cw_out_ota out 0 20f

@@ -14,7 +14,7 @@ b_boost vdd iboost i={1n*260/rsh_rppd}*(temper+273.15)/300.15
 vctl ctl 0 {ctl_v}
 vout out 0 dc 1.2 ac 1
 vsense sense 0 1.2
-x1 vdd 0 vref out sense ctl itail iboost koksa_ota
+x1 vdd 0 vref out sense ctl itail iboost ifast 0 vdd 0 vdd koksa_ota
 
 * Add a 100 Tohm shunt on every node so that the pA nodes converge. It adds
 * 0.01 pS to each node, far below the OTA output conductance.

@@ -14,7 +14,7 @@ b_boost vdd iboost i={1n*260/rsh_rppd}*(temper+273.15)/300.15
 * ctl swept, out held near vref
 vctl ctl 0 1.5
 vout out 0 1.2
-x1 vdd 0 vref out vref ctl itail iboost koksa_ota
+x1 vdd 0 vref out vref ctl itail iboost ifast 0 vdd 0 vdd koksa_ota
 
 * Add a 100 Tohm shunt on every node so that the pA nodes converge. It adds
 * 0.01 pS to each node, far below the OTA output conductance.

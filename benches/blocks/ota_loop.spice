@@ -17,7 +17,7 @@ r_f out vref {rf}
 
 * loop broken at the OTA input for ac only
 vinj ota_in out dc 0 ac 1
-x1 vdd 0 vref ota_in vref ctl itail iboost koksa_ota
+x1 vdd 0 vref ota_in vref ctl itail iboost ifast 0 vdd 0 vdd koksa_ota
 
 * Add a 100 Tohm shunt on every node so that the pA nodes converge. It adds
 * 0.01 pS to each node, far below the OTA output conductance.

@@ -18,7 +18,7 @@ b_boost vdd iboost i={1n*260/rsh_rppd}*(temper+273.15)/300.15
 b_ideal ideal 0 v=v(vref)+{rf}*({imic}-max({gc}*(v(vdd)-v(ctl)-{vsg_c}),0))
 b_out out 0 v=max(min(v(ideal), v(vdd)-0.1), 0.1)
 b_sense sense 0 v=v(vref)+max(min(v(out)-v(ideal), 0.6), -0.6)
-x1 vdd 0 vref out sense ctl itail iboost koksa_ota
+x1 vdd 0 vref out sense ctl itail iboost ifast 0 vdd 0 vdd koksa_ota
 
 * start with ctl away from its settled value
 .ic v(ctl)={ctl_start}

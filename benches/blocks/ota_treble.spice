@@ -27,14 +27,14 @@ b_boost vdd iboost i={1n*260/rsh_rppd}*(temper+273.15)/300.15
 vout out 0 dc 1.2 sin(1.2 {amp} 10k)
 vctl ctl 0 {ctl_v}
 vctl_bare ctl_bare 0 {ctl_v}
-x1 vdd 0 vref out vref ctl itail iboost koksa_ota
+x1 vdd 0 vref out vref ctl itail iboost ifast 0 vdd 0 vdd koksa_ota
 x2 vdd 0 vref out ctl_bare itail_bare bare_core
 
 * closed servo loops around both, ideal cancellation source
 vtone tone 0 dc 0 sin(0 {amp} 10k)
 b_loop out_loop 0 v=v(vref)+{rf}*({imic}-{gc}*(v(vdd)-v(ctl_loop)-{vsg_c}))+v(tone)
 b_loop_bare out_loop_bare 0 v=v(vref)+{rf}*({imic}-{gc}*(v(vdd)-v(ctl_loop_bare)-{vsg_c}))+v(tone)
-x3 vdd 0 vref out_loop vref ctl_loop itail_loop iboost_loop koksa_ota
+x3 vdd 0 vref out_loop vref ctl_loop itail_loop iboost_loop ifast_loop 0 vdd 0 vdd koksa_ota
 x4 vdd 0 vref out_loop_bare ctl_loop_bare itail_loop_bare bare_core
 c_int_bare ctl_loop_bare vdd 100p
 b_tail_loop vdd itail_loop i={75p*260/rsh_rppd}*(temper+273.15)/300.15
