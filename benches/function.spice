@@ -1,47 +1,78 @@
-KOKSA function, supply ramp and 1 kHz tone
+KOKSA function, supply ramp with the fast window after reset, and a 1 kHz tone
 .include ip/koksa.spice
 .include benches/mic_jfet.spice
-.param imic=30u
+.param imic=30u warm=0
 .param vg_settled={-(120p*1.2 + 160p*imic*20k)/1n}
-.param vg_start=0 tone_amp=0 tone_start=0.45
-.csparam vg_settled={vg_settled}
+.param t_clock=30.52u fast_clocks=640 t_reset=1.2m t_tone=40m
+.param t_stop={warm > 0 ? 80m : 70m}
+.csparam warm={warm} t_stop={t_stop}
 
 * supply and reference ramp from 0 V
 vsupply vdd 0 pwl(0 0 1m {vdd})
 vreference vref_in 0 pwl(0 0 1m 1.2)
 rreference vref_in vref 1k
-.include benches/aux_idle.spice
+
+* control logic, every tap open after reset
+.include benches/ctrl_logic.spice
+
+* auxiliary source at the reference through its source resistance
+vaux aux_in 0 pwl(0 0 1m 1.2)
+raux aux_in aux 1k
 
 * preamplifier, microphone and load
 xdut vdd 0 vref mic out aux dvdd tap1 tap2 tap3 tap4 tap5 tap6 tap7 fast pd koksa
 vmeter mic drain 0
-xmic drain tone 0 mic_jfet imic={imic} vg0={vg_start}
-vtone tone 0 sin(0 {tone_amp} 1k {tone_start})
+xmic drain tone 0 mic_jfet imic={imic} vg0={warm*vg_settled}
+vtone tone 0 sin(0 {warm*16m} 1k {t_tone})
 cload out 0 100p
+
+* Hold reset from 1 us until the supply has ramped, so that the window follows it.
+vreset reset_src 0 pwl(0 {dvdd} 1u {dvdd} 1.005u 0 {t_reset} 0 {t_reset + 5n} {dvdd})
+rreset reset_src rst_n 100
+creset rst_n 0 5f
+
+* code 0, no settle edge and no power-down, each leaving its starting level at 1 us
+vquiet quiet_src 0 pwl(0 {dvdd} 1u {dvdd} 1.005u 0)
+rgain0 quiet_src gain0 100
+rgain1 quiet_src gain1 100
+rgain2 quiet_src gain2 100
+rsettle quiet_src settle_pin 100
+rpower quiet_src pd_pin 100
+cgain0 gain0 0 5f
+cgain1 gain1 0 5f
+cgain2 gain2 0 5f
+csettle settle_pin 0 5f
+cpower pd_pin 0 5f
+
+* Clock through the window and a few clocks beyond, then hold it low to keep the time points few.
+vclock0 clock_a 0 pwl(0 {dvdd} 1u {dvdd} 1.005u 0)
+vburst clock_b clock_a pulse(0 {dvdd} {t_reset + 10u} 5n 5n {t_clock/2} {t_clock} {fast_clocks + 20})
+rclock clock_b clk 100
+cclock clk 0 5f
 
 .options method=gear reltol=1e-4 abstol=1e-14 rshunt=1e14 gmin=1e-15
 .control
 set wr_singlescale
 set wr_vecnames
-
-* start from a discharged microphone, gate at 0 V
-tran 200u 0.6 0 200u
-let out = v(out)
-wrdata cold.txt out
-destroy all
-
-* start again with the gate charged to its settled bias, then play the tone
-alterparam vg_start = $&vg_settled
-alterparam tone_amp = 16m
-reset
+set fast_node = xdut.fast_shifted
+set pd_node = xdut.pd_shifted
+set fast_intended = 0
+set pd_intended = 0
 
 * Cap the step at 200 us only, because the truncation error keeps about 28 points a tone
-* period, and the servo's slow start before the tone needs no finer step.
-tran 40u 0.6 0.57 200u
+* period, and the clock's edges set the step inside the window.
+tran 20u $&t_stop 0 200u
 let out = v(out)
-let source = v(xmic.s)
-let imic = i(vmeter)
-wrdata warm.txt out source imic
+let fast = v(xdut.fast_shifted)
+let supply = v(vdd)
+if warm eq 0
+  wrdata cold.txt out fast supply
+else
+  let source = v(xmic.s)
+  let imic = i(vmeter)
+  let tone = v(tone)
+  wrdata warm.txt out fast supply source imic tone
+end
 .endc
 .include benches/taps_guard.spice
 .end

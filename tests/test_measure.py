@@ -64,6 +64,15 @@ def test_function_figures_of_a_good_run():
     assert figures["imic_ua"] == pytest.approx(30.0, rel=1e-6)
 
 
+def test_window_figures_of_a_good_run():
+    figures, errors = measure.function_figures(case("function_good"), imic=30e-6)
+    assert not errors
+    assert figures["settle_ms"][0] == pytest.approx(50 * math.log(0.8 / 0.006), abs=1.5)
+    assert figures["settle_ms"][1] == pytest.approx(2 * math.log(0.299 / 0.009), abs=0.1)
+    assert figures["exit_mv"][0] == pytest.approx(800 * math.exp(-20.2 / 50), abs=5.0)
+    assert figures["exit_mv"][1] == pytest.approx(3.0, abs=0.05)
+
+
 @pytest.mark.parametrize("name, second", [("function_late", -0.5), ("function_early", 0.8)])
 def test_settle_time_takes_the_last_excursion_in_either_order(name, second):
     figures, errors = measure.function_figures(case(name), imic=30e-6)

@@ -123,24 +123,102 @@ def settle_time(time, values, target, band):
     return time[last + 1]
 
 
-def function_figures(run_dir, vref=1.2, imic=None, frequency=1e3, periods=10):
+def crossings(time, values, level, rising):
+    """Times at which a record crosses level upward (rising) or downward."""
+    above = values > level
+    edges = np.nonzero(above[1:] & ~above[:-1] if rising else ~above[1:] & above[:-1])[0]
+    return time[edges + 1]
+
+
+def window_figures(time, out, reference, fast, supply, trigger, band=10e-3, exit_before=1e-3, exit_after=2e-3):
+    """Settling from a trigger through the fast window, and the step of out's mean when it ends."""
+    figures = {}
+    errors = []
+
+    # judge the window at the level shifter's output
+    half = supply / 2
+    opens = crossings(time, fast - half, 0.0, True)
+    closes = crossings(time, fast - half, 0.0, False)
+    opens = opens[opens >= trigger - 1e-3]
+    if opens.size == 0 or closes.size == 0 or closes[-1] <= opens[0]:
+        errors.append("the fast window does not open and close after the trigger")
+        return figures, errors
+    if fast[-1] > 0.1:
+        errors.append(f"fast ends at {fast[-1]:.3f} V, not at vss")
+    end_of_window = closes[-1]
+    figures["window_ms"] = (end_of_window - opens[0]) * 1e3
+
+    # time until out stays within the band of vref
+    after = time >= trigger
+    error = out[after] - reference[after]
+    settled = settle_time(time[after], error, 0.0, band)
+    if settled is None:
+        print(f"koksa_measure: out ends {abs(error[-1]) * 1e3:.2f} mV from vref; settle_ms is the record's length")
+        settled = time[-1]
+    figures["settle_ms"] = (settled - trigger) * 1e3
+
+    # step of the mean when the window ends, against the mean at the record's end
+    before = mean_between(time, out, end_of_window - exit_before, end_of_window)
+    final = mean_between(time, out, time[-1] - exit_after, time[-1])
+    figures["exit_mv"] = abs(final - before) * 1e3
+    figures["end_err_mv"] = abs(out[-1] - reference[-1]) * 1e3
+    return figures, errors
+
+
+def window_record(run_dir):
+    """Figures of the window bench from its record, triggered by settle or by pd's release."""
+    record = read_record(os.path.join(run_dir, "window.txt"), ["out", "reference", "fast", "pd", "settle", "power", "supply"])
+    time = record["time"]
+    supply = record["supply"][-1]
+    settles = crossings(time, record["settle"], record["settle"].max() / 2, True)
+    releases = crossings(time, record["power"], record["power"].max() / 2, False)
+    triggers = [t for t in np.concatenate((settles, releases)) if t > 2e-6]
+    if len(triggers) != 1:
+        raise RecordError(f"{len(triggers)} triggers in the record, one expected")
+    return window_figures(time, record["out"], record["reference"], record["fast"], supply, triggers[0])
+
+
+def window_end(time, fast, supply):
+    """Time at which the fast window last closes at the level shifter's output, or None."""
+    closes = crossings(time, fast - supply / 2, 0.0, False)
+    return closes[-1] if closes.size else None
+
+
+def function_figures(run_dir, vref=1.2, imic=None, frequency=1e3, periods=10, band=10e-3):
     """Figures of the function bench from its cold-start and warm records."""
     figures = {}
     errors = []
 
     # judge the cold start
-    cold = read_record(os.path.join(run_dir, "cold.txt"), ["out"])
-    end = cold["time"][-1]
-    cold_mean = mean_between(cold["time"], cold["out"], end - 0.02, end)
+    cold = read_record(os.path.join(run_dir, "cold.txt"), ["out", "fast", "supply"])
+    time = cold["time"]
+    end = time[-1]
+    cold_mean = mean_between(time, cold["out"], end - 0.02, end)
     figures["vout_err_mv"] = [abs(cold_mean - vref) * 1e3]
-    settled = settle_time(cold["time"], cold["out"], vref, 0.1)
+    settled = settle_time(time, cold["out"], vref, 0.1)
     if settled is None:
         print("koksa_measure: the output ends more than 100 mV from vref after the cold start", file=sys.stderr)
     else:
         figures["t_settle_ms"] = settled * 1e3
 
+    # time from the supply ramp until out stays within the band, and the window's exit step
+    figures["settle_ms"] = []
+    figures["exit_mv"] = []
+    closed = window_end(time, cold["fast"], cold["supply"][-1])
+    if closed is None or cold["fast"][-1] > 0.1:
+        errors.append("the fast window does not close in the cold start")
+    else:
+        settled = settle_time(time, cold["out"], vref, band)
+        if settled is None:
+            print(f"koksa_measure: the cold start ends outside {band * 1e3:g} mV; settle_ms is the record's length")
+            settled = end
+        figures["settle_ms"].append(settled * 1e3)
+        before = mean_between(time, cold["out"], closed - 1e-3, closed)
+        after = mean_between(time, cold["out"], end - 2e-3, end)
+        figures["exit_mv"].append(abs(after - before) * 1e3)
+
     # measure the gain on the warm run
-    warm = read_record(os.path.join(run_dir, "warm.txt"), ["out", "source", "imic"])
+    warm = read_record(os.path.join(run_dir, "warm.txt"), ["out", "fast", "supply", "source", "imic", "tone"])
     time = warm["time"]
     end = time[-1]
     period = 1.0 / frequency
@@ -152,6 +230,21 @@ def function_figures(run_dir, vref=1.2, imic=None, frequency=1e3, periods=10):
     figures["gain_db"] = gain_db(time, warm["out"], warm["source"], frequency, periods)
     current = abs(mean_between(time, warm["imic"], end - 10 * period, end))
     figures["imic_ua"] = current * 1e6
+
+    # the warm start settles before the tone, and its exit step shows in the tone's mean
+    playing = np.nonzero(np.abs(warm["tone"]) > 1e-6)[0]
+    closed = window_end(time, warm["fast"], warm["supply"][-1])
+    if playing.size == 0 or closed is None or closed >= time[playing[0]] or warm["fast"][-1] > 0.1:
+        errors.append("the fast window does not close before the tone in the warm start")
+    else:
+        quiet = time < time[playing[0]] - 1e-4
+        settled = settle_time(time[quiet], warm["out"][quiet], vref, band)
+        if settled is None:
+            print(f"koksa_measure: the warm start is outside {band * 1e3:g} mV when the tone starts; settle_ms is that time")
+            settled = time[playing[0]]
+        figures["settle_ms"].append(settled * 1e3)
+        before = mean_between(time, warm["out"], closed - 1e-3, closed)
+        figures["exit_mv"].append(abs(last - before) * 1e3)
 
     # void the run on a wrong bias or a moving output
     if imic is not None and abs(current - imic) > 0.02 * imic:
@@ -440,8 +533,8 @@ def main(argv):
     if len(argv) > 3 and argv[1] == "contributors" and argv[2] == "--share":
         share = argv[3]
         argv = argv[:2] + argv[4:]
-    if len(argv) < 2 or argv[1] not in ("function", "thd", "level", "contributors"):
-        print("usage: koksa_measure.py function|thd|level|contributors [--share PART] [RUN_DIR]", file=sys.stderr)
+    if len(argv) < 2 or argv[1] not in ("function", "thd", "level", "contributors", "window"):
+        print("usage: koksa_measure.py function|thd|level|contributors|window [--share PART] [RUN_DIR]", file=sys.stderr)
         return 2
     run_dir = argv[2] if len(argv) > 2 else os.environ.get("SIGNOFF_DIR", ".")
     try:
@@ -457,6 +550,8 @@ def main(argv):
                     parts = ", ".join(f"{mechanism} {value:.3f}" for mechanism, value in sorted(mechanisms.items()))
                     print(f"share {name}: {microvolts:.3f} uVrms ({parts})")
                 figures["share_uvrms"] = math.sqrt(sum(microvolts ** 2 for _, microvolts, _ in shares))
+        elif argv[1] == "window":
+            figures, errors = window_record(run_dir)
         elif argv[1] == "function":
             imic = os.environ.get("SIGNOFF_IMIC")
             figures, errors = function_figures(run_dir, imic=parse_si(imic) if imic else None)

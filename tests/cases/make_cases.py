@@ -10,6 +10,10 @@ import numpy as np
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 FREQUENCY = 1e3
+SUPPLY = 2.8
+WINDOW_OPEN = 1.2e-3
+WINDOW_CLOSE = 20.7e-3
+TONE_START = 0.04
 
 
 def jittered_time(start, end, step, seed):
@@ -42,21 +46,32 @@ def distorted_sine(name="thd_known", second=0.005, third=0.0025, ramp=0.0):
 
 
 def function_run(name, imic=30e-6, drift=0.0, cold_excursions=((0.0, 0.8),)):
-    # cold start: decays from each excursion with a 50 ms time constant
+    # cold start: decays from each excursion with a 50 ms time constant, window open 1.2 to 20.7 ms
     cold_time = jittered_time(0.0, 0.6, 1e-3, seed=2)
     cold_out = np.full_like(cold_time, 1.2 + 0.004)
     for start, height in cold_excursions:
         after = cold_time >= start
         cold_out[after] += height * np.exp(-(cold_time[after] - start) / 0.05)
-    write(os.path.join(HERE, name, "cold.txt"), {"time": cold_time, "out": cold_out})
+    cold_fast = np.where((cold_time > WINDOW_OPEN) & (cold_time < WINDOW_CLOSE), SUPPLY, 0.0)
+    write(os.path.join(HERE, name, "cold.txt"), {"time": cold_time, "out": cold_out, "fast": cold_fast,
+                                                 "supply": np.full_like(cold_time, SUPPLY)})
 
-    # warm run: gain of exactly 10 (20 dB) with a phase lag, and a slow ramp in the mean
-    time = jittered_time(0.57, 0.6, 1e-5, seed=3)
+    # warm run: 1.5 V decaying to 1.201 V with 2 ms, 3 mV lower after the window with 5 ms, then a
+    # tone at 40 ms with a gain of exactly 10 (20 dB), a phase lag, and a slow ramp in the mean
+    time = jittered_time(0.0, 0.08, 1e-5, seed=3)
     phase = 2 * np.pi * FREQUENCY * time
-    source = 0.6 + 0.01 * np.sin(phase)
-    out = 1.2 - 0.002 + drift * (time - 0.57) / 0.03 + 0.1 * np.sin(phase - 0.2)
+    playing = time >= TONE_START
+    tone = np.where(playing, 0.01 * np.sin(phase), 0.0)
+    source = 0.6 + tone
+    out = 1.201 + 0.299 * np.exp(-time / 0.002)
+    closed = time >= WINDOW_CLOSE
+    out[closed] -= 0.003 * (1.0 - np.exp(-(time[closed] - WINDOW_CLOSE) / 0.005))
+    out += np.where(playing, drift * (time - 0.05) / 0.03 + 0.1 * np.sin(phase - 0.2), 0.0)
+    fast = np.where((time > WINDOW_OPEN) & (time < WINDOW_CLOSE), SUPPLY, 0.0)
     current = np.full_like(time, imic)
-    write(os.path.join(HERE, name, "warm.txt"), {"time": time, "out": out, "source": source, "imic": current})
+    write(os.path.join(HERE, name, "warm.txt"), {"time": time, "out": out, "fast": fast,
+                                                 "supply": np.full_like(time, SUPPLY), "source": source,
+                                                 "imic": current, "tone": tone})
 
 
 def garbled():

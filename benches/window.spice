@@ -1,0 +1,87 @@
+KOKSA fast-settle window after a step in the microphone's current, or after power-down
+.include ip/koksa.spice
+.include benches/mic_jfet.spice
+.param imic=30u wake=0
+.param t_clock=30.52u fast_clocks=640 t_trigger=100u t_after=50m
+.param t_window={fast_clocks*t_clock}
+.param t_stop={t_trigger + t_window + t_after}
+.csparam t_stop={t_stop} wake={wake}
+
+vsupply vdd 0 {vdd}
+.include benches/fixture.spice
+.include benches/ctrl_logic.spice
+xdut vdd 0 vref mic out aux dvdd tap1 tap2 tap3 tap4 tap5 tap6 tap7 fast pd koksa
+
+* auxiliary source at the reference through its source resistance
+vaux aux_in 0 1.2
+raux aux_in aux 1k
+
+* the bench microphone, silent
+xmic drain tone 0 mic_jfet imic={imic}
+vtone tone 0 0
+
+* Step the microphone's current by 15 uA toward the other bias at the trigger, or hold it.
+istep drain 0 pwl(0 0 {t_trigger} 0 {t_trigger + 10u} {(1 - wake)*(imic < 20u ? 15u : -15u)})
+
+* reset at 1 us, with every input leaving its starting level then
+vreset reset_src 0 pwl(0 {dvdd} 1u {dvdd} 1.005u 0 3u 0 3.005u {dvdd})
+rreset reset_src rst_n 100
+creset rst_n 0 5f
+
+* code 0 from 1 us
+vgain gain_src 0 pwl(0 {dvdd} 1u {dvdd} 1.005u 0)
+rgain0 gain_src gain0 100
+rgain1 gain_src gain1 100
+rgain2 gain_src gain2 100
+cgain0 gain0 0 5f
+cgain1 gain1 0 5f
+cgain2 gain2 0 5f
+
+* Pulse settle at the trigger, after leaving its starting level at 1 us.
+vsettle settle_src 0 pwl(0 {dvdd} 1u {dvdd} 1.005u 0 {t_trigger} 0 {t_trigger + 5n} {(1 - wake)*dvdd}
++ {t_trigger + 100u} {(1 - wake)*dvdd} {t_trigger + 100.005u} 0)
+rsettle settle_src settle_pin 100
+csettle settle_pin 0 5f
+
+* Power down from 1 us to the trigger in the wake run, and never in the step run. The operating
+* point of the wake run is in power-down, with the microphone's gate relaxed to its DC charge.
+vpower pd_src 0 pwl(0 {(1 - wake)*dvdd} 1u {(1 - wake)*dvdd} 1.005u {wake*dvdd} {t_trigger} {wake*dvdd}
++ {t_trigger + 5n} 0)
+rpower pd_src pd_pin 100
+cpower pd_pin 0 5f
+
+* Clock from reset to the window's end and a few clocks beyond, then hold it low.
+vclock0 clock_a 0 pwl(0 {dvdd} 1u {dvdd} 1.005u 0)
+vburst clock_b clock_a pulse(0 {dvdd} 10u 5n 5n {t_clock/2} {t_clock} {fast_clocks + 20})
+rclock clock_b clk 100
+cclock clk 0 5f
+
+.options method=gear reltol=1e-4 abstol=1e-14 rshunt=1e14 gmin=1e-15
+.control
+set wr_singlescale
+set wr_vecnames
+* Run one transient alone, because d_cosim's Icarus run serves a single analysis.
+tran 2u $&t_stop 0 20u
+
+* void a false operating point at the start of the step run
+if wake eq 0
+  let sense_err = abs(v(mic)[0] - v(vref)[0])
+  let out_err = abs(v(out)[0] - v(vref)[0])
+  let imic_err = abs(i(vmeter)[0] - imic)/imic
+  if sense_err gt 20m or out_err gt 100m or imic_err gt 0.05
+    echo "void: sense off by $&sense_err V, out off by $&out_err V, microphone current off by $&imic_err"
+    quit 1
+  end
+end
+
+let out = v(out)
+let reference = v(vref)
+let fast = v(xdut.fast_shifted)
+let pd = v(xdut.pd_shifted)
+let settle = v(settle_pin)
+let power = v(pd_pin)
+let supply = v(vdd)
+wrdata window.txt out reference fast pd settle power supply
+.endc
+.include benches/taps_guard.spice
+.end
