@@ -6,6 +6,7 @@ module koksa #(
   parameter real rf_ohm = 200.0e3,            // feedback resistance
   parameter real rs_ohm = 20.0e3,             // buffer source resistance
   parameter real f_low_hz = 10.0,             // servo high-pass corner
+  parameter real f_low_fast_hz = 16.0 * f_low_hz,  // servo corner while fast is high
   parameter real f_high_hz = 19.9e3,          // feedback low-pass corner
   parameter real swing_pos_v = 1.2,           // clip level above vref
   parameter real swing_neg_v = 1.15,          // clip level below vref
@@ -15,6 +16,7 @@ module koksa #(
   parameter integer noise_seed = 1,
   parameter real step_s = 1.0e-6,             // sample step
   parameter real vdd_on_v = 2.0,              // supply below which the output is off
+  parameter real pd_out_v = 1.5,              // output in power-down
   parameter real tap1_gain = 10.0 ** (18.0 / 20.0),  // Rf/R_aux of each tap
   parameter real tap2_gain = 10.0 ** (15.0 / 20.0),
   parameter real tap3_gain = 10.0 ** (12.0 / 20.0),
@@ -28,6 +30,8 @@ module koksa #(
   input real v_source,
   input real aux,
   input wire [6:0] tap_on,                    // bit N - 1 closes tap N
+  input wire fast,                            // fast-settle window
+  input wire pd,                              // power-down
   output real out
 );
 
@@ -39,6 +43,7 @@ module koksa #(
   // coefficients
   real gain, step_ns;
   real high_pole, high_gain, low_pole, low_gain;
+  real normal_pole, normal_gain, fast_pole, fast_gain;
   real white_scale, pink_scale;
   real pole [0:SECTIONS-1];
   real zero [0:SECTIONS-1];
@@ -90,7 +95,8 @@ module koksa #(
     clear;
 
     // refuse parameters that have no meaning
-    if (!(rs_ohm > 0.0 && f_low_hz > 0.0 && f_high_hz > 0.0 && f_high_hz < 0.5 / step_s
+    if (!(rs_ohm > 0.0 && f_low_hz > 0.0 && f_low_fast_hz > 0.0 && f_low_fast_hz < 0.5 / step_s
+          && f_high_hz > 0.0 && f_high_hz < 0.5 / step_s
           && swing_pos_v > 0.0 && swing_neg_v > 0.0 && clip_order > 0.0
           && noise_white_vrthz >= 0.0 && noise_corner_hz >= 0.0 && step_s > 0.0
           && tap1_gain > 0.0 && tap2_gain > 0.0 && tap3_gain > 0.0 && tap4_gain > 0.0
@@ -100,8 +106,10 @@ module koksa #(
     // set the transimpedance and the bilinear filters with prewarped corners
     gain = rf_ohm / rs_ohm;
     step_ns = 1.0e9 * step_s;
-    high_pole = (1.0 - $tan(PI * f_low_hz * step_s)) / (1.0 + $tan(PI * f_low_hz * step_s));
-    high_gain = 1.0 / (1.0 + $tan(PI * f_low_hz * step_s));
+    normal_pole = (1.0 - $tan(PI * f_low_hz * step_s)) / (1.0 + $tan(PI * f_low_hz * step_s));
+    normal_gain = 1.0 / (1.0 + $tan(PI * f_low_hz * step_s));
+    fast_pole = (1.0 - $tan(PI * f_low_fast_hz * step_s)) / (1.0 + $tan(PI * f_low_fast_hz * step_s));
+    fast_gain = 1.0 / (1.0 + $tan(PI * f_low_fast_hz * step_s));
     low_pole = (1.0 - $tan(PI * f_high_hz * step_s)) / (1.0 + $tan(PI * f_high_hz * step_s));
     low_gain = $tan(PI * f_high_hz * step_s) / (1.0 + $tan(PI * f_high_hz * step_s));
 
@@ -160,7 +168,21 @@ module koksa #(
     real auxiliary, aux_signal;
     #(0.5e9 * step_s);
     forever begin
-      if (vdd >= vdd_on_v) begin
+      if (vdd >= vdd_on_v && pd === 1'b1) begin
+        powered = 1'b1;
+
+        // Hold every state at the off level while powered down, so that on wake the output
+        // starts at pd_out_v and the servo brings it back to vref at its own corner.
+        source = (v_source == v_source) ? v_source : 0.0;
+        source = (source > 1.0e3) ? 1.0e3 : (source < -1.0e3) ? -1.0e3 : source;
+        reference = (vref - vref == 0.0) ? vref : 0.0;
+        clear;
+        high_input = source;
+        high_output = (pd_out_v - reference) / gain;
+        low_input = pd_out_v - reference;
+        low_output = pd_out_v - reference;
+        out = pd_out_v;
+      end else if (vdd >= vdd_on_v) begin
         powered = 1'b1;
 
         // Zero inputs that are not numbers, hold aux at vref when it is not one, and limit both
@@ -171,6 +193,10 @@ module koksa #(
         auxiliary = (aux - aux == 0.0) ? aux : reference;
         auxiliary = (auxiliary > 1.0e3) ? 1.0e3 : (auxiliary < -1.0e3) ? -1.0e3 : auxiliary;
         aux_signal = -aux_ratio * (auxiliary - reference);
+
+        // take the servo corner of the fast-settle window while fast is high
+        high_pole = (fast === 1'b1) ? fast_pole : normal_pole;
+        high_gain = (fast === 1'b1) ? fast_gain : normal_gain;
 
         // Apply the servo high-pass and the transimpedance. The auxiliary signal has a high-pass
         // state of its own, so the microphone's path is bit for bit unchanged with every tap open.

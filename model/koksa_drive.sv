@@ -36,7 +36,8 @@ module koksa_drive #(
     .noise_white_vrthz(noise_white_vrthz), .noise_corner_hz(noise_corner_hz),
     .noise_seed(noise_seed), .step_s(step_s), .vdd_on_v(vdd_on_v)
   ) model (
-    .vdd(vdd), .vref(vref), .v_source(v_source), .aux(aux), .tap_on(tap_on), .out(out)
+    .vdd(vdd), .vref(vref), .v_source(v_source), .aux(aux), .tap_on(tap_on), .fast(1'b0), .pd(1'b0),
+    .out(out)
   );
 
   initial begin : drive

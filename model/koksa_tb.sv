@@ -44,7 +44,8 @@ module koksa_tone_probe #(
   real out;
 
   koksa #(`KOKSA_SHAPE, .noise_white_vrthz(0.0)) model (
-    .vdd(vdd), .vref(vref), .v_source(v_source), .aux(aux), .tap_on(taps), .out(out)
+    .vdd(vdd), .vref(vref), .v_source(v_source), .aux(aux), .tap_on(taps), .fast(1'b0), .pd(1'b0),
+    .out(out)
   );
 
   initial begin : burst
@@ -137,7 +138,8 @@ module koksa_noise_probe #(
     `KOKSA_SHAPE, .noise_white_vrthz(noise_white_vrthz), .noise_corner_hz(noise_corner_hz),
     .noise_seed(noise_seed)
   ) model (
-    .vdd(vdd), .vref(vref), .v_source(v_source), .aux(vref), .tap_on(7'd0), .out(out)
+    .vdd(vdd), .vref(vref), .v_source(v_source), .aux(vref), .tap_on(7'd0), .fast(1'b0), .pd(1'b0),
+    .out(out)
   );
 
   initial begin : record
@@ -375,13 +377,13 @@ module koksa_tb #(
 
   koksa #(
     `KOKSA_SHAPE, .noise_white_vrthz(noise_white_vrthz), .noise_corner_hz(noise_corner_hz), .noise_seed(noise_seed)
-  ) first_model (.vdd(match_vdd), .vref(match_vref), .v_source(match_source), .aux(match_vref), .tap_on(7'd0), .out(first_out));
+  ) first_model (.vdd(match_vdd), .vref(match_vref), .v_source(match_source), .aux(match_vref), .tap_on(7'd0), .fast(1'b0), .pd(1'b0), .out(first_out));
   koksa #(
     `KOKSA_SHAPE, .noise_white_vrthz(noise_white_vrthz), .noise_corner_hz(noise_corner_hz), .noise_seed(noise_seed)
-  ) twin_model (.vdd(match_vdd), .vref(match_vref), .v_source(match_source), .aux(match_vref), .tap_on(7'd0), .out(twin_out));
+  ) twin_model (.vdd(match_vdd), .vref(match_vref), .v_source(match_source), .aux(match_vref), .tap_on(7'd0), .fast(1'b0), .pd(1'b0), .out(twin_out));
   koksa #(
     `KOKSA_SHAPE, .noise_white_vrthz(noise_white_vrthz), .noise_corner_hz(noise_corner_hz), .noise_seed(noise_seed + 1)
-  ) other_model (.vdd(match_vdd), .vref(match_vref), .v_source(match_source), .aux(match_vref), .tap_on(7'd0), .out(other_out));
+  ) other_model (.vdd(match_vdd), .vref(match_vref), .v_source(match_source), .aux(match_vref), .tap_on(7'd0), .fast(1'b0), .pd(1'b0), .out(other_out));
 
   initial begin : compare
     integer step;
@@ -414,7 +416,7 @@ module koksa_tb #(
 
   koksa #(
     `KOKSA_SHAPE, .noise_white_vrthz(noise_white_vrthz), .noise_corner_hz(noise_corner_hz), .noise_seed(noise_seed)
-  ) reset_model (.vdd(reset_vdd), .vref(reset_vref), .v_source(reset_source), .aux(reset_vref), .tap_on(7'd0), .out(reset_out));
+  ) reset_model (.vdd(reset_vdd), .vref(reset_vref), .v_source(reset_source), .aux(reset_vref), .tap_on(7'd0), .fast(1'b0), .pd(1'b0), .out(reset_out));
 
   initial begin : start_up
     integer step, steps;
