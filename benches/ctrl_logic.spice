@@ -8,10 +8,12 @@
 * logic supply
 vlogic dvdd 0 {dvdd}
 
-* bridge the inputs into the logic, the vector's last bit first
+* Bridge the inputs into the logic, the vector's last bit first. The bridge switches at half
+* dvdd with no undefined band, because an edge with a time point inside such a band reaches
+* Icarus as 0, x, 1, which the logic counts as two clock edges.
 aadc [pd_pin settle_pin gain2 gain1 gain0 rst_n clk]
 + [pd_d settle_d gain2_d gain1_d gain0_d rst_n_d clk_d] logic_in
-.model logic_in adc_bridge in_low={0.3*dvdd} in_high={0.7*dvdd}
+.model logic_in adc_bridge in_low={0.5*dvdd} in_high={0.5*dvdd}
 
 * run koksa_ctrl in Icarus, compiled into this run's folder
 acontrol [pd_d settle_d gain2_d gain1_d gain0_d rst_n_d clk_d]
