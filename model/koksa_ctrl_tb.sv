@@ -298,6 +298,7 @@ module koksa_ctrl_tb #(
   integer fast_rises = 0;
   integer fast_rise_edge = -1;
   integer fast_fall_edge = -1;
+  realtime fast_rise_time = 0.0;
 
   always @(fast) begin : fast_watch
     if (hold)
@@ -313,6 +314,7 @@ module koksa_ctrl_tb #(
           watch_fail("fast rose between clock edges");
         fast_rises = fast_rises + 1;
         fast_rise_edge = edges;
+        fast_rise_time = $realtime;
       end else if (rst_n && sleep === 1'b0) begin
         if ($realtime != edge_time)
           watch_fail("fast fell between clock edges");
@@ -337,9 +339,6 @@ module koksa_ctrl_tb #(
     integer run_first;
     sample = settle_pin;
     #1;
-    if (sample && !settle_sampled)
-      settle_start = edges + 2;
-    settle_sampled = sample;
     run_first = ((rst_release > pd_release) ? rst_release : pd_release) + WINDOW_CLOCKS;
     if (!rst_n || pd_pin || edges < run_first)
       window_start = -1;
@@ -350,6 +349,11 @@ module koksa_ctrl_tb #(
       window_errors = window_errors + 1;
       watch_fail($sformatf("fast %b at clock %0d, expected %b", fast, edges, expected));
     end
+
+    // register this edge's sample only now, because a rise two edges earlier starts here
+    if (sample && !settle_sampled)
+      settle_start = edges + 2;
+    settle_sampled = sample;
   end
 
   // Change every bit of the code at once, at a random point between clock edges.
@@ -545,6 +549,13 @@ module koksa_ctrl_tb #(
     end
   endtask
 
+  task wait_edge(input integer count);
+    while (edges < count) begin
+      @(posedge clk);
+      #1;
+    end
+  endtask
+
   task wait_window_closed;
     while (fast !== 1'b0) begin
       @(posedge clk);
@@ -619,23 +630,39 @@ module koksa_ctrl_tb #(
     end
   endtask
 
-  // Check that the model wakes from pd_out_v and that the window's corner brings it back.
-  // The first clock after sleep falls is still at the normal corner.
+  // Check that the model wakes from pd_out_v and that the window's corner brings it back. The
+  // first clock after sleep falls is still at the normal corner, and the feedback low-pass lags
+  // the decay by the factor f_H / (f_H - f_fast).
   task automatic check_wake(input string name);
-    realtime wake_time, open_time;
+    realtime wake_time;
+    integer count, wake_edge;
     real expected, deviation;
     begin
-      @(negedge sleep);
+      count = 0;
+      while (sleep !== 1'b0 && count < WINDOW_CLOCKS + 4) begin
+        @(sleep or posedge clk);
+        count = count + 1;
+      end
       wake_time = $realtime;
-      @(posedge fast);
-      open_time = $realtime;
-      #(WAKE_CHECK_NS);
-      deviation = out - VREF;
-      expected = (PD_OUT_V - VREF) * $exp(-2.0 * PI * 1.0e-9 * (F_LOW_HZ * (open_time - wake_time)
-                                                                + F_LOW_FAST_HZ * WAKE_CHECK_NS));
-      check(name, fast === 1'b1 && (deviation - expected) ** 2 < WAKE_TOLERANCE_V ** 2,
-            $sformatf("%.2f mV above vref %.3f ms into the window, expected %.2f mV", deviation * 1.0e3,
-                      WAKE_CHECK_NS * 1.0e-6, expected * 1.0e3));
+      wake_edge = edges;
+      count = 0;
+      while (fast_rise_edge <= wake_edge && count < WINDOW_CLOCKS + 4) begin
+        @(posedge clk);
+        #1;
+        count = count + 1;
+      end
+      if (sleep !== 1'b0 || fast_rise_edge <= wake_edge) begin
+        fail($sformatf("%0s: sleep %b and no window within %0d clocks", name, sleep, 2 * WINDOW_CLOCKS + 8));
+      end else begin
+        #(fast_rise_time + WAKE_CHECK_NS - $realtime);
+        deviation = out - VREF;
+        expected = (PD_OUT_V - VREF) * $exp(-2.0 * PI * 1.0e-9 * (F_LOW_HZ * (fast_rise_time - wake_time)
+                                                                  + F_LOW_FAST_HZ * WAKE_CHECK_NS))
+                   * F_HIGH_HZ / (F_HIGH_HZ - F_LOW_FAST_HZ);
+        check(name, fast === 1'b1 && (deviation - expected) ** 2 < WAKE_TOLERANCE_V ** 2,
+              $sformatf("%.2f mV above vref %.3f ms into the window, expected %.2f mV", deviation * 1.0e3,
+                        WAKE_CHECK_NS * 1.0e-6, expected * 1.0e3));
+      end
     end
   endtask
 
@@ -854,14 +881,12 @@ module koksa_ctrl_tb #(
     gap = (FAST / 2 > 2) ? FAST / 2 : 2;
     rises = fast_rises;
     pulse_settle(trigger);
-    while (edges < trigger + gap - 1)
-      @(posedge clk);
+    wait_edge(trigger + gap - 1);
     pulse_settle(second);
     check_extended($sformatf("settle edge %0d clocks into the window", gap), rises, trigger, second);
     rises = fast_rises;
     pulse_settle(trigger);
-    while (edges < trigger + FAST - 1)
-      @(posedge clk);
+    wait_edge(trigger + FAST - 1);
     pulse_settle(second);
     check_extended("settle edge on the window's closing clock", rises, trigger, second);
     rises = fast_rises;
@@ -869,8 +894,7 @@ module koksa_ctrl_tb #(
     fork
       check_window("settle edge one clock after the window, first window", trigger);
       begin
-        while (edges < trigger + FAST)
-          @(posedge clk);
+        wait_edge(trigger + FAST);
         pulse_settle(second);
       end
     join
