@@ -1,4 +1,4 @@
-// KOKSA auxiliary gain control
+// KOKSA control logic
 
 module koksa_ctrl #(
   parameter int DWELL = 32,
