@@ -7,6 +7,7 @@ KOKSA auxiliary gain at codes 1 to 7, stepped by the control logic
 
 vsupply vdd 0 {vdd}
 .include benches/fixture.spice
+.param sleep_unknown=0
 .include benches/ctrl_logic.spice
 xdut vdd 0 vref mic out aux dvdd tap1 tap2 tap3 tap4 tap5 tap6 tap7 fast_held pd_held koksa
 
@@ -35,6 +36,13 @@ vtone tone 0 0
 vreset reset_src 0 pwl(0 {dvdd} 1u {dvdd} 1.005u 0 3u 0 3.005u {dvdd})
 rreset reset_src rst_n 100
 creset rst_n 0 5f
+
+* no settle edge and no power-down, each leaving its starting level at 1 us
+vquiet quiet_src 0 pwl(0 {dvdd} 1u {dvdd} 1.005u 0)
+rsettle quiet_src settle_pin 100
+rpower quiet_src pd_pin 100
+csettle settle_pin 0 5f
+cpower pd_pin 0 5f
 
 * Step the code 0 to 7, one code every t_code from t_first, after starting at 7 until 1 us.
 vgain0 gain0_src 0 pwl(0 {dvdd} 1u {dvdd} 1.005u 0
@@ -141,4 +149,5 @@ let clock_ns = 1e9*t_clock
 echo "shift_ns = $&shift_ns"
 echo "clock_ns = $&clock_ns"
 .endc
+.include benches/mode_guard.spice
 .end

@@ -8,6 +8,7 @@ KOKSA output mean while the control logic ramps the auxiliary code 0 to 7 and ba
 
 vsupply vdd 0 {vdd}
 .include benches/fixture.spice
+.param sleep_unknown=0
 .include benches/ctrl_logic.spice
 xdut vdd 0 vref mic out aux dvdd tap1 tap2 tap3 tap4 tap5 tap6 tap7 fast_held pd_held koksa
 
@@ -42,6 +43,13 @@ vtone tone 0 sin(0 {tone_on*tone_amp} 1k)
 vreset reset_src 0 pwl(0 {dvdd} 1u {dvdd} 1.005u 0 3u 0 3.005u {dvdd})
 rreset reset_src rst_n 100
 creset rst_n 0 5f
+
+* no settle edge and no power-down, each leaving its starting level at 1 us
+vquiet quiet_src 0 pwl(0 {dvdd} 1u {dvdd} 1.005u 0)
+rsettle quiet_src settle_pin 100
+rpower quiet_src pd_pin 100
+csettle settle_pin 0 5f
+cpower pd_pin 0 5f
 
 * code 0 from 1 us, 7 from t_up, 0 again from t_down
 vgain gain_src 0 pwl(0 {dvdd} 1u {dvdd} 1.005u 0 {t_up} 0 {t_up + 5n} {dvdd} {t_down} {dvdd} {t_down + 5n} 0)
@@ -159,4 +167,5 @@ foreach gate 1 2 3 4 5 6 7
   end
 end
 .endc
+.include benches/mode_guard.spice
 .end

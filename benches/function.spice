@@ -5,7 +5,8 @@ KOKSA function, supply ramp with the fast window after reset, and a 1 kHz tone
 .param vg_settled={-(120p*1.2 + 160p*imic*20k)/1n}
 .param t_clock=30.52u fast_clocks=640 t_reset=1.2m t_tone=40m
 .param t_stop={warm > 0 ? 80m : 70m}
-.csparam warm={warm} t_stop={t_stop}
+.csparam warm={warm} t_stop={t_stop} t_max={t_clock/3}
+.csparam window_end={t_reset + 10u + (fast_clocks + 3)*t_clock} t_clock={t_clock}
 
 * supply and reference ramp from 0 V
 vsupply vdd 0 pwl(0 0 1m {vdd})
@@ -13,6 +14,7 @@ vreference vref_in 0 pwl(0 0 1m 1.2)
 rreference vref_in vref 1k
 
 * control logic, every tap open after reset
+.param sleep_unknown=0
 .include benches/ctrl_logic.spice
 
 * auxiliary source at the reference through its source resistance
@@ -44,11 +46,15 @@ cgain2 gain2 0 5f
 csettle settle_pin 0 5f
 cpower pd_pin 0 5f
 
-* Clock through the window and a few clocks beyond, then hold it low to keep the time points few.
+* Clock with the crystal oscillator's sine, as a whole number of periods of two sines that
+* cancel, because a sine sets no breakpoint. The clock node has no capacitance, because with
+* one the error control holds the step near 1 us along the whole sine. The step is capped at a
+* third of a period so that the bridge sees every edge.
+.param clocks={fast_clocks + 20}
 vclock0 clock_a 0 pwl(0 {dvdd} 1u {dvdd} 1.005u 0)
-vburst clock_b clock_a pulse(0 {dvdd} {t_reset + 10u} 5n 5n {t_clock/2} {t_clock} {fast_clocks + 20})
-rclock clock_b clk 100
-cclock clk 0 5f
+vburst_on clock_b clock_a sin({dvdd/2} {dvdd/2} {1/t_clock} {t_reset + 10u} 0 -90)
+vburst_off clock_c clock_b sin({-dvdd/2} {-dvdd/2} {1/t_clock} {t_reset + 10u + clocks*t_clock} 0 -90)
+rclock clock_c clk 100
 
 .options method=gear reltol=1e-4 abstol=1e-14 rshunt=1e14 gmin=1e-15
 .control
@@ -59,9 +65,18 @@ set pd_node = xdut.pd_shifted
 set fast_intended = 0
 set pd_intended = 0
 
-* Cap the step at 200 us only, because the truncation error keeps about 28 points a tone
-* period, and the clock's edges set the step inside the window.
-tran 20u $&t_stop 0 200u
+tran 20u $&t_stop 0 $&t_max
+
+* void the run unless the window closed when the logic should have closed it, so that a clock
+* edge missed or counted twice shows
+let fast_half = v(vdd)[length(v(vdd)) - 1]/2
+meas tran fast_close when v(xdut.fast_shifted)=$&fast_half fall=last
+let close_err = abs(fast_close - window_end)
+if close_err gt 2*t_clock
+  echo "void: the window closed at $&fast_close s, not near $&window_end s"
+  quit 1
+end
+
 let out = v(out)
 let fast = v(xdut.fast_shifted)
 let supply = v(vdd)

@@ -16,7 +16,7 @@ import koksa_measure as measure  # noqa: E402
 import two_pass  # noqa: E402
 import koksa_model as model  # noqa: E402
 
-DECKS = ["fast", "servo", "noise", "clip", "tone"]
+DECKS = ["fast", "servo", "servo_fast", "noise", "clip", "tone"]
 SOURCE_RESISTANCE = 20e3
 REFERENCE = 1.2
 STEP = 1e-6
@@ -50,11 +50,13 @@ def parameters(run_dir):
     """Model parameters from the block simulations."""
     fast = measure.read_record(os.path.join(run_dir, "fast.txt"), ["z_ohm"])
     servo = measure.read_record(os.path.join(run_dir, "servo.txt"), ["gain"])
+    servo_fast = measure.read_record(os.path.join(run_dir, "servo_fast.txt"), ["gain"])
     noise = measure.read_record(os.path.join(run_dir, "noise.txt"), ["density"])
     clip = measure.read_record(os.path.join(run_dir, "clip.txt"), ["out"])
 
     # corners and gain
     f_low = model.corner_below(servo["frequency"], servo["gain"], 1e3)
+    f_low_fast = model.corner_below(servo_fast["frequency"], servo_fast["gain"], 1e3)
     f_high = model.corner_above(fast["frequency"], fast["z_ohm"], 1e3)
     z_1k = model.value_at(fast["frequency"], fast["z_ohm"], 1e3)
     rf = z_1k / model.filter_gain(1e3, f_low, f_high)
@@ -94,6 +96,7 @@ def parameters(run_dir):
         "rf_ohm": rf,
         "rs_ohm": SOURCE_RESISTANCE,
         "f_low_hz": f_low,
+        "f_low_fast_hz": f_low_fast,
         "f_high_hz": f_high,
         "swing_pos_v": swing_pos,
         "swing_neg_v": swing_neg,

@@ -2,13 +2,15 @@ KOKSA fast-settle window after a step in the microphone's current, or after powe
 .include ip/koksa.spice
 .include benches/mic_jfet.spice
 .param imic=30u wake=0
-.param t_clock=30.52u fast_clocks=640 t_trigger=100u t_after=50m
+.param t_clock=30.52u fast_clocks=640 t_trigger=100u t_after=30m
 .param t_window={fast_clocks*t_clock}
 .param t_stop={t_trigger + t_window + t_after}
-.csparam t_stop={t_stop} wake={wake}
+.csparam t_stop={t_stop} wake={wake} t_max={t_clock/3}
+.csparam window_end={t_trigger + (fast_clocks + 3)*t_clock} t_clock={t_clock}
 
 vsupply vdd 0 {vdd}
 .include benches/fixture.spice
+.param sleep_unknown={wake}
 .include benches/ctrl_logic.spice
 xdut vdd 0 vref mic out aux dvdd tap1 tap2 tap3 tap4 tap5 tap6 tap7 fast pd koksa
 
@@ -50,18 +52,22 @@ vpower pd_src 0 pwl(0 {(1 - wake)*dvdd} 1u {(1 - wake)*dvdd} 1.005u {wake*dvdd} 
 rpower pd_src pd_pin 100
 cpower pd_pin 0 5f
 
-* Clock from reset to the window's end and a few clocks beyond, then hold it low.
+* Clock with the crystal oscillator's sine, as a whole number of periods of two sines that
+* cancel, because a sine sets no breakpoint. The clock node has no capacitance, because with
+* one the error control holds the step near 1 us along the whole sine. The step is capped at a
+* third of a period so that the bridge sees every edge.
+.param clocks={fast_clocks + 20}
 vclock0 clock_a 0 pwl(0 {dvdd} 1u {dvdd} 1.005u 0)
-vburst clock_b clock_a pulse(0 {dvdd} 10u 5n 5n {t_clock/2} {t_clock} {fast_clocks + 20})
-rclock clock_b clk 100
-cclock clk 0 5f
+vburst_on clock_b clock_a sin({dvdd/2} {dvdd/2} {1/t_clock} 10u 0 -90)
+vburst_off clock_c clock_b sin({-dvdd/2} {-dvdd/2} {1/t_clock} {10u + clocks*t_clock} 0 -90)
+rclock clock_c clk 100
 
 .options method=gear reltol=1e-4 abstol=1e-14 rshunt=1e14 gmin=1e-15
 .control
 set wr_singlescale
 set wr_vecnames
 * Run one transient alone, because d_cosim's Icarus run serves a single analysis.
-tran 2u $&t_stop 0 20u
+tran 2u $&t_stop 0 $&t_max
 
 * void a false operating point at the start of the step run
 if wake eq 0
@@ -72,6 +78,16 @@ if wake eq 0
     echo "void: sense off by $&sense_err V, out off by $&out_err V, microphone current off by $&imic_err"
     quit 1
   end
+end
+
+* void the run unless the window closed when the logic should have closed it, so that a clock
+* edge missed or counted twice shows
+let fast_half = v(vdd)[length(v(vdd)) - 1]/2
+meas tran fast_close when v(xdut.fast_shifted)=$&fast_half fall=last
+let close_err = abs(fast_close - window_end)
+if close_err gt 2*t_clock
+  echo "void: the window closed at $&fast_close s, not near $&window_end s"
+  quit 1
 end
 
 let out = v(out)

@@ -6,6 +6,7 @@ module koksa_drive #(
   parameter real rf_ohm = 200.0e3,            // feedback resistance
   parameter real rs_ohm = 20.0e3,             // buffer source resistance
   parameter real f_low_hz = 10.0,             // servo high-pass corner
+  parameter real f_low_fast_hz = 160.0,       // servo corner in the fast window
   parameter real f_high_hz = 19.9e3,          // feedback low-pass corner
   parameter real swing_pos_v = 1.2,           // clip level above vref
   parameter real swing_neg_v = 1.15,          // clip level below vref
@@ -15,6 +16,7 @@ module koksa_drive #(
   parameter integer noise_seed = 1,
   parameter real step_s = 1.0e-6,             // sample step
   parameter real vdd_on_v = 2.0,              // supply below which the output is off
+  parameter real pd_out_v = 1.5,              // output in power-down
   parameter real tone_v = 0.0,                // peak source voltage
   parameter real tone_hz = 1.0e3,
   parameter real settle_s = 0.1,              // time before the record
@@ -34,7 +36,8 @@ module koksa_drive #(
     .rf_ohm(rf_ohm), .rs_ohm(rs_ohm), .f_low_hz(f_low_hz), .f_high_hz(f_high_hz),
     .swing_pos_v(swing_pos_v), .swing_neg_v(swing_neg_v), .clip_order(clip_order),
     .noise_white_vrthz(noise_white_vrthz), .noise_corner_hz(noise_corner_hz),
-    .noise_seed(noise_seed), .step_s(step_s), .vdd_on_v(vdd_on_v)
+    .noise_seed(noise_seed), .step_s(step_s), .vdd_on_v(vdd_on_v),
+    .f_low_fast_hz(f_low_fast_hz), .pd_out_v(pd_out_v)
   ) model (
     .vdd(vdd), .vref(vref), .v_source(v_source), .aux(aux), .tap_on(tap_on), .fast(1'b0), .pd(1'b0),
     .out(out)

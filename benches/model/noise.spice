@@ -4,7 +4,7 @@
 vsupply vdd 0 {vdd}
 .include benches/fixture.spice
 .include benches/aux_idle.spice
-xdut vdd 0 vref mic out aux dvdd tap1 tap2 tap3 tap4 tap5 tap6 tap7 koksa
+xdut vdd 0 vref mic out aux dvdd tap1 tap2 tap3 tap4 tap5 tap6 tap7 fast pd koksa
 xmic drain tone 0 mic_linear imic={imic} rgate=100meg
 vtone tone 0 0 ac 1
 
