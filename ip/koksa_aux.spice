@@ -1,7 +1,7 @@
 * KOKSA auxiliary input
 .include koksa_shifter.spice
 
-.subckt koksa_aux vdd vss dvdd aux sense tap1 tap2 tap3 tap4 tap5 tap6 tap7 pd pd_n
+.subckt koksa_aux vdd vss vref dvdd aux sense tap1 tap2 tap3 tap4 tap5 tap6 tap7 pd pd_n
 
 * tap the string from aux
 * Each tap sits at Rf*10^(-3(k-1)/20) less the switch's 352 ohm at tt, scaled from Rf as the core
@@ -39,7 +39,31 @@ xshift7 vdd vss dvdd tap7 gate7 gate7_n koksa_shifter
 xr_sink1 sense  sink_a vss rhigh w=1u l=135.2u   ; 200 kohm each, 800 kohm at tt
 xr_sink2 sink_a sink_b vss rhigh w=1u l=135.2u
 xr_sink3 sink_b sink_c vss rhigh w=1u l=135.2u
-xr_sink4 sink_c vss    vss rhigh w=1u l=135.2u
+xr_sink4 sink_c sink_foot vss rhigh w=1u l=135.2u
+
+* open the sink's foot in power-down
+* The switch's resistance moves with vdd through its gate, and that moves the sink's current, so
+* it is made wide enough that the supply path stays under 10 uV/V at the output.
+xmn_sink_foot sink_foot pd_n vss vss sg13_hv_nmos w=50u l=0.5u ng=5   ; about 35 ohm at tt
+
+* hold sense in power-down
+* xmp_hold carries the microphone's current from vdd. xmn_hold_sense compares sense with vref
+* through xmn_hold_level, which runs at a tenth of its current density, so sense settles
+* U_T ln 10 (70 to 90 mV) below vref and not a threshold away from it. The op-amp's tail leakage
+* then flows to its mirror side, which holds the output stage off. In normal mode xmp_hold_off
+* ties hold_gate to vdd, which turns the three PMOS off.
+xmp_hold       sense hold_gate vdd vdd sg13_hv_pmos w=20u l=1u ng=2    ; 39 uA with 1.2 V of headroom at ss_cold, small drain on sense
+xmp_hold_diode hold_gate hold_gate vdd vdd sg13_hv_pmos w=1u l=20u     ; 1/400 of xmp_hold, 75 nA at 30 uA
+xmp_hold_copy  hold_level hold_gate vdd vdd sg13_hv_pmos w=0.5u l=200u ; 1/20 of the diode, so 4 nA goes to vref at 30 uA
+xmn_hold_sense hold_gate hold_level sense vss sg13_hv_nmos w=5u l=2u   ; weak inversion at 30 nA per square
+xmn_hold_level hold_level hold_level vref vss sg13_hv_nmos w=5u l=4u   ; half the W/L at a twentieth of the current
+xmp_hold_off   hold_gate pd vdd vdd sg13_hv_pmos w=1u l=1u             ; only holds a gate, leaks fA against 75 nA in power-down
+
+* start the hold
+* With sense and hold_level both low, as at a power-up in power-down, xmn_hold_sense stays off
+* and the hold has a dead state. xmn_hold_start conducts whenever sense is a threshold below
+* vref, so the hold lifts sense until the copy has charged hold_level and xmn_hold_sense takes over.
+xmn_hold_start hold_gate vref sense vss sg13_hv_nmos w=1u l=2u         ; off by 0.6 V and more once the hold runs
 
 * load the long nets with estimated routes
 cw_aux aux vss 10f           ; 100 um from the pin to the string head

@@ -11,6 +11,7 @@ vlogic dvdd 0 {dvdd}
 * hold aux and sense at vref
 vaux aux 0 dc 1.2
 vsense sense 0 dc 1.2
+vreference vref 0 1.2
 
 * close tap 1 for 20 us through the logic's output buffer and its 300 um route
 vstep step 0 pulse(0 {dvdd} 2u 1n 1n 20u 100u)
@@ -21,7 +22,7 @@ cw_tap1 tap1 0 30f
 vopen open 0 0
 xdrive_open taps_open open dvdd 0 sg13g2_buf_1
 cw_taps_open taps_open 0 30f
-xaux vdd 0 dvdd aux sense tap1 taps_open taps_open taps_open taps_open taps_open taps_open 0 vdd koksa_aux
+xaux vdd 0 vref dvdd aux sense tap1 taps_open taps_open taps_open taps_open taps_open taps_open 0 vdd koksa_aux
 
 .control
 set num_threads=1

@@ -10,6 +10,7 @@ vlogic dvdd 0 {dvdd}
 * hold aux 10 mV above sense, both near vref
 vaux aux 0 dc 1.21
 vsense sense 0 dc 1.2 ac 0
+vreference vref 0 1.2
 hsink sink_noise 0 vsense 1
 
 * make 4kT at the corner's temperature, scaled by 1e20 into volts
@@ -30,7 +31,7 @@ xdrive4 tap4 in4 dvdd 0 sg13g2_buf_1
 xdrive5 tap5 in5 dvdd 0 sg13g2_buf_1
 xdrive6 tap6 in6 dvdd 0 sg13g2_buf_1
 xdrive7 tap7 in7 dvdd 0 sg13g2_buf_1
-xaux vdd 0 dvdd aux sense tap1 tap2 tap3 tap4 tap5 tap6 tap7 0 vdd koksa_aux
+xaux vdd 0 vref dvdd aux sense tap1 tap2 tap3 tap4 tap5 tap6 tap7 0 vdd koksa_aux
 
 * make Rf as the core draws it, across the same 10 mV
 vrf_top rf_top 0 dc 1.21
