@@ -20,7 +20,7 @@ cw_vref vref 0 30f
 cw_mic mic 0 40f
 cw_out_ota out 0 20f
 cw_ctl ctl vdd 15f
-xaux vdd 0 vref dvdd aux mic tap1 tap2 tap3 tap4 tap5 tap6 tap7 pd_shifted pd_shifted_n koksa_aux
+xaux vdd 0 vref dvdd aux mic tap1 tap2 tap3 tap4 tap5 tap6 tap7 pd_shifted pd_shifted_n iop koksa_aux
 xshift_fast vdd 0 dvdd fast fast_shifted fast_shifted_n koksa_shifter
 xshift_pd vdd 0 dvdd pd pd_shifted pd_shifted_n koksa_shifter
 cw_fast fast_shifted 0 10f

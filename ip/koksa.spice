@@ -15,7 +15,7 @@ xota vdd vss vref out mic ctl itail iboost ifast fast_shifted fast_shifted_n pd_
 xbias vdd vss iop icas itail iboost ifast pd_shifted pd_shifted_n koksa_bias
 
 * auxiliary input, summed at the sense node
-xaux vdd vss vref dvdd aux mic tap1 tap2 tap3 tap4 tap5 tap6 tap7 pd_shifted pd_shifted_n koksa_aux
+xaux vdd vss vref dvdd aux mic tap1 tap2 tap3 tap4 tap5 tap6 tap7 pd_shifted pd_shifted_n iop koksa_aux
 
 * shift the fast window and power-down to vdd
 xshift_fast vdd vss dvdd fast fast_shifted fast_shifted_n koksa_shifter

@@ -1,7 +1,7 @@
 * KOKSA auxiliary input
 .include koksa_shifter.spice
 
-.subckt koksa_aux vdd vss vref dvdd aux sense tap1 tap2 tap3 tap4 tap5 tap6 tap7 pd pd_n
+.subckt koksa_aux vdd vss vref dvdd aux sense tap1 tap2 tap3 tap4 tap5 tap6 tap7 pd pd_n iop
 
 * tap the string from aux
 * Each tap sits at Rf*10^(-3(k-1)/20) less the switch's 352 ohm at tt, scaled from Rf as the core
@@ -58,6 +58,15 @@ xmp_hold_copy  hold_level hold_gate vdd vdd sg13_hv_pmos w=0.5u l=200u ; 1/20 of
 xmn_hold_sense hold_gate hold_level sense vss sg13_hv_nmos w=5u l=2u   ; weak inversion at 30 nA per square
 xmn_hold_level hold_level hold_level vref vss sg13_hv_nmos w=5u l=4u   ; half the W/L at a twentieth of the current
 xmp_hold_off   hold_gate pd vdd vdd sg13_hv_pmos w=1u l=1u             ; only holds a gate, leaks fA against 75 nA in power-down
+
+* trickle-bias the op-amp in power-down
+* Unbiased, the op-amp's output stage is held only by leakage on its 13 pF Miller capacitor, and
+* after a power-up in power-down it sank 2.2 uA from out through Rf for seconds. A copy of the
+* hold's current keeps a trickle in the op-amp, whose tail then goes to the mirror side (sense
+* sits below vref) and holds the output stage off.
+xmp_trickle       trickle hold_gate vdd vdd sg13_hv_pmos w=0.5u l=400u ; 1/40 of the diode, 1.9 nA at 30 uA
+xmn_trickle_diode trickle trickle vss vss sg13_hv_nmos w=1u l=10u     ; weak inversion, mirrored 1:1
+xmn_trickle       iop trickle vss vss sg13_hv_nmos w=1u l=10u         ; the op-amp then draws about 9 times this from vdd
 
 * start the hold
 * With sense and hold_level both low, as at a power-up in power-down, xmn_hold_sense stays off

@@ -42,7 +42,6 @@ xmn_pd_cas   cas_line pd vss vss sg13_hv_nmos w=1u l=2u                  ; 57 nA
 xmp_pd_tail1 tail1 pd_n vdd vdd sg13_hv_pmos w=1u l=4u                   ; 57 nA line
 xmn_pd_tail2 tail2 pd vss vss sg13_hv_nmos w=0.5u l=10u                  ; 4.7 nA line
 xmp_pd_tail3 tail3 pd_n vdd vdd sg13_hv_pmos w=0.5u l=10u                ; 0.4 nA line, turns off itail, iboost and ifast
-xmp_pd_iop   iop pd_n vdd vdd sg13_hv_pmos w=1u l=2u                     ; op-amp's bias diode to zero gate drive
 xmp_pd_icas  icas pd_n vdd vdd sg13_hv_pmos w=1u l=2u                    ; cancellation bias, turns its cascode off
 
 * filter the NMOS gate line

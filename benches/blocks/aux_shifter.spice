@@ -22,7 +22,7 @@ cw_tap1 tap1 0 30f
 vopen open 0 0
 xdrive_open taps_open open dvdd 0 sg13g2_buf_1
 cw_taps_open taps_open 0 30f
-xaux vdd 0 vref dvdd aux sense tap1 taps_open taps_open taps_open taps_open taps_open taps_open 0 vdd koksa_aux
+xaux vdd 0 vref dvdd aux sense tap1 taps_open taps_open taps_open taps_open taps_open taps_open 0 vdd vdd koksa_aux
 
 .control
 set num_threads=1

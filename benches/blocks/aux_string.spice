@@ -31,7 +31,7 @@ xdrive4 tap4 in4 dvdd 0 sg13g2_buf_1
 xdrive5 tap5 in5 dvdd 0 sg13g2_buf_1
 xdrive6 tap6 in6 dvdd 0 sg13g2_buf_1
 xdrive7 tap7 in7 dvdd 0 sg13g2_buf_1
-xaux vdd 0 vref dvdd aux sense tap1 tap2 tap3 tap4 tap5 tap6 tap7 0 vdd koksa_aux
+xaux vdd 0 vref dvdd aux sense tap1 tap2 tap3 tap4 tap5 tap6 tap7 0 vdd vdd koksa_aux
 
 * make Rf as the core draws it, across the same 10 mV
 vrf_top rf_top 0 dc 1.21

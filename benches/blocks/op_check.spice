@@ -21,7 +21,7 @@ set pd_node = pd_shifted
 xcore vdd 0 vref mic mic out ctl iop icas vdd koksa_core
 xota vdd 0 vref out mic ctl itail iboost ifast fast_shifted fast_shifted_n pd_shifted pd_shifted_n koksa_ota
 xbias vdd 0 iop_bias icas_bias itail_bias iboost_bias ifast pd_shifted pd_shifted_n koksa_bias
-xaux vdd 0 vref dvdd aux mic tap1 tap2 tap3 tap4 tap5 tap6 tap7 pd_shifted pd_shifted_n koksa_aux
+xaux vdd 0 vref dvdd aux mic tap1 tap2 tap3 tap4 tap5 tap6 tap7 pd_shifted pd_shifted_n iop koksa_aux
 xshift_fast vdd 0 dvdd fast fast_shifted fast_shifted_n koksa_shifter
 xshift_pd vdd 0 dvdd pd pd_shifted pd_shifted_n koksa_shifter
 cw_fast fast_shifted 0 10f

@@ -1,0 +1,45 @@
+KOKSA entry into power-down
+.include ip/koksa.spice
+.include benches/mic_jfet.spice
+.param imic=30u t_enter=2m t_stop=102m
+.csparam t_enter={t_enter} t_stop={t_stop}
+
+vsupply vdd 0 {vdd}
+.include benches/fixture.spice
+.include benches/aux_idle.spice
+xdut vdd 0 vref mic out aux dvdd tap1 tap2 tap3 tap4 tap5 tap6 tap7 fast pd_enter koksa
+
+* raise pd at t_enter through a driver cell of its own
+vpd_enter pd_enter_level 0 dc 0 pwl(0 0 {t_enter} 0 {t_enter + 1n} {dvdd})
+xdrive_pd_enter pd_enter pd_enter_level dvdd 0 sg13g2_buf_1
+cw_pd_enter pd_enter 0 30f
+
+xmic drain tone 0 mic_jfet imic={imic} rgate=100meg
+vtone tone 0 0
+
+* Bench stand-in for the servo's own pull of ctl to vdd in power-down, which koksa_ota does not
+* carry yet.
+xmp_ctl_standin xdut.ctl xdut.pd_shifted_n vdd vdd sg13_hv_pmos w=1u l=1u
+
+.options method=gear reltol=1e-4 abstol=1e-14 rshunt=1e14 gmin=1e-15
+.control
+op
+.endc
+.include benches/guard.spice
+.control
+* keep what the measurements and the guards read
+save i(vsupply) i(vmeter) mic out xdut.xcore.xopamp.drain_p vdd xdut.fast_shifted xdut.pd_shifted
++ xdut.xaux.gate1 xdut.xaux.gate2 xdut.xaux.gate3 xdut.xaux.gate4 xdut.xaux.gate5 xdut.xaux.gate6 xdut.xaux.gate7
+tran 20u $&t_stop 0 200u
+let i_pd = -1e9*(i(vsupply) + i(vmeter))
+foreach after 1m 10m 50m 100m
+  meas tran i_pd_at find i_pd at={t_enter + $after}
+  meas tran out_at find v(out) at={t_enter + $after}
+  meas tran drain_p_at find v(xdut.xcore.xopamp.drain_p) at={t_enter + $after}
+  meas tran sense_at find v(mic) at={t_enter + $after}
+  echo "after $after: i_pd_na = $&i_pd_at, out = $&out_at, drain_p = $&drain_p_at, sense = $&sense_at"
+end
+set pd_intended = 1
+.endc
+.include benches/taps_guard.spice
+.end
