@@ -41,9 +41,9 @@ if v(xdut.pd_shifted) lt v(vdd) - 0.1
   quit 1
 end
 
-* release pd and wait for the output
-* keep what the measurements and the guards read
-save out vref mic xdut.ctl i(vmeter) vdd xdut.fast_shifted xdut.pd_shifted xdut.xaux.gate1 xdut.xaux.gate2 xdut.xaux.gate3 xdut.xaux.gate4 xdut.xaux.gate5 xdut.xaux.gate6 xdut.xaux.gate7
+* release pd, keeping what the measurements and the guards read
+save out vref mic i(vmeter) vdd xdut.fast_shifted xdut.pd_shifted
++ xdut.xaux.gate1 xdut.xaux.gate2 xdut.xaux.gate3 xdut.xaux.gate4 xdut.xaux.gate5 xdut.xaux.gate6 xdut.xaux.gate7
 tran 50u $&t_stop 0 100u
 let error = abs(v(out) - v(vref))
 let t_wake = -1

@@ -49,22 +49,22 @@ xmn_sink_foot sink_foot pd_n vss vss sg13_hv_nmos w=50u l=0.5u ng=5   ; about 35
 * hold sense in power-down
 * xmp_hold carries the microphone's current from vdd. xmn_hold_sense compares sense with vref
 * through xmn_hold_level, which runs at a tenth of its current density, so sense settles
-* U_T ln 10 (70 to 90 mV) below vref and not a threshold away from it. The op-amp's tail leakage
-* then flows to its mirror side, which holds the output stage off. In normal mode xmp_hold_off
-* ties hold_gate to vdd, which turns the three PMOS off.
-xmp_hold       sense hold_gate vdd vdd sg13_hv_pmos w=20u l=1u ng=2    ; 39 uA with 1.2 V of headroom at ss_cold, small drain on sense
-xmp_hold_diode hold_gate hold_gate vdd vdd sg13_hv_pmos w=1u l=20u     ; 1/400 of xmp_hold, 75 nA at 30 uA
-xmp_hold_copy  hold_level hold_gate vdd vdd sg13_hv_pmos w=0.5u l=200u ; 1/20 of the diode, so 4 nA goes to vref at 30 uA
+* n U_T ln 10 (60 to 80 mV) below vref and not a threshold away from it. Sense must stay below
+* vref, because the op-amp's trickle then turns its output stage off. In normal mode
+* xmp_hold_off ties hold_gate to vdd, which turns every PMOS of the hold off.
+xmp_hold       sense hold_gate vdd vdd sg13_hv_pmos w=20u l=1u ng=2    ; saturated with 1.2 V to spare at 39 uA and ss_cold, small drain on sense
+xmp_hold_diode hold_gate hold_gate vdd vdd sg13_hv_pmos w=1u l=20u     ; 1/400 of xmp_hold, 64 nA at 30 uA
+xmp_hold_copy  hold_level hold_gate vdd vdd sg13_hv_pmos w=0.5u l=200u ; 1/20 of the diode, so 3.5 nA goes to vref at 30 uA
 xmn_hold_sense hold_gate hold_level sense vss sg13_hv_nmos w=5u l=2u   ; weak inversion at 30 nA per square
 xmn_hold_level hold_level hold_level vref vss sg13_hv_nmos w=5u l=4u   ; half the W/L at a twentieth of the current
-xmp_hold_off   hold_gate pd vdd vdd sg13_hv_pmos w=1u l=1u             ; only holds a gate, leaks fA against 75 nA in power-down
+xmp_hold_off   hold_gate pd vdd vdd sg13_hv_pmos w=1u l=1u             ; only holds a gate, leaks fA against 64 nA in power-down
 
 * trickle-bias the op-amp in power-down
 * Unbiased, the op-amp's output stage is held only by leakage on its 13 pF Miller capacitor, and
 * after a power-up in power-down it sank 2.2 uA from out through Rf for seconds. A copy of the
 * hold's current keeps a trickle in the op-amp, whose tail then goes to the mirror side (sense
 * sits below vref) and holds the output stage off.
-xmp_trickle       trickle hold_gate vdd vdd sg13_hv_pmos w=0.5u l=400u ; 1/40 of the diode, 1.9 nA at 30 uA
+xmp_trickle       trickle hold_gate vdd vdd sg13_hv_pmos w=0.5u l=400u ; 1/40 of the diode, 1.8 nA at 30 uA
 xmn_trickle_diode trickle trickle vss vss sg13_hv_nmos w=1u l=10u     ; weak inversion, mirrored 1:1
 xmn_trickle       iop trickle vss vss sg13_hv_nmos w=1u l=10u         ; the op-amp then draws about 9 times this from vdd
 

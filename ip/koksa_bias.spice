@@ -27,17 +27,17 @@ xmp_kick   kick_drain kick vdd vdd sg13_hv_pmos w=1u l=4u                ; injec
 * gate the kick with power-down
 * In power-down kick is held low, so xmp_kick is already on when pd falls and the reference
 * restarts at once. The series switch keeps it from driving the lines held at vss meanwhile.
-* kick is pulled down outright because the hold stack alone takes up to 55 ms at ss_cold, and
-* a shorter power-down would then release with the kick still off.
+* kick is pulled down outright because the hold stack alone is slow: after 5 ms of power-down
+* at ss_cold it left kick at 2.5 V, and the reference stayed off after the release.
 xmp_kick_pd nstack pd kick_drain vdd sg13_hv_pmos w=2u l=1u              ; well below xmp_kick's own resistance when on
 xmn_kick_pd kick pd vss vss sg13_hv_nmos w=1u l=4u                      ; long, leaks fA against xmp_sense's 25 nA
 
 * pull every line to its off rail in power-down
-* The pulls are narrow and long where a line carries nA, so their leakage in normal mode stays
-* under 0.1 % of the line's current at ff_hot. nbias and cbias follow ngate and cas_line
+* The pulls are narrow and long where a line carries nA, so their leakage in normal mode moves
+* no output current by more than 0.02 % at ff_hot. nbias and cbias follow ngate and cas_line
 * through their filters.
 xmp_pd_pgate pgate pd_n vdd vdd sg13_hv_pmos w=1u l=2u                   ; opens the reference loop, 1 uA line
-xmn_pd_ngate ngate pd vss vss sg13_hv_nmos w=1u l=2u                     ; 0.25 uA line, takes nbias down in 3 us
+xmn_pd_ngate ngate pd vss vss sg13_hv_nmos w=1u l=2u                     ; 0.25 uA line, nbias follows within 10 us
 xmn_pd_cas   cas_line pd vss vss sg13_hv_nmos w=1u l=2u                  ; 57 nA line, takes cbias down
 xmp_pd_tail1 tail1 pd_n vdd vdd sg13_hv_pmos w=1u l=4u                   ; 57 nA line
 xmn_pd_tail2 tail2 pd vss vss sg13_hv_nmos w=0.5u l=10u                  ; 4.7 nA line

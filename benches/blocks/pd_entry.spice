@@ -27,7 +27,7 @@ op
 .endc
 .include benches/guard.spice
 .control
-* keep what the measurements and the guards read
+* enter power-down at t_enter, keeping what the measurements and the guards read
 save i(vsupply) i(vmeter) mic out xdut.xcore.xopamp.drain_p vdd xdut.fast_shifted xdut.pd_shifted
 + xdut.xaux.gate1 xdut.xaux.gate2 xdut.xaux.gate3 xdut.xaux.gate4 xdut.xaux.gate5 xdut.xaux.gate6 xdut.xaux.gate7
 tran 20u $&t_stop 0 200u

@@ -36,8 +36,8 @@ echo "sense_op_v = $&op_sense"
 set op_pd = $&op_pd_na
 
 * power up from 0 V with pd held, and compare the last 10 ms
-* keep what the measurements and the guards read
-save i(vsupply) i(vmeter) mic vdd xdut.fast_shifted xdut.pd_shifted xdut.xaux.gate1 xdut.xaux.gate2 xdut.xaux.gate3 xdut.xaux.gate4 xdut.xaux.gate5 xdut.xaux.gate6 xdut.xaux.gate7
+save i(vsupply) i(vmeter) mic vdd xdut.fast_shifted xdut.pd_shifted
++ xdut.xaux.gate1 xdut.xaux.gate2 xdut.xaux.gate3 xdut.xaux.gate4 xdut.xaux.gate5 xdut.xaux.gate6 xdut.xaux.gate7
 tran 20u $&t_stop 0 200u uic
 meas tran supply_current avg i(vsupply) from={t_stop - 10m} to={t_stop - 1u}
 meas tran mic_current avg i(vmeter) from={t_stop - 10m} to={t_stop - 1u}
