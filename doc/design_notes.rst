@@ -588,3 +588,143 @@ The operating point against a settled start-up
    1.35366 V at ss_cold, 1.19822 V and 1.99024 V at ff_hot). The transient's own tolerance on
    the pA integrator node is the likelier cause, and 0.27 mV is under a tenth of a percent of
    every output DC limit.
+
+Power-down
+----------
+
+In power-down (pd at vdd from its level shifter) koksa_bias opens its reference loop and
+pulls every gate line to the rail that turns its devices off, so the cancellation source and
+the servo carry no current. koksa_aux opens R_sink's foot and holds sense just below vref
+from vdd, carrying the microphone's current, so that the microphone's gate keeps the charge it
+has in normal operation. The servo's own pull of ctl to vdd lives in koksa_ota. Until it is
+there, the power-down benches carry a labelled stand-in PMOS from vdd to ``xdut.ctl``, gated
+by ``xdut.pd_shifted_n``.
+
+koksa_aux takes two ports more for this, which the top level and every bench that places the
+block directly connect.
+
+=====  =========  ==================================================
+Port   Net        Use in koksa_aux
+=====  =========  ==================================================
+vref   vref       the level that the sense hold compares with
+iop    iop        the op-amp's bias line, which the trickle sinks
+=====  =========  ==================================================
+
+=================  ===========  ==========================  ======================================
+Device             Block        In power-down               Purpose
+=================  ===========  ==========================  ======================================
+xmp_pd_pgate       koksa_bias   pgate to vdd                opens the reference loop
+xmn_pd_ngate       koksa_bias   ngate to vss                nbias follows through its filter
+xmn_pd_cas         koksa_bias   cas_line to vss             cbias follows through its filter
+xmp_pd_tail1       koksa_bias   tail1 to vdd                servo tail chain, first stage
+xmn_pd_tail2       koksa_bias   tail2 to vss                servo tail chain, second stage
+xmp_pd_tail3       koksa_bias   tail3 to vdd                turns off itail, iboost and ifast
+xmp_pd_icas        koksa_bias   icas to vdd                 turns off the cancellation cascode
+xmp_kick_pd        koksa_bias   open                        keeps xmp_kick off the lines at vss
+xmn_kick_pd        koksa_bias   kick to vss                 kick is ready at the release
+xmn_sink_foot      koksa_aux    open                        R_sink carries no current
+xmp_hold_off       koksa_aux    open                        in normal mode, turns the hold off
+hold group         koksa_aux    holds sense below vref      carries the microphone's current
+trickle group      koksa_aux    sinks about 2 nA from iop   keeps the op-amp's output stage off
+=================  ===========  ==========================  ======================================
+
+The pulls on lines that carry nA are long and narrow, so in normal mode their leakage moves
+itail by 0.011 % and iboost by 0.017 % at ff_hot (bias_dc, 98.829 to 98.818 pA and 1.1774 to
+1.1772 nA), and leaves iop and icas unchanged to the five digits printed.
+
+The sense hold
+   xmp_hold (20/1 µm, two fingers) sources the microphone's current from vdd. Its gate line
+   hold_gate is set by a diode at 1/400 of its size, whose current xmn_hold_sense draws from
+   sense. xmn_hold_sense compares sense with vref through xmn_hold_level, a diode to vref fed
+   by a 1/20 copy of the diode current and sized so that it runs at a tenth of the current
+   density of xmn_hold_sense. Sense therefore settles n U_T ln 10 below vref, with no threshold
+   between them, and reads 1.121 to 1.141 V over the three corners, 15 to 39 µA and vdd from
+   2.6 to 3.0 V. The copy's 3.5 nA (at 30 µA) flows into vref, so the hold needs vref present in
+   power-down. In normal mode xmp_hold_off ties hold_gate to vdd and the hold draws only its
+   leakage. xmn_hold_start, gated by vref, lifts sense whenever it falls a threshold below
+   vref, which removes the dead state that the hold otherwise has when it is powered up
+   in power-down.
+
+The op-amp's trickle
+   A 1/40 copy of the hold's diode current is mirrored into iop, which biases the op-amp at
+   about 1/550 of its normal current. Because sense sits below vref, the op-amp's tail goes to
+   its mirror side, which pulls drain_p to about 6 mV and holds the output stage off. Its load
+   current (about 45 nA) flows through Rf into the microphone, and the rest (about 16 nA at
+   30 µA) is part of the power-down current.
+
+The start-up switch
+   xmp_kick's drain reaches nstack through xmp_kick_pd, which is open in power-down, and
+   xmn_kick_pd holds kick at vss. xmp_kick is therefore already on when pd falls, and iop is
+   back within 1 % about 0.1 ms after the release, whatever the length of the power-down. The
+   hold stack alone is too slow for that. With xmn_kick_pd removed, a 5 ms power-down at
+   ss_cold ended with kick at 2.50 V, and iop stayed at zero for the 54 ms that followed.
+
+You run pd_current with ``signoff sim signoff/koksa.toml pd_current --schematic`` and the
+others with ``signoff sim benches/blocks/corners.toml BENCH --schematic``, at the corner and
+bias you name with ``--corner`` and ``--at imic=``.
+
+=============  ============================================================================
+Bench          What it prints
+=============  ============================================================================
+pd_current     i_pd_na, the vdd current less the microphone's, from a 3 ms transient on the
+               operating point in power-down, with imic_pd_ua and sense_pd_v. It voids the
+               run if the transient moves the current by more than 1 nA.
+pd_ramp        the same current after a 1 ms supply ramp with pd held, against the operating
+               point (ramp_gap_na)
+pd_entry       the current 1, 10, 50 and 100 ms after pd rises from the running state
+bias_wake      the bias with its loads, 1 s in power-down, then the time until iop and itail
+               stay within 1 % of their final values (t_iop_ms, t_itail_ms)
+bias_pd_pulse  the time until iop is back within 1 % after 5 ms of power-down from the
+               running state
+pd_wake        the whole macro from its operating point in power-down, the time until out
+               stays within 10 mV of vref (t_wake_ms)
+=============  ============================================================================
+
+pd_current holds pd from DC through a driver cell of its own instead of altering modes_off's
+vpd_level in the control block. The two-pass bench finds its state from the netlist alone, and
+Newton failed at tt to reach power-down from the running state that the altered bench starts
+from.
+
+===========  ======  ==========  ============  ==============
+Corner       imic    i_pd_na     sense_pd_v    imic_pd_ua
+===========  ======  ==========  ============  ==============
+tt           15 µA   10.08       1.1349        14.990
+tt           30 µA   20.87       1.1330        29.990
+ss_cold      15 µA   10.63       1.1409        14.991
+ss_cold      30 µA   21.76       1.1388        29.991
+ss_cold      39 µA   28.50       1.1376        38.994
+ff_hot       15 µA   10.71       1.1249        14.991
+ff_hot       30 µA   21.11       1.1232        30.019
+ff_hot       39 µA   27.51       1.1223        39.144
+===========  ======  ==========  ============  ==============
+
+The power-up with pd held lands within 0.004 nA of these at every corner (pd_ramp, 30 µA).
+After pd rises from the running state the current is 20.80 nA (tt), 21.68 nA (ss_cold) and
+21.02 nA (ff_hot) 100 ms later (pd_entry, 30 µA).
+
+After 1 s in power-down the bias restarts with iop within 1 % in 0.128 ms and itail in
+7.2 ms at ss_cold (0.082 and 4.6 ms at tt, 0.040 and 1.9 ms at ff_hot). After a 5 ms
+power-down from the running state iop is back within 1 % in 0.130 ms at ss_cold.
+
+pd_wake at 30 µA, with the fast-settle window not yet in the servo, takes 294 ms at ss_cold,
+248 ms at tt and 195 ms at ff_hot. On the release M_c is off (ctl at vdd), so out sits at its
+upper rail and sense about 0.6 V below vref until the boost has pulled ctl down. At ss_cold ctl
+reaches 1.2 V about 30 ms after the release, and sense is back at vref after about 100 ms. The
+microphone ends within 1.2 % of its bias at ss_cold and tt, because the hold kept its gate's
+charge. At ff_hot it ends at 33.4 µA, as it already draws 33.0 µA at the operating point in
+power-down, where the bench JFET's gate sits at 80 mV behind its 10 GΩ.
+
+The op-amp's output stage hangs on its Miller capacitor
+   With iop pulled to vdd the op-amp had no current at all in power-down. Its operating point
+   read 3 nA, but after a supply ramp with pd held, drain_p stayed at 0.54 V on the charge of
+   the 13 pF Miller capacitor, and the output stage sank 2.2 µA from out through Rf (pd_ramp
+   at tt, 60 ms after the ramp). At ff_hot, where sense was first held near dvdd (1.31 V,
+   above vref), the operating point itself read 7.26 µA. Sense is now held below vref and
+   the op-amp keeps a trickle, so drain_p is driven low.
+
+The foot switch moved the supply rejection
+   A 4/2 µm foot switch (about 1.7 kΩ) raised the 1 kHz rejection at tt from 64.05 to 66.91 dB.
+   Its resistance follows vdd through its gate, which moves the sink's current. At 50/0.5 µm
+   (about 35 Ω) the rejection reads 64.09 dB at tt, 63.96 dB at ff_hot and 63.09 dB at ss_cold
+   (64.05, 63.91 and 63.07 dB before power-down went in). The high-frequency row moved by
+   0.05 dB at most.
