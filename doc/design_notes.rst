@@ -700,7 +700,11 @@ ff_hot       39 µA   27.51       1.1223        39.144
 
 The power-up with pd held lands within 0.004 nA of these at every corner (pd_ramp, 30 µA).
 After pd rises from the running state the current is 20.80 nA (tt), 21.68 nA (ss_cold) and
-21.02 nA (ff_hot) 100 ms later (pd_entry, 30 µA).
+21.02 nA (ff_hot) 100 ms later (pd_entry, 30 µA). On the entry sense dips to 0.34 V at ss_cold
+(0.52 V at ff_hot) for about 10 µs, until the hold has pulled hold_gate down from vdd, and it
+is back within 1 mV of its held level 100 µs after pd rises at ss_cold. After that it moves by
+less than 0.03 mV peak to peak. The microphone's gate follows the dip through Cgd and returns
+with it, so its charge is kept.
 
 After 1 s in power-down the bias restarts with iop within 1 % in 0.128 ms and itail in
 7.2 ms at ss_cold (0.082 and 4.6 ms at tt, 0.040 and 1.9 ms at ff_hot). After a 5 ms

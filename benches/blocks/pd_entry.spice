@@ -39,6 +39,14 @@ foreach after 1m 10m 50m 100m
   meas tran sense_at find v(mic) at={t_enter + $after}
   echo "after $after: i_pd_na = $&i_pd_at, out = $&out_at, drain_p = $&drain_p_at, sense = $&sense_at"
 end
+
+* show that the hold settles and stays still
+meas tran sense_low min v(mic) from=$&t_enter to={t_enter + 5m}
+meas tran sense_high max v(mic) from={t_enter + 5m} to={t_stop - 1u}
+meas tran sense_floor min v(mic) from={t_enter + 5m} to={t_stop - 1u}
+let sense_pp_mv = 1000*(sense_high - sense_floor)
+echo "sense_low_v = $&sense_low"
+echo "sense_pp_mv = $&sense_pp_mv"
 set pd_intended = 1
 .endc
 .include benches/taps_guard.spice
