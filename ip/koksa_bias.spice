@@ -56,10 +56,14 @@ xmp_tail4  itail tail3 vdd vdd sg13_hv_pmos w=2u l=20u ng=1              ; 1/5, 
 * servo boost bias
 xmp_boost  iboost tail3 vdd vdd sg13_hv_pmos w=24u l=20u ng=12           ; 12/5 of tail3, 1 nA
 
+* servo fast-settle line
+xmp_fast   ifast tail3 vdd vdd sg13_hv_pmos w=24u l=20u ng=12            ; 12/5 of tail3, 0.9 nA, doubled in the OTA to 15 tails
+
 * estimated wire loads, 200 um to each client block
 cw_iop     iop vss 20f
 cw_icas    icas vss 20f
 cw_itail   itail vss 20f
 cw_iboost  iboost vss 20f
+cw_ifast   ifast vss 20f
 
 .ends koksa_bias
