@@ -20,6 +20,22 @@ xr_div4 div_c div_d vss rhigh w=0.5u l=70u b=66
 xr_div5 div_d div_e vss rhigh w=0.5u l=70u b=66
 xr_div6 div_e vref vss rhigh w=0.5u l=70u b=66
 
+* fast filter shunts
+* In the window each section gets a shunt of a fifteenth of its own resistance, so both poles
+* move up 16 times with the tail. The shunts are equal units, one on each 42 Mohm section and
+* two on the divider, which therefore keeps its two. Transmission gates stay on with out at
+* either rail.
+xm_fast_in1_n out fast fast_in1 vss sg13_hv_nmos w=2u l=1u ng=1      ; small against 2.8 Mohm, little charge on the nodes
+xm_fast_in1_p out fast_n fast_in1 vdd sg13_hv_pmos w=2u l=1u ng=1
+xr_fast_in1 fast_in1 in_1 vss rhigh w=0.5u l=67u b=13                ; 2.8 Mohm, 42 Mohm / 15
+xm_fast_in2_n in_1 fast fast_in2 vss sg13_hv_nmos w=2u l=1u ng=1
+xm_fast_in2_p in_1 fast_n fast_in2 vdd sg13_hv_pmos w=2u l=1u ng=1
+xr_fast_in2 fast_in2 in_2 vss rhigh w=0.5u l=67u b=13
+xm_fast_div_n in_2 fast fast_div1 vss sg13_hv_nmos w=2u l=1u ng=1
+xm_fast_div_p in_2 fast_n fast_div1 vdd sg13_hv_pmos w=2u l=1u ng=1
+xr_fast_div1 fast_div1 fast_div2 vss rhigh w=0.5u l=67u b=13         ; two units, 84 Mohm / 15
+xr_fast_div2 fast_div2 vref vss rhigh w=0.5u l=67u b=13
+
 * The filter capacitors are HV gate oxide, 2.8 times denser than MIM, inverted at
 * the 1.2 V that these nodes keep. No DC flows in them, so their C(V) cannot move
 * the mean.
@@ -35,6 +51,16 @@ xc_in2d vss in_2 vss vss sg13_hv_nmos w=120u l=30u ng=4
 * tail mirror
 xm_tail_ref itail itail vss vss sg13_hv_nmos w=10u l=20u ng=10    ; 1 um fingers set the 16:10 ratio
 xm_tail tail itail vss vss sg13_hv_nmos w=16u l=20u ng=16         ; the divider halves gm, so the tail is raised to keep f_L
+
+* fast tail
+xm_fast_ref ifast ifast vss vss sg13_hv_nmos w=2u l=8u ng=2       ; small gate on the 0.9 nA line
+xm_fast steer ifast vss vss sg13_hv_nmos w=4u l=8u ng=4           ; twice ifast, 15 normal tails
+
+* steer the fast tail into the pair or to vdd
+* With the window closed the dump leg holds steer about 1 V above the tail node, so the tail
+* leg's gate sits 0.5 V below the tail node and its leakage stays in the fA.
+xm_steer_tail tail fast steer vss sg13_hv_nmos w=1u l=2u ng=1     ; long enough to keep DIBL out of the off leg
+xm_steer_dump vdd fast_n steer vss sg13_hv_nmos w=1u l=2u ng=1
 
 * input pair, out on the inverting side
 xm_in_ref mirror vref tail vss sg13_hv_nmos w=2u l=40u ng=1       ; low W/L drops the tail node for ctl range, large area for offset
@@ -86,6 +112,13 @@ xm_hi_pgain dead_hi sense_hi vdd vdd sg13_hv_pmos w=2u l=2u ng=2   ; twice the v
 xm_hi_nref dead_hi dead_hi vss vss sg13_hv_nmos w=1u l=4u ng=1
 xm_hi_pull ctl dead_hi vss vss sg13_hv_nmos w=2u l=4u ng=2       ; up to 8 nA, C_int slews at 80 V/s, W/L 0.5 keeps its leakage small
 
+* pull ctl down harder in the window
+* The switch on ctl is a PMOS, because an NMOS junction there would add capacitance to vss
+* and open a supply path around C_int. It is kept small, because the charge that it releases
+* onto ctl when the window closes reaches out through the gain of M_c.
+xm_hi_fast pull_down dead_hi vss vss sg13_hv_nmos w=30u l=4u ng=30    ; 15 times xm_hi_pull
+xm_hi_switch ctl fast_n pull_down vdd sg13_hv_pmos w=0.5u l=0.5u ng=1   ; held 1 V off by ctl below vdd, still passes uA in the window
+
 * detect sense above vref
 xm_lo_sense vss sense tail_lo tail_lo sg13_hv_pmos w=8u l=2u ng=4 ; W/L 16 times xm_lo_vref
 xm_lo_vref sense_lo vref tail_lo tail_lo sg13_hv_pmos w=1u l=4u ng=1
@@ -95,5 +128,13 @@ xm_lo_ngain dead_lo sense_lo vss vss sg13_hv_nmos w=2u l=2u ng=2
 * pull ctl up
 xm_lo_pref dead_lo dead_lo vdd vdd sg13_hv_pmos w=1u l=4u ng=1
 xm_lo_pull ctl dead_lo vdd vdd sg13_hv_pmos w=2u l=4u ng=2
+
+* pull ctl up harder in the window
+* The switch sits at the supply end, so it releases no charge onto ctl when it opens.
+xm_lo_fast ctl dead_lo pull_up vdd sg13_hv_pmos w=30u l=4u ng=30      ; 15 times xm_lo_pull, junction on ctl returns to vdd
+xm_lo_switch pull_up fast_n vdd vdd sg13_hv_pmos w=1u l=4u ng=1     ; off at zero V_GS, so its W/L 0.25 sets the leakage
+
+* hold ctl at vdd in power-down
+xm_pd_ctl ctl pd_n vdd vdd sg13_hv_pmos w=1u l=10u ng=1            ; W/L 0.1 leaks fA at zero V_GS and still empties C_int in tens of us
 
 .ends koksa_ota
