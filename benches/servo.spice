@@ -6,6 +6,7 @@ KOKSA servo loop, low corner and Tian's probe at the OTA's sensing input
 vsupply vdd 0 {vdd}
 .include benches/fixture.spice
 .include benches/aux_idle.spice
+.csparam fast_on={fast_on} logic_level={dvdd}
 .control
 set aux_path = xaux
 set fast_node = fast_shifted
@@ -38,6 +39,11 @@ vtone tone 0 dc 0 ac 0
 
 .options reltol=1e-4 abstol=1e-14 rshunt=1e14 gmin=1e-15
 .control
+* expect the fast window open if fast_on asks for it
+if fast_on eq 1
+  set fast_intended = 1
+end
+
 set probe_driver = out
 set probe_load = sensed
 set tian_start = 0.1
@@ -46,7 +52,8 @@ op
 .endc
 .include benches/guard.spice
 .control
-let i_tail_pa = 1e12*@n.xota.xm_tail_ref.nsg13_hv_nmos[ids]
+* read the tail as the pair carries it, in the mode of the run
+let i_tail_pa = 1e12*(@n.xota.xm_in_ref.nsg13_hv_nmos[ids] + @n.xota.xm_in_out.nsg13_hv_nmos[ids])
 echo "i_tail_pa = $&i_tail_pa"
 .endc
 .include benches/tian.spice
@@ -63,5 +70,43 @@ let response_db = db(v(out)/v(xmic.s))
 meas ac gain_1k find response_db at=1k
 let corner_db = gain_1k - 3
 meas ac f_low_hz when response_db=$&corner_db rise=1
+
+* switch the window 100 us into a transient, from the mode of the run to the other
+* The pair's tail settles in tens of us, so a 2 ms record with 2 us steps holds it. A run with
+* the window closed reads the leakage at the operating point and the 90 % time of the opening.
+let level_run = fast_on*logic_level
+let level_other = logic_level - level_run
+alter @vfast_level[pulse] = [ $&level_run $&level_other 100u 1u 1u 1 2 ]
+save @n.xota.xm_in_ref.nsg13_hv_nmos[ids] @n.xota.xm_in_out.nsg13_hv_nmos[ids]
+save @n.xota.xm_tail.nsg13_hv_nmos[ids] @n.xota.xm_pd_ctl.nsg13_hv_pmos[ids]
+save @n.xota.xm_hi_switch.nsg13_hv_pmos[ids] @n.xota.xm_lo_fast.nsg13_hv_pmos[ids]
+tran 2u 2m 0 2u
+let tail = @n.xota.xm_in_ref.nsg13_hv_nmos[ids] + @n.xota.xm_in_out.nsg13_hv_nmos[ids]
+let tail_run = tail[0]
+let tail_other = tail[length(tail) - 1]
+let i_tail_other_pa = 1e12*tail_other
+echo "i_tail_other_pa = $&i_tail_other_pa"
+
+* time to 90 % of the change
+let tail_90 = tail_run + 0.9*(tail_other - tail_run)
+meas tran t_tail_90 when tail=$&tail_90 cross=1
+let t_switch_us = 1e6*(t_tail_90 - 100u)
+if fast_on eq 1
+  let t_fast_off_us = t_switch_us
+  echo "t_fast_off_us = $&t_fast_off_us"
+else
+  let t_fast_us = t_switch_us
+  echo "t_fast_us = $&t_fast_us"
+
+  * leakage with the window closed
+  * The fast path's share of the tail is the pair's current less the mirror's. Current into
+  * ctl is counted positive, so a PMOS's drain current on ctl enters with its sign turned.
+  let mirror = @n.xota.xm_tail.nsg13_hv_nmos[ids]
+  let i_off_pa = 1e12*(tail_run - mirror[0])
+  echo "i_off_pa = $&i_off_pa"
+  let ctl_leak = @n.xota.xm_pd_ctl.nsg13_hv_pmos[ids] + @n.xota.xm_hi_switch.nsg13_hv_pmos[ids] + @n.xota.xm_lo_fast.nsg13_hv_pmos[ids]
+  let i_ctl_leak_pa = -1e12*ctl_leak[0]
+  echo "i_ctl_leak_pa = $&i_ctl_leak_pa"
+end
 .endc
 .end
