@@ -99,13 +99,17 @@ else
   echo "t_fast_us = $&t_fast_us"
 
   * leakage with the window closed
-  * The fast path's share of the tail is the pair's current less the mirror's. Current into
-  * ctl is counted positive, so a PMOS's drain current on ctl enters with its sign turned.
+  * The fast path's share of the tail is the pair's current less the mirror's. The model
+  * gives a PMOS's ids from source to drain, so each of these drains on ctl reads its
+  * current into ctl as it stands.
   let mirror = @n.xota.xm_tail.nsg13_hv_nmos[ids]
   let i_off_pa = 1e12*(tail_run - mirror[0])
   echo "i_off_pa = $&i_off_pa"
-  let ctl_leak = @n.xota.xm_pd_ctl.nsg13_hv_pmos[ids] + @n.xota.xm_hi_switch.nsg13_hv_pmos[ids] + @n.xota.xm_lo_fast.nsg13_hv_pmos[ids]
-  let i_ctl_leak_pa = -1e12*ctl_leak[0]
+  let pd_leak = @n.xota.xm_pd_ctl.nsg13_hv_pmos[ids]
+  let i_pd_leak_pa = 1e12*pd_leak[0]
+  echo "i_pd_leak_pa = $&i_pd_leak_pa"
+  let ctl_leak = pd_leak + @n.xota.xm_hi_switch.nsg13_hv_pmos[ids] + @n.xota.xm_lo_fast.nsg13_hv_pmos[ids]
+  let i_ctl_leak_pa = 1e12*ctl_leak[0]
   echo "i_ctl_leak_pa = $&i_ctl_leak_pa"
 end
 .endc
