@@ -40,8 +40,12 @@ vtone tone 0 dc 0 ac 0
 .options reltol=1e-4 abstol=1e-14 rshunt=1e14 gmin=1e-15
 .control
 * expect the fast window open if fast_on asks for it
+* With the window open Newton circles about the point on the extracted core, moving the probe's
+* branch current by about 1 pA each pass, so the open window takes a 1 pA abstol. That is under
+* a thousandth of its 2 nA tail.
 if fast_on eq 1
   set fast_intended = 1
+  option abstol=1e-12
 end
 
 set probe_driver = out

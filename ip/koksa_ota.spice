@@ -130,9 +130,10 @@ xm_lo_pref dead_lo dead_lo vdd vdd sg13_hv_pmos w=1u l=4u ng=1
 xm_lo_pull ctl dead_lo vdd vdd sg13_hv_pmos w=2u l=4u ng=2
 
 * pull ctl up harder in the window
-* The switch sits at the supply end, so it releases no charge onto ctl when it opens.
+* The switch sits at the supply end, away from ctl. Its channel charge still lifts pull_up above
+* vdd when the window closes, and xm_lo_fast passes that on to ctl, so its area is kept small.
 xm_lo_fast ctl dead_lo pull_up vdd sg13_hv_pmos w=30u l=4u ng=30      ; 15 times xm_lo_pull, junction on ctl returns to vdd
-xm_lo_switch pull_up fast_n vdd vdd sg13_hv_pmos w=1u l=10u ng=1    ; off at zero V_GS, so its W/L 0.1 sets the leakage
+xm_lo_switch pull_up fast_n vdd vdd sg13_hv_pmos w=0.5u l=2u ng=1   ; off at zero V_GS, so its W/L 0.25 sets the leakage
 
 * hold ctl at vdd in power-down
 xm_pd_ctl ctl pd_n vdd vdd sg13_hv_pmos w=1u l=10u ng=1            ; W/L 0.1 leaks fA at zero V_GS and still empties C_int in tens of us
