@@ -8,7 +8,6 @@ KOKSA output mean while the control logic ramps the auxiliary code 0 to 7 and ba
 
 vsupply vdd 0 {vdd}
 .include benches/fixture.spice
-.param sleep_unknown=0
 .include benches/ctrl_logic.spice
 xdut vdd 0 vref mic out aux dvdd tap1 tap2 tap3 tap4 tap5 tap6 tap7 fast_held pd_held koksa
 

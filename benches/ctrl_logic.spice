@@ -1,6 +1,5 @@
 * Control logic through d_cosim
-* The bench drives clk, rst_n, gain2, gain1, gain0, settle_pin and pd_pin at dvdd and sets
-* sleep_unknown before it includes this file. Every
+* The bench drives clk, rst_n, gain2, gain1, gain0, settle_pin and pd_pin at dvdd. Every
 * input must start at the level opposite its first change and make that change after time 0,
 * because d_cosim delivers no input state at time 0. sleep, which drives pd, is known once
 * pd_pin has risen or two clock edges have passed with pd_pin low.
@@ -21,16 +20,11 @@ acontrol [pd_d settle_d gain2_d gain1_d gain0_d rst_n_d clk_d]
 + [sleep_d fast_d tap7_d tap6_d tap5_d tap4_d tap3_d tap2_d tap1_d] koksa_ctrl_logic
 .model koksa_ctrl_logic d_cosim simulation="ivlng" sim_args=["koksa_ctrl.vvp"]
 
-* Bridge each output at dvdd into the logic's driver cell. An unknown tap or fast output
-* drives 0 V, which opens its tap and leaves the window closed.
-adac [fast_d tap7_d tap6_d tap5_d tap4_d tap3_d tap2_d tap1_d]
-+ [level_fast level7 level6 level5 level4 level3 level2 level1] logic_out
+* Bridge each output at dvdd into the logic's driver cell. An unknown output drives 0 V,
+* which opens its tap, leaves the window closed and keeps the macro powered.
+adac [sleep_d fast_d tap7_d tap6_d tap5_d tap4_d tap3_d tap2_d tap1_d]
++ [level_pd level_fast level7 level6 level5 level4 level3 level2 level1] logic_out
 .model logic_out dac_bridge out_low=0 out_high={dvdd} out_undef=0 t_rise=1n t_fall=1n
-
-* An unknown sleep drives the level that the bench's sleep_unknown sets, so that a bench can
-* start from its operating point in power-down.
-adac_sleep [sleep_d] [level_pd] logic_sleep
-.model logic_sleep dac_bridge out_low=0 out_high={dvdd} out_undef={sleep_unknown*dvdd} t_rise=1n t_fall=1n
 xtaps dvdd 0 level1 level2 level3 level4 level5 level6 level7
 + tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap_drive
 

@@ -3,7 +3,7 @@ KOKSA function, supply ramp with the fast window after reset, and a 1 kHz tone
 .include benches/mic_jfet.spice
 .param imic=30u warm=0
 .param vg_settled={-(120p*1.2 + 160p*imic*20k)/1n}
-.param t_clock=30.52u fast_clocks=640 t_reset=1.2m t_tone=40m
+.param t_clock=30.52u fast_clocks=850 t_reset=1.2m t_tone=40m
 .param t_stop={warm > 0 ? 80m : 70m}
 .csparam warm={warm} t_stop={t_stop} t_max={t_clock/3}
 .csparam window_end={t_reset + 10u + (fast_clocks + 3)*t_clock} t_clock={t_clock}
@@ -14,7 +14,6 @@ vreference vref_in 0 pwl(0 0 1m 1.2)
 rreference vref_in vref 1k
 
 * control logic, every tap open after reset
-.param sleep_unknown=0
 .include benches/ctrl_logic.spice
 
 * auxiliary source at the reference through its source resistance
@@ -33,13 +32,16 @@ vreset reset_src 0 pwl(0 {dvdd} 1u {dvdd} 1.005u 0 {t_reset} 0 {t_reset + 5n} {d
 rreset reset_src rst_n 100
 creset rst_n 0 5f
 
-* code 0, no settle edge and no power-down, each leaving its starting level at 1 us
+* code 0 and no settle edge, each leaving its starting level at 1 us
 vquiet quiet_src 0 pwl(0 {dvdd} 1u {dvdd} 1.005u 0)
 rgain0 quiet_src gain0 100
 rgain1 quiet_src gain1 100
 rgain2 quiet_src gain2 100
 rsettle quiet_src settle_pin 100
-rpower quiet_src pd_pin 100
+
+* Hold pd_pin low from time 0, because a first change would power the macro down. The logic's
+* sleep is then unknown until its second clock, and the bridge drives that as low.
+rpower 0 pd_pin 100
 cgain0 gain0 0 5f
 cgain1 gain1 0 5f
 cgain2 gain2 0 5f
@@ -77,11 +79,20 @@ if close_err gt 2*t_clock
   quit 1
 end
 
+* void the run if pd ever left vss
+meas tran pd_highest max v(xdut.pd_shifted)
+if pd_highest gt 0.1
+  echo "void: pd reached $&pd_highest V"
+  quit 1
+end
+
 let out = v(out)
 let fast = v(xdut.fast_shifted)
 let supply = v(vdd)
+let ctl = v(xdut.ctl)
+let sense = v(mic)
 if warm eq 0
-  wrdata cold.txt out fast supply
+  wrdata cold.txt out fast supply ctl sense
 else
   let source = v(xmic.s)
   let imic = i(vmeter)

@@ -2,7 +2,7 @@ KOKSA fast-settle window after a step in the microphone's current, or after powe
 .include ip/koksa.spice
 .include benches/mic_jfet.spice
 .param imic=30u wake=0
-.param t_clock=30.52u fast_clocks=640 t_trigger=100u t_after=30m
+.param t_clock=30.52u fast_clocks=850 t_trigger=100u t_after=30m
 .param t_window={fast_clocks*t_clock}
 .param t_stop={t_trigger + t_window + t_after}
 .csparam t_stop={t_stop} wake={wake} t_max={t_clock/3}
@@ -10,16 +10,24 @@ KOKSA fast-settle window after a step in the microphone's current, or after powe
 
 vsupply vdd 0 {vdd}
 .include benches/fixture.spice
-.param sleep_unknown={wake}
 .include benches/ctrl_logic.spice
-xdut vdd 0 vref mic out aux dvdd tap1 tap2 tap3 tap4 tap5 tap6 tap7 fast pd koksa
+xdut vdd 0 vref mic out aux dvdd tap1 tap2 tap3 tap4 tap5 tap6 tap7 fast pd_macro koksa
+
+* The wake run holds the macro in power-down from DC for its operating point, through an OR
+* with the logic's pd, and lets go at 2 us, once the logic's sleep has risen. The bridge drives
+* the logic's unknown outputs low at the operating point, so the logic alone cannot start there.
+vpd_hold pd_hold 0 pwl(0 {wake*dvdd} 2u {wake*dvdd} 2.005u 0)
+xpd_or pd_macro pd pd_hold dvdd 0 sg13g2_or2_1
+cw_pd_macro pd_macro 0 10f
 
 * auxiliary source at the reference through its source resistance
 vaux aux_in 0 1.2
 raux aux_in aux 1k
 
 * the bench microphone, silent
-xmic drain tone 0 mic_jfet imic={imic}
+* The step run takes a 100 Mohm gate resistor, as the operating-point benches do, so that the
+* junction's leakage at ff_hot cannot lift the gate through 10 Gohm and move the bias.
+xmic drain tone 0 mic_jfet imic={imic} rgate={wake > 0 ? 10g : 100meg}
 vtone tone 0 0
 
 * Step the microphone's current by 15 uA toward the other bias at the trigger, or hold it.
@@ -46,20 +54,22 @@ rsettle settle_src settle_pin 100
 csettle settle_pin 0 5f
 
 * Power down from 1 us to the trigger in the wake run, and never in the step run. The operating
-* point of the wake run is in power-down, with the microphone's gate relaxed to its DC charge.
-vpower pd_src 0 pwl(0 {(1 - wake)*dvdd} 1u {(1 - wake)*dvdd} 1.005u {wake*dvdd} {t_trigger} {wake*dvdd}
-+ {t_trigger + 5n} 0)
+* point of the wake run is in power-down, with the microphone's gate relaxed to its DC charge. The
+* step run holds pd_pin low from time 0, because a first change would power the macro down. The
+* logic's sleep is then unknown until its second clock, and the bridge drives that as low.
+vpower pd_src 0 pwl(0 0 1u 0 1.005u {wake*dvdd} {t_trigger} {wake*dvdd} {t_trigger + 5n} 0)
 rpower pd_src pd_pin 100
 cpower pd_pin 0 5f
 
-* Clock with the crystal oscillator's sine, as a whole number of periods of two sines that
-* cancel, because a sine sets no breakpoint. The clock node has no capacitance, because with
-* one the error control holds the step near 1 us along the whole sine. The step is capped at a
-* third of a period so that the bridge sees every edge.
-.param clocks={fast_clocks + 20}
+* Clock with the crystal oscillator's sine from three clocks before the trigger to a few clocks
+* past the window's end, as a whole number of periods of two sines that cancel, because a sine
+* sets no breakpoint. The clock node has no capacitance, because with one the error control holds
+* the step near 1 us along the whole sine. The step is capped at a third of a period so that the
+* bridge sees every edge.
+.param t_clock_on={t_trigger - 3*t_clock} clocks={fast_clocks + 26}
 vclock0 clock_a 0 pwl(0 {dvdd} 1u {dvdd} 1.005u 0)
-vburst_on clock_b clock_a sin({dvdd/2} {dvdd/2} {1/t_clock} 10u 0 -90)
-vburst_off clock_c clock_b sin({-dvdd/2} {-dvdd/2} {1/t_clock} {10u + clocks*t_clock} 0 -90)
+vburst_on clock_b clock_a sin({dvdd/2} {dvdd/2} {1/t_clock} {t_clock_on} 0 -90)
+vburst_off clock_c clock_b sin({-dvdd/2} {-dvdd/2} {1/t_clock} {t_clock_on + clocks*t_clock} 0 -90)
 rclock clock_c clk 100
 
 .options method=gear reltol=1e-4 abstol=1e-14 rshunt=1e14 gmin=1e-15
@@ -90,6 +100,15 @@ if close_err gt 2*t_clock
   quit 1
 end
 
+* void the step run if pd ever left vss
+if wake eq 0
+  meas tran pd_highest max v(xdut.pd_shifted)
+  if pd_highest gt 0.1
+    echo "void: pd reached $&pd_highest V in the step run"
+    quit 1
+  end
+end
+
 let out = v(out)
 let reference = v(vref)
 let fast = v(xdut.fast_shifted)
@@ -97,7 +116,9 @@ let pd = v(xdut.pd_shifted)
 let settle = v(settle_pin)
 let power = v(pd_pin)
 let supply = v(vdd)
-wrdata window.txt out reference fast pd settle power supply
+let ctl = v(xdut.ctl)
+let sense = v(mic)
+wrdata window.txt out reference fast pd settle power supply ctl sense
 .endc
 .include benches/taps_guard.spice
 .end

@@ -596,9 +596,7 @@ In power-down (pd at vdd from its level shifter) koksa_bias opens its reference 
 pulls every gate line to the rail that turns its devices off, so the cancellation source and
 the servo carry no current. koksa_aux opens R_sink's foot and holds sense just below vref
 from vdd, carrying the microphone's current, so that the microphone's gate keeps the charge it
-has in normal operation. The servo's own pull of ctl to vdd lives in koksa_ota. Until it is
-there, the power-down benches carry a labelled stand-in PMOS from vdd to ``xdut.ctl``, gated
-by ``xdut.pd_shifted_n``.
+has in normal operation. The servo's own pull of ctl to vdd, xm_pd_ctl, lives in koksa_ota.
 
 koksa_aux takes two ports more for this, which the top level and every bench that places the
 block directly connect.

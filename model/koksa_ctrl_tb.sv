@@ -4,7 +4,7 @@
 
 module koksa_ctrl_tb #(
   parameter integer DWELL = 32,
-  parameter integer FAST = 640,
+  parameter integer FAST = 850,
   parameter integer SEED = 1,
   parameter integer CHANGES = 40              // random code changes
 );

@@ -2,7 +2,7 @@
 
 module koksa_ctrl #(
   parameter int DWELL = 32,
-  parameter int FAST = 640
+  parameter int FAST = 850
 ) (
   input  logic       clk,
   input  logic       rst_n,

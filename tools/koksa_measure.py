@@ -8,6 +8,10 @@ import sys
 import numpy as np
 
 
+# a level between vss and the lowest dvdd, 1.08 V
+LOGIC_THRESHOLD = 0.5
+
+
 class RecordError(Exception):
     pass
 
@@ -170,8 +174,8 @@ def window_record(run_dir):
     record = read_record(os.path.join(run_dir, "window.txt"), ["out", "reference", "fast", "pd", "settle", "power", "supply"])
     time = record["time"]
     supply = record["supply"][-1]
-    settles = crossings(time, record["settle"], record["settle"].max() / 2, True)
-    releases = crossings(time, record["power"], record["power"].max() / 2, False)
+    settles = crossings(time, record["settle"], LOGIC_THRESHOLD, True)
+    releases = crossings(time, record["power"], LOGIC_THRESHOLD, False)
     triggers = [t for t in np.concatenate((settles, releases)) if t > 2e-6]
     if len(triggers) != 1:
         raise RecordError(f"{len(triggers)} triggers in the record, one expected")

@@ -20,10 +20,6 @@ cw_pd_held pd_held 0 30f
 xmic drain tone 0 mic_jfet imic={imic} rgate=1meg
 vtone tone 0 0
 
-* Bench stand-in for the servo's own pull of ctl to vdd in power-down, which koksa_ota does not
-* carry yet.
-xmp_ctl_standin xdut.ctl xdut.pd_shifted_n vdd vdd sg13_hv_pmos w=1u l=1u
-
 .options method=gear reltol=1e-4 abstol=1e-14 rshunt=1e14 gmin=1e-15
 .control
 * read the operating point
