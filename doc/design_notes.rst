@@ -589,6 +589,92 @@ The operating point against a settled start-up
    the pA integrator node is the likelier cause, and 0.27 mV is under a tenth of a percent of
    every output DC limit.
 
+Fast settle
+-----------
+
+One factor for the whole servo
+   While fast is asserted, the OTA's tail, its input filter and the boost's pull devices all run
+   about 16 times faster, so the servo keeps its loop shape and its phase margin, and f_L rises
+   by about the same factor. The bias sets the factor. xmp_fast copies 12/5 of tail3 into ifast
+   (0.9 nA, the size of iboost), and the OTA's fast mirror doubles it to 24 times itail, against
+   the normal tail of 1.6 times itail. The pair's g_m rises a little less than its current,
+   because at 1.6 to 2.5 nA the 2/40 µm pair leaves weak inversion, so the filter runs slightly
+   ahead of the loop.
+
+The fast tail is steered
+   The fast mirror runs all the time from its own line into a small diode, so opening the window
+   charges no gate from a pA line. A steering pair sends the mirror's current into the tail node
+   (fast high) or to vdd (fast low). With the window closed the dump leg holds steer about 1 V
+   above the tail node, and the tail leg's gate, at vss, then sits about 0.5 V below the tail
+   node, which is that leg's source. The servo bench reads the pair's tail 90 % of the way to its
+   new value 12.7 to 15.1 µs after fast rises.
+
+The filter's shunts
+   Each 42 MΩ section gets a 2.8 MΩ rhigh shunt (a fifteenth of it) through a transmission gate,
+   and the 84 MΩ divider gets two of the same units in series. Both poles then move up 16 times,
+   and the divider keeps its ratio of two because every shunt is the same unit. Transmission
+   gates are used because out sits at a rail in the recoveries that the window serves. With the
+   window closed each shunt hangs from one end, so it adds no noise, and the off gates leak fA
+   into nodes that see 42 MΩ.
+
+Charge and leakage on ctl
+   Every switch that touches ctl is a PMOS, because an NMOS junction on ctl would add capacitance
+   to vss (design review, case 1). The fast pull-down reaches ctl through a 0.5/0.5 µm switch,
+   whose small channel lands little charge on ctl when the window closes. The fast pull-up has
+   its switch at the supply end. In the first cut its 1/10 µm switch lifted pull_up above vdd
+   with its channel charge at the window's end, xm_lo_fast passed that charge into ctl, and the
+   exit step at ff_hot grew from 2.2 to 4.1 mV. Each idle boost node is now held at vss by a weak
+   NMOS, which also keeps xm_lo_fast 1 V off ctl. The first pass of the noise bench at tt and
+   15 µA had found no operating point from any start of ctl while those nodes floated.
+
+The open window's operating point
+   A bench first opened the window by altering vfast_level before its operating point. Newton
+   then started from the closed window's state, and failed at every corner. modes_off.spice now
+   takes the window's level from fast_on, so that the two passes find the open window's point
+   from zero. With the window open on the extracted core, Newton also circled about the point at
+   ss_cold and ff_hot (15 µA), moving the probe's branch current by about 0.6 pA each pass. The
+   servo bench therefore sets abstol to 1 pA with the window open, under a thousandth of its
+   tail. The servo bench's i_tail_pa is now the pair's current in the mode of the run, which in
+   normal mode reads 1.6 times the diode current that it printed before.
+
+The figures below are from ``signoff sim signoff/koksa.toml servo --schematic --at
+imic=15u,30u`` with ``--at fast_on=1`` for the open window, and from ``signoff sim
+benches/blocks/corners.toml fast_step --schematic --at imic=30u`` for the step. The step takes
+15 µA of the microphone's 30 µA away, the window opens with it and stays open for 20 ms, and the
+exit step is the largest move of out after the window closes.
+
+=============================  ============  ============  ============
+Figure                         ss_cold       tt            ff_hot
+=============================  ============  ============  ============
+Tail, normal and open          98.8, 1580    120.5, 1929   158.4, 2522
+(pA)
+Servo margin, open (°)         74.1, 73.1    75.0, 73.9    76.8, 75.7
+f_L, open (Hz)                 92.6, 98.1    116.6, 124.4  155.4, 167.5
+Tail's 90 % time (µs)          15.0 to 15.1  14.2 to 14.3  12.7
+Fast path into the tail,       0.005         0.009         0.028
+closed (pA)
+Leakage into ctl, closed (pA)  0.00002       0.0009        0.061
+Recovery within 10 mV (ms)     16.2          12.5          9.3
+Exit step (mV)                 +1.1          +1.0          +1.6
+=============================  ============  ============  ============
+
+Pairs of figures are at 15 and 30 µA. With the window closed, f_L, the servo's margin, the
+noise and the supply rejection agree with the circuit before the fast window within 0.04 %,
+0.03°, 0.001 µVrms and 0.03 dB at tt, and f_L within 0.03 % at ff_hot.
+
+Power-down
+----------
+
+In power-down (pd at vdd from its level shifter) koksa_bias opens its reference loop and
+pulls every gate line to the rail that turns its devices off, so the cancellation source and
+the servo carry no current. koksa_aux opens R_sink's foot and holds sense just below vref
+from vdd, carrying the microphone's current, so that the microphone's gate keeps the charge it
+has in normal operation. The servo's own pull of ctl to vdd, xm_pd_ctl, lives in koksa_ota.
+
+koksa_aux takes two ports more for this, which the top level and every bench that places the
+block directly connect.
+
+=====  =========  ==================================================
 Port   Net        Use in koksa_aux
 =====  =========  ==================================================
 vref   vref       the level that the sense hold compares with
@@ -717,90 +803,3 @@ The foot switch moved the supply rejection
    (about 35 Ω) the rejection reads 64.09 dB at tt, 63.96 dB at ff_hot and 63.09 dB at ss_cold
    (64.05, 63.91 and 63.07 dB before power-down went in). The high-frequency row moved by
    0.05 dB at most.
-=======
-Fast settle
------------
-
-One factor for the whole servo
-   While fast is asserted, the OTA's tail, its input filter and the boost's pull devices all run
-   about 16 times faster, so the servo keeps its loop shape and its phase margin, and f_L rises
-   by about the same factor. The bias sets the factor. xmp_fast copies 12/5 of tail3 into ifast
-   (0.9 nA, the size of iboost), and the OTA's fast mirror doubles it to 24 times itail, against
-   the normal tail of 1.6 times itail. The pair's g_m rises a little less than its current,
-   because at 1.6 to 2.5 nA the 2/40 µm pair leaves weak inversion, so the filter runs slightly
-   ahead of the loop.
-
-The fast tail is steered
-   The fast mirror runs all the time from its own line into a small diode, so opening the window
-   charges no gate from a pA line. A steering pair sends the mirror's current into the tail node
-   (fast high) or to vdd (fast low). With the window closed the dump leg holds steer about 1 V
-   above the tail node, and the tail leg's gate, at vss, then sits about 0.5 V below the tail
-   node, which is that leg's source. The servo bench reads the pair's tail 90 % of the way to its
-   new value 12.7 to 15.1 µs after fast rises.
-
-The filter's shunts
-   Each 42 MΩ section gets a 2.8 MΩ rhigh shunt (a fifteenth of it) through a transmission gate,
-   and the 84 MΩ divider gets two of the same units in series. Both poles then move up 16 times,
-   and the divider keeps its ratio of two because every shunt is the same unit. Transmission
-   gates are used because out sits at a rail in the recoveries that the window serves. With the
-   window closed each shunt hangs from one end, so it adds no noise, and the off gates leak fA
-   into nodes that see 42 MΩ.
-
-Charge and leakage on ctl
-   Every switch that touches ctl is a PMOS, because an NMOS junction on ctl would add capacitance
-   to vss (design review, case 1). The fast pull-down reaches ctl through a 0.5/0.5 µm switch,
-   whose small channel lands little charge on ctl when the window closes. The fast pull-up has
-   its switch at the supply end. In the first cut its 1/10 µm switch lifted pull_up above vdd
-   with its channel charge at the window's end, xm_lo_fast passed that charge into ctl, and the
-   exit step at ff_hot grew from 2.2 to 4.1 mV. Each idle boost node is now held at vss by a weak
-   NMOS, which also keeps xm_lo_fast 1 V off ctl. The first pass of the noise bench at tt and
-   15 µA had found no operating point from any start of ctl while those nodes floated.
-
-The open window's operating point
-   A bench first opened the window by altering vfast_level before its operating point. Newton
-   then started from the closed window's state, and failed at every corner. modes_off.spice now
-   takes the window's level from fast_on, so that the two passes find the open window's point
-   from zero. With the window open on the extracted core, Newton also circled about the point at
-   ss_cold and ff_hot (15 µA), moving the probe's branch current by about 0.6 pA each pass. The
-   servo bench therefore sets abstol to 1 pA with the window open, under a thousandth of its
-   tail. The servo bench's i_tail_pa is now the pair's current in the mode of the run, which in
-   normal mode reads 1.6 times the diode current that it printed before.
-
-The figures below are from ``signoff sim signoff/koksa.toml servo --schematic --at
-imic=15u,30u`` with ``--at fast_on=1`` for the open window, and from ``signoff sim
-benches/blocks/corners.toml fast_step --schematic --at imic=30u`` for the step. The step takes
-15 µA of the microphone's 30 µA away, the window opens with it and stays open for 20 ms, and the
-exit step is the largest move of out after the window closes.
-
-=============================  ============  ============  ============
-Figure                         ss_cold       tt            ff_hot
-=============================  ============  ============  ============
-Tail, normal and open          98.8, 1580    120.5, 1929   158.4, 2522
-(pA)
-Servo margin, open (°)         74.1, 73.1    75.0, 73.9    76.8, 75.7
-f_L, open (Hz)                 92.6, 98.1    116.6, 124.4  155.4, 167.5
-Tail's 90 % time (µs)          15.0 to 15.1  14.2 to 14.3  12.7
-Fast path into the tail,       0.005         0.009         0.028
-closed (pA)
-Leakage into ctl, closed (pA)  0.00002       0.0009        0.061
-Recovery within 10 mV (ms)     16.2          12.5          9.3
-Exit step (mV)                 +1.1          +1.0          +1.6
-=============================  ============  ============  ============
-
-Pairs of figures are at 15 and 30 µA. With the window closed, f_L, the servo's margin, the
-noise and the supply rejection agree with the circuit before the fast window within 0.04 %,
-0.03°, 0.001 µVrms and 0.03 dB at tt, and f_L within 0.03 % at ff_hot.
-
-Power-down
-----------
-
-In power-down (pd at vdd from its level shifter) koksa_bias opens its reference loop and
-pulls every gate line to the rail that turns its devices off, so the cancellation source and
-the servo carry no current. koksa_aux opens R_sink's foot and holds sense just below vref
-from vdd, carrying the microphone's current, so that the microphone's gate keeps the charge it
-has in normal operation. The servo's own pull of ctl to vdd, xm_pd_ctl, lives in koksa_ota.
-
-koksa_aux takes two ports more for this, which the top level and every bench that places the
-block directly connect.
-
-=====  =========  ===========================================

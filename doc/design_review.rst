@@ -232,7 +232,7 @@ The landed design with its drawn core and model was reviewed on a clean-clone CI
 short runs of cases that its rows do not use, and every one of those held. One case came back
 from the landed design (21), and five from the plan for the auxiliary input and its control
 logic (22 to 26). Cases 32 to 35 were found while the auxiliary input was built. The cases
-numbered 27 to 31 concern the fast-settle and power-down modes, which are not built yet.
+numbered 27 to 31 concern the fast-settle and power-down modes, and follow in their own section.
 
 .. list-table::
    :header-rows: 1
@@ -359,3 +359,70 @@ fell back on a transient. Two cases came back.
      - The burst benches cap the step at 1/200 of the tone's period (5 µs at 1 kHz). The aux
        burst has a bench of its own, aux_burst.
      - the burst runs in Recorded runs, at tt, ss_cold and ff_hot
+
+Review of the plan for the fast-settle and power-down modes
+-----------------------------------------------------------
+
+The plan for the two modes was reviewed before they were built, on the specification, the
+plan and the netlists of the landed design. Five cases came back. Each is now covered by a row
+of signoff/koksa.toml or by a recorded run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 10 30 16
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 27
+     - Raising the servo's tail by 16 alone would put the crossover at 50 to 83 Hz, above the
+       servo's input filter, and leave 11 to 14° of phase margin, with ringing that outlasts
+       the window.
+     - blocks the fast timing rows
+     - In the window each section of the input filter, and the divider, gets a shunt of a
+       fifteenth of its resistance through a transmission gate, so both poles move up with the
+       tail and the divider keeps its two.
+     - the fast_loop row, the servo's phase margin with the window open, every corner and bias
+   * - 28
+     - A second tail device switched at its gate would hang about 4800 µm² of gate on a 75 pA
+       line, take over 100 ms to recover and leak 17 to 30 pA into the tail node in normal
+       mode.
+     - blocks the fast timing rows, degrades margin
+     - The fast tail comes from its own 0.9 nA line (xmp_fast in the bias) into a small
+       diode, and a steering pair switches it into the tail node or to vdd. With the window
+       closed the dump leg holds the pair's common source about 1 V above the tail node.
+     - the servo bench prints the tail in both modes, its 90 % time after the window opens and
+       the fast path's leakage into the tail node (i_off_pa), at every corner; the
+       fast_leg_leaks fault
+   * - 29
+     - With pgate at vdd in power-down the hold stack pulls kick low and xmp_kick would drive
+       about 10 µA into lines held at vss. Holding kick high instead would leave xc_kick to
+       discharge through about 20 pA, about 55 ms at ss_cold.
+     - blocks pd_current or pd_wake
+     - xmp_kick_pd in series with xmp_kick's drain opens in power-down, and xmn_kick_pd holds
+       kick at vss, so the kick acts at once on release.
+     - the pd_current row, start-up path included, every corner and bias; the restart after
+       1 s of power-down in Recorded runs
+   * - 30
+     - In power-down nothing would source the microphone's current, so the JFET would pull
+       sense to about 0 V and its gate down by about 0.24 V. After a long power-down the gate
+       relaxes, and release repeats case 6 with about 39 µA at the 30 µA bias.
+     - blocks pd_wake in use while its bench passes
+     - A pd-only hold in koksa_aux sources the microphone's current from vdd and keeps sense
+       60 to 80 mV below vref, and R_sink's foot opens. The gate then moves by under 10 mV in
+       power-down.
+     - the pd_wake row, whose operating point is in power-down with the gate at its relaxed DC
+       charge, every corner and bias
+   * - 31
+     - d_cosim delivers no input state at time 0, so a logic input held from time 0 would leave
+       the flops unknown, and a run could measure the wrong mode.
+     - wrong measurement
+     - Every logic input of the windowed benches starts at the level opposite its first change
+       and makes it after time 0. The one exception is pd_pin in the runs without power-down,
+       held low from time 0, because a first change would power the macro down. Every bench
+       prints fast and pd at the level shifters' outputs and voids the run unless both sit at
+       the rail intended, and the runs without power-down void if pd ever leaves vss.
+     - the voids in every bench (benches/mode_guard.spice), the function bench and the window
+       bench

@@ -74,10 +74,10 @@ xmp_tail3  tail3 tail3 vdd vdd sg13_hv_pmos w=10u l=20u ng=5
 xmp_tail4  itail tail3 vdd vdd sg13_hv_pmos w=2u l=20u ng=1              ; 1/5, 75 pA
 
 * servo boost bias
-xmp_boost  iboost tail3 vdd vdd sg13_hv_pmos w=24u l=20u ng=12           ; 12/5 of tail3, 1 nA
+xmp_boost  iboost tail1 vdd vdd sg13_hv_pmos w=1u l=48u ng=1             ; 1/58 of tail1, 1 nA, off the slow tail3 line
 
 * servo fast-settle line
-xmp_fast   ifast tail3 vdd vdd sg13_hv_pmos w=24u l=20u ng=12            ; 12/5 of tail3, 0.9 nA, doubled in the OTA to 15 tails
+xmp_fast   ifast tail1 vdd vdd sg13_hv_pmos w=1u l=48u ng=1              ; 1/58 of tail1, 1 nA, doubled in the OTA to 15 tails
 
 * estimated wire loads, 200 um to each client block
 cw_iop     iop vss 20f
