@@ -162,6 +162,7 @@ def main():
         "out_model_mv": out_model * 1e3,
         "rf_kohm": values["rf_ohm"] / 1e3,
         "f_low_hz": values["f_low_hz"],
+        "f_low_fast_hz": values["f_low_fast_hz"],
         "f_high_khz": values["f_high_hz"] / 1e3,
         "swing_pos_mv": values["swing_pos_v"] * 1e3,
         "swing_neg_mv": values["swing_neg_v"] * 1e3,

@@ -30,17 +30,19 @@ set op_pd = $&op_pd_na
 .include benches/taps_guard.spice
 .control
 * run on from the operating point, which must hold still
-save i(vsupply) i(vmeter) mic
+save i(vsupply) i(vmeter) mic out
 tran 10u 3m 0 50u
 meas tran supply_current avg i(vsupply) from=1m to=3m
 meas tran mic_current avg i(vmeter) from=1m to=3m
 meas tran sense_pd avg v(mic) from=1m to=3m
+meas tran out_pd avg v(out) from=1m to=3m
 let i_pd_na = -1e9*(supply_current + mic_current)
 let imic_pd_ua = 1e6*mic_current
 let drift_na = abs(i_pd_na - $op_pd)
 echo "i_pd_na = $&i_pd_na"
 echo "imic_pd_ua = $&imic_pd_ua"
 echo "sense_pd_v = $&sense_pd"
+echo "out_pd_v = $&out_pd"
 echo "op_drift_na = $&drift_na"
 if drift_na gt 1
   echo "void: the transient leaves the operating point by $&drift_na nA"

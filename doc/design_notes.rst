@@ -803,3 +803,59 @@ The foot switch moved the supply rejection
    (about 35 Ω) the rejection reads 64.09 dB at tt, 63.96 dB at ff_hot and 63.09 dB at ss_cold
    (64.05, 63.91 and 63.07 dB before power-down went in). The high-frequency row moved by
    0.05 dB at most.
+
+The modes through the logic
+---------------------------
+
+The function and window benches run koksa_ctrl through d_cosim with the clock only around the
+window, and read fast and pd at the level shifters' outputs.
+
+Every clock edge counted twice
+   The bridges into the logic first switched at 0.3 and 0.7 times dvdd. An edge with a time
+   point inside that band reached Icarus as 0, x and then 1, and 0 to x and x to 1 are each a
+   rising edge, so a 640-clock window lasted 320 clocks in ngspice (window 9.86 ms, tt). The
+   bridges now switch at half of dvdd with no band between. aux_gain and aux_ramp, whose 5 ns
+   clock edges had met the band too, were run again at tt and hold their rows (0.020 dB and
+   0.75 mV).
+
+The clock set the run's cost
+   A pulse clock puts four breakpoints in every period, and after each one the step starts again
+   near 1 ns, so a window of 640 clocks took about 36 000 time points and 280 s of CPU (tt). A
+   sine clock sets no breakpoints, but with 5 fF on the clock node the error control still held
+   the step near 1 µs (250 s). The clock is now the crystal oscillator's sine on a node without
+   capacitance, started and stopped as two sines that cancel after a whole number of periods,
+   and the step is capped at a third of a period so that the bridge sees every edge. The same
+   run took 96 s. The bench voids a run whose window does not close within two clocks of when
+   the logic should close it.
+
+A held pd input powered the macro down
+   pd_pin first started at dvdd and fell at 1 µs, as the other inputs do. The logic then saw pd
+   rise, and the macro sat in power-down from 1 µs until the second clock, which dragged ctl
+   to vdd and put out at its rail before the step that the bench was to measure. The runs
+   without power-down now hold pd_pin low from time 0. The logic's sleep is then unknown until
+   its second clock, the bridge drives that as low, and the run voids if pd ever leaves vss.
+
+The wake run starts in power-down
+   The bridge gives the logic's outputs their low level at the operating point, so the logic
+   alone cannot start the wake run in power-down. The bench holds the macro's pd from DC
+   through an OR with the logic's pd and lets go at 2 µs, once sleep has risen. Its operating
+   point therefore has sense on the hold and the microphone's gate at its relaxed DC charge.
+
+The window at ss_cold
+   With 640 clocks (19.5 ms) the window closed before the output had settled at ss_cold. The
+   wake took 49.5 ms and more at 30 µA, and the cold start from the supply ramp 70 ms and more.
+   At 850 clocks (25.9 ms) the wake took 23.6 ms. The boost then still waited about 4 ms after
+   the release, because iboost and ifast came from tail3, a 0.4 nA line that had to charge
+   about 1200 µm² of gate from vdd. Both now come from tail1 (1u/48u copies, 1 nA each), whose
+   line restarts in tens of µs, and the wake at ss_cold and 30 µA takes 17.6 ms (``signoff sim
+   signoff/koksa.toml window --corner ss_cold --at imic=30u --at wake=1``).
+
+The cold microphone at ss_cold and 30 µA
+   A microphone whose gate has not been charged draws about 39 µA at the 30 µA bias after the
+   supply ramp (first review, case 6). At ss_cold M_c then needs ctl near 0.59 V. In the window
+   the fast tail brings out within 10 mV of vref by 24 ms, but once the window closes the
+   normal tail cannot hold ctl that low, and out drifts 12.7 mV away from its value at the
+   window's end (``signoff sim signoff/koksa.toml function --corner ss_cold --at imic=30u``,
+   cold start, 13.3 mV from vref after 70 ms). The window's length does not change that,
+   because the error is the normal mode's own floor. The warm start at the same corner settles
+   in 18.6 ms with a 1.1 mV exit step, and the cold start at 15 µA in 23.0 ms.

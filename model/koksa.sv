@@ -16,7 +16,7 @@ module koksa #(
   parameter integer noise_seed = 1,
   parameter real step_s = 1.0e-6,             // sample step
   parameter real vdd_on_v = 2.0,              // supply below which the output is off
-  parameter real pd_out_v = 1.5,              // output in power-down
+  parameter real pd_out_v = 1.14,             // output in power-down, sense held below vref
   parameter real tap1_gain = 10.0 ** (18.0 / 20.0),  // Rf/R_aux of each tap
   parameter real tap2_gain = 10.0 ** (15.0 / 20.0),
   parameter real tap3_gain = 10.0 ** (12.0 / 20.0),

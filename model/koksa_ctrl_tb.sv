@@ -16,7 +16,7 @@ module koksa_ctrl_tb #(
   localparam real VREF = 1.2;
   localparam real F_LOW_HZ = 10.0;
   localparam real F_LOW_FAST_HZ = 16.0 * F_LOW_HZ;
-  localparam real PD_OUT_V = 1.5;
+  localparam real PD_OUT_V = 1.14;
   localparam real F_HIGH_HZ = 19.9e3;
   localparam real TONE_V = 10.0e-3;
   localparam real TONE_HZ = 1.0e3;

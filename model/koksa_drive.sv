@@ -16,7 +16,7 @@ module koksa_drive #(
   parameter integer noise_seed = 1,
   parameter real step_s = 1.0e-6,             // sample step
   parameter real vdd_on_v = 2.0,              // supply below which the output is off
-  parameter real pd_out_v = 1.5,              // output in power-down
+  parameter real pd_out_v = 1.14,             // output in power-down
   parameter real tone_v = 0.0,                // peak source voltage
   parameter real tone_hz = 1.0e3,
   parameter real settle_s = 0.1,              // time before the record

@@ -5,7 +5,7 @@ import os
 import re
 import sys
 
-CPU_LINE = re.compile(r"^two_pass: \S+ took ([0-9.]+) s of CPU$", re.MULTILINE)
+CPU_LINE = re.compile(r"^(?:two_pass|function): \S+ took ([0-9.]+) s of CPU$", re.MULTILINE)
 TRANSIENT_OP = "Transient op started"
 NEWTON_FAILED = "The operating point could not be simulated"
 
