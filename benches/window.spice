@@ -1,11 +1,11 @@
 KOKSA fast-settle window after a step in the microphone's current, or after power-down
 .include ip/koksa.spice
 .include benches/mic_jfet.spice
-.param imic=30u wake=0
+.param imic=30u wake=0 with_mic=1 step_ua=15 tone_mv=0
 .param t_clock=30.52u fast_clocks=850 t_trigger=100u t_after=30m
 .param t_window={fast_clocks*t_clock}
 .param t_stop={t_trigger + t_window + t_after}
-.csparam t_stop={t_stop} wake={wake} t_max={t_clock/3}
+.csparam t_stop={t_stop} wake={wake} with_mic={with_mic} t_max={t_clock/3}
 .csparam window_end={t_trigger + (fast_clocks + 3)*t_clock} t_clock={t_clock}
 
 vsupply vdd 0 {vdd}
@@ -24,14 +24,18 @@ cw_pd_macro pd_macro 0 10f
 vaux aux_in 0 1.2
 raux aux_in aux 1k
 
-* the bench microphone, silent
+* the bench microphone, silent or with a 1 kHz tone on its electret, or the pad alone
 * The step run takes a 100 Mohm gate resistor, as the operating-point benches do, so that the
 * junction's leakage at ff_hot cannot lift the gate through 10 Gohm and move the bias.
+.if (with_mic == 1)
 xmic drain tone 0 mic_jfet imic={imic} rgate={wake > 0 ? 10g : 100meg}
-vtone tone 0 0
+.else
+cpad drain 0 5p
+.endif
+vtone tone 0 sin(0 {tone_mv*1m} 1k)
 
-* Step the microphone's current by 15 uA toward the other bias at the trigger, or hold it.
-istep drain 0 pwl(0 0 {t_trigger} 0 {t_trigger + 10u} {(1 - wake)*(imic < 20u ? 15u : -15u)})
+* Step the microphone's current toward the other bias at the trigger, or hold it.
+istep drain 0 pwl(0 0 {t_trigger} 0 {t_trigger + 10u} {(1 - wake)*with_mic*(imic < 20u ? 1 : -1)*step_ua*1u})
 
 * reset at 1 us, with every input leaving its starting level then
 vreset reset_src 0 pwl(0 {dvdd} 1u {dvdd} 1.005u 0 3u 0 3.005u {dvdd})
@@ -79,8 +83,8 @@ set wr_vecnames
 * Run one transient alone, because d_cosim's Icarus run serves a single analysis.
 tran 2u $&t_stop 0 $&t_max
 
-* void a false operating point at the start of the step run
-if wake eq 0
+* void a false operating point at the start of the step run with the microphone
+if wake eq 0 and with_mic eq 1
   let sense_err = abs(v(mic)[0] - v(vref)[0])
   let out_err = abs(v(out)[0] - v(vref)[0])
   let imic_err = abs(i(vmeter)[0] - imic)/imic

@@ -179,7 +179,25 @@ def window_record(run_dir):
     triggers = [t for t in np.concatenate((settles, releases)) if t > 2e-6]
     if len(triggers) != 1:
         raise RecordError(f"{len(triggers)} triggers in the record, one expected")
-    return window_figures(time, record["out"], record["reference"], record["fast"], supply, triggers[0])
+
+    # With a tone on the microphone, judge the output's mean over each period of the tone.
+    out = record["out"]
+    tone = os.environ.get("SIGNOFF_TONE_MV")
+    if tone and parse_si(tone) > 0:
+        out = period_mean(time, out, 1e-3)
+    return window_figures(time, out, record["reference"], record["fast"], supply, triggers[0])
+
+
+def period_mean(time, values, period, points=64):
+    """Mean of a record over the period that ends at each of its points."""
+    step = period / points
+    grid = np.arange(time[0], time[-1] + step / 2, step)
+    sampled = np.interp(grid, time, values)
+    sums = np.concatenate(([0.0], np.cumsum(sampled)))
+    means = np.empty_like(sampled)
+    means[:points] = sums[1:points + 1] / np.arange(1, points + 1)
+    means[points:] = (sums[points + 1:] - sums[1:-points]) / points
+    return np.interp(time, grid, means)
 
 
 def window_end(time, fast, supply):
