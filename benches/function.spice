@@ -1,11 +1,11 @@
 KOKSA function, supply ramp with the fast window after reset, and a 1 kHz tone
 .include ip/koksa.spice
 .include benches/mic_jfet.spice
-.param imic=30u warm=0
+.param imic=30u warm=0 window=1
 .param vg_settled={-(120p*1.2 + 160p*imic*20k)/1n}
 .param t_clock=30.52u fast_clocks=850 t_reset=1.2m t_tone=40m
 .param t_stop={warm > 0 ? 80m : 70m}
-.csparam warm={warm} t_stop={t_stop} t_max={t_clock/3}
+.csparam warm={warm} window={window} t_stop={t_stop} t_max={t_clock/3}
 .csparam window_end={t_reset + 10u + (fast_clocks + 3)*t_clock} t_clock={t_clock}
 
 * supply and reference ramp from 0 V
@@ -27,8 +27,10 @@ xmic drain tone 0 mic_jfet imic={imic} vg0={warm*vg_settled}
 vtone tone 0 sin(0 {warm*16m} 1k {t_tone})
 cload out 0 100p
 
-* Hold reset from 1 us until the supply has ramped, so that the window follows it.
-vreset reset_src 0 pwl(0 {dvdd} 1u {dvdd} 1.005u 0 {t_reset} 0 {t_reset + 5n} {dvdd})
+* Hold reset from 1 us until the supply has ramped, so that the window follows it. A run with
+* window=0 holds reset and stops the clock to its end, for the start-up without the window.
+.param t_release={window > 0 ? t_reset : 10}
+vreset reset_src 0 pwl(0 {dvdd} 1u {dvdd} 1.005u 0 {t_release} 0 {t_release + 5n} {dvdd})
 rreset reset_src rst_n 100
 creset rst_n 0 5f
 
@@ -54,8 +56,8 @@ cpower pd_pin 0 5f
 * third of a period so that the bridge sees every edge.
 .param clocks={fast_clocks + 20}
 vclock0 clock_a 0 pwl(0 {dvdd} 1u {dvdd} 1.005u 0)
-vburst_on clock_b clock_a sin({dvdd/2} {dvdd/2} {1/t_clock} {t_reset + 10u} 0 -90)
-vburst_off clock_c clock_b sin({-dvdd/2} {-dvdd/2} {1/t_clock} {t_reset + 10u + clocks*t_clock} 0 -90)
+vburst_on clock_b clock_a sin({dvdd/2} {dvdd/2} {1/t_clock} {t_release + 10u} 0 -90)
+vburst_off clock_c clock_b sin({-dvdd/2} {-dvdd/2} {1/t_clock} {t_release + 10u + clocks*t_clock} 0 -90)
 rclock clock_c clk 100
 
 .options method=gear reltol=1e-4 abstol=1e-14 rshunt=1e14 gmin=1e-15
@@ -71,12 +73,14 @@ tran 20u $&t_stop 0 $&t_max
 
 * void the run unless the window closed when the logic should have closed it, so that a clock
 * edge missed or counted twice shows
-let fast_half = v(vdd)[length(v(vdd)) - 1]/2
-meas tran fast_close when v(xdut.fast_shifted)=$&fast_half fall=last
-let close_err = abs(fast_close - window_end)
-if close_err gt 2*t_clock
-  echo "void: the window closed at $&fast_close s, not near $&window_end s"
-  quit 1
+if window gt 0
+  let fast_half = v(vdd)[length(v(vdd)) - 1]/2
+  meas tran fast_close when v(xdut.fast_shifted)=$&fast_half fall=last
+  let close_err = abs(fast_close - window_end)
+  if close_err gt 2*t_clock
+    echo "void: the window closed at $&fast_close s, not near $&window_end s"
+    quit 1
+  end
 end
 
 * void the run if pd ever left vss

@@ -206,8 +206,8 @@ def window_end(time, fast, supply):
     return closes[-1] if closes.size else None
 
 
-def function_figures(run_dir, vref=1.2, imic=None, frequency=1e3, periods=10, band=10e-3):
-    """Figures of the function bench from its cold-start and warm records."""
+def function_figures(run_dir, vref=1.2, imic=None, frequency=1e3, periods=10, band=10e-3, window=True):
+    """Figures of the function bench from its cold-start and warm records, with or without the window."""
     figures = {}
     errors = []
 
@@ -227,7 +227,10 @@ def function_figures(run_dir, vref=1.2, imic=None, frequency=1e3, periods=10, ba
     figures["settle_ms"] = []
     figures["exit_mv"] = []
     closed = window_end(time, cold["fast"], cold["supply"][-1])
-    if closed is None or cold["fast"][-1] > 0.1:
+    if not window:
+        if closed is not None:
+            errors.append("the fast window opens in a run without it")
+    elif closed is None or cold["fast"][-1] > 0.1:
         errors.append("the fast window does not close in the cold start")
     else:
         settled = settle_time(time, cold["out"], vref, band)
@@ -256,7 +259,9 @@ def function_figures(run_dir, vref=1.2, imic=None, frequency=1e3, periods=10, ba
     # the warm start settles before the tone, and its exit step shows in the tone's mean
     playing = np.nonzero(np.abs(warm["tone"]) > 1e-6)[0]
     closed = window_end(time, warm["fast"], warm["supply"][-1])
-    if playing.size == 0 or closed is None or closed >= time[playing[0]] or warm["fast"][-1] > 0.1:
+    if not window:
+        pass
+    elif playing.size == 0 or closed is None or closed >= time[playing[0]] or warm["fast"][-1] > 0.1:
         errors.append("the fast window does not close before the tone in the warm start")
     else:
         quiet = time < time[playing[0]] - 1e-4
@@ -576,7 +581,9 @@ def main(argv):
             figures, errors = window_record(run_dir)
         elif argv[1] == "function":
             imic = os.environ.get("SIGNOFF_IMIC")
-            figures, errors = function_figures(run_dir, imic=parse_si(imic) if imic else None)
+            window = os.environ.get("SIGNOFF_WINDOW", "1")
+            figures, errors = function_figures(run_dir, imic=parse_si(imic) if imic else None,
+                                               window=parse_si(window) > 0)
         elif argv[1] == "level" and parse_si(os.environ.get("SIGNOFF_BURST", "0")) > 0:
             print("koksa_measure: a burst run records no tone to measure")
             figures, errors = {}, []
