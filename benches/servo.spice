@@ -83,7 +83,7 @@ let level_other = logic_level - level_run
 alter @vfast_level[pulse] = [ $&level_run $&level_other 100u 1u 1u 1 2 ]
 save @n.xota.xm_in_ref.nsg13_hv_nmos[ids] @n.xota.xm_in_out.nsg13_hv_nmos[ids]
 save @n.xota.xm_tail.nsg13_hv_nmos[ids] @n.xota.xm_pd_ctl.nsg13_hv_pmos[ids]
-save @n.xota.xm_hi_switch.nsg13_hv_pmos[ids] @n.xota.xm_lo_fast.nsg13_hv_pmos[ids]
+save @n.xota.xm_hi_switch.nsg13_hv_pmos[ids] @n.xota.xm_lo_switch.nsg13_hv_pmos[ids]
 tran 2u 2m 0 2u
 let tail = @n.xota.xm_in_ref.nsg13_hv_nmos[ids] + @n.xota.xm_in_out.nsg13_hv_nmos[ids]
 let tail_run = tail[0]
@@ -112,7 +112,7 @@ else
   let pd_leak = @n.xota.xm_pd_ctl.nsg13_hv_pmos[ids]
   let i_pd_leak_pa = 1e12*pd_leak[0]
   echo "i_pd_leak_pa = $&i_pd_leak_pa"
-  let ctl_leak = pd_leak + @n.xota.xm_hi_switch.nsg13_hv_pmos[ids] + @n.xota.xm_lo_fast.nsg13_hv_pmos[ids]
+  let ctl_leak = pd_leak + @n.xota.xm_hi_switch.nsg13_hv_pmos[ids] + @n.xota.xm_lo_switch.nsg13_hv_pmos[ids]
   let i_ctl_leak_pa = 1e12*ctl_leak[0]
   echo "i_ctl_leak_pa = $&i_ctl_leak_pa"
 end

@@ -118,7 +118,7 @@ xm_hi_pull ctl dead_hi vss vss sg13_hv_nmos w=2u l=4u ng=2       ; up to 8 nA, C
 * onto ctl when the window closes reaches out through the gain of M_c.
 xm_hi_fast pull_down dead_hi vss vss sg13_hv_nmos w=30u l=4u ng=30    ; 15 times xm_hi_pull
 xm_hi_switch ctl fast_n pull_down vdd sg13_hv_pmos w=0.5u l=0.5u ng=1   ; held 1 V off by ctl below vdd, still passes uA in the window
-xm_hi_hold pull_down fast_n vss vss sg13_hv_nmos w=0.5u l=4u ng=1      ; weak, it only pins the idle node for the operating point
+xm_hi_hold pull_down fast_n vss vss sg13_hv_nmos w=0.5u l=8u ng=1      ; weak, it only pins the idle node for the operating point
 
 * detect sense above vref
 xm_lo_sense vss sense tail_lo tail_lo sg13_hv_pmos w=8u l=2u ng=4 ; W/L 16 times xm_lo_vref
@@ -131,14 +131,14 @@ xm_lo_pref dead_lo dead_lo vdd vdd sg13_hv_pmos w=1u l=4u ng=1
 xm_lo_pull ctl dead_lo vdd vdd sg13_hv_pmos w=2u l=4u ng=2
 
 * pull ctl up harder in the window
-* The switch sits at the supply end, and with the window closed xm_lo_hold takes pull_up to
-* vss. xm_lo_fast then sees ctl as its source, 1 V below its gate, so it leaks nothing into ctl,
-* and the switch's charge at the window's end goes to vss instead of through xm_lo_fast.
-xm_lo_fast ctl dead_lo pull_up vdd sg13_hv_pmos w=30u l=4u ng=30      ; 15 times xm_lo_pull, junction on ctl returns to vdd
-xm_lo_switch pull_up fast_n vdd vdd sg13_hv_pmos w=1u l=1u ng=1     ; passes 0.1 uA with little drop
-xm_lo_hold pull_up fast_n vss vss sg13_hv_nmos w=0.5u l=4u ng=1        ; weak against the switch in the crossover
+* The switch sits on ctl, as on the pull-down side, because the leakage of xm_lo_fast's 30 um
+* drain junction on ctl moved out by 1.6 mV at ff_hot. With the window closed xm_lo_hold takes
+* pull_up to vss, so the switch sits 1 V off.
+xm_lo_fast pull_up dead_lo vdd vdd sg13_hv_pmos w=30u l=4u ng=30      ; 15 times xm_lo_pull
+xm_lo_switch ctl fast_n pull_up vdd sg13_hv_pmos w=0.5u l=0.5u ng=1   ; small junction and channel on ctl, still passes uA in the window
+xm_lo_hold pull_up fast_n vss vss sg13_hv_nmos w=0.5u l=8u ng=1        ; weak, it only pins the idle node and sinks the leakage of xm_lo_fast
 
 * hold ctl at vdd in power-down
-xm_pd_ctl ctl pd_n vdd vdd sg13_hv_pmos w=1u l=10u ng=1            ; W/L 0.1 leaks fA at zero V_GS and still empties C_int in tens of us
+xm_pd_ctl ctl pd_n vdd vdd sg13_hv_pmos w=1u l=10u ng=1            ; W/L 0.1 leaks 0.06 pA at zero V_GS at ff_hot and still empties C_int in tens of us
 
 .ends koksa_ota
