@@ -607,35 +607,43 @@ The fast tail is steered
    (fast high) or to vdd (fast low). With the window closed the dump leg holds steer about 1 V
    above the tail node, and the tail leg's gate, at vss, then sits about 0.5 V below the tail
    node, which is that leg's source. The servo bench reads the pair's tail 90 % of the way to its
-   new value 12.7 to 15.1 µs after fast rises.
+   new value 12.7 to 15.0 µs after fast rises.
 
 The filter's shunts
    Each 42 MΩ section gets a 2.8 MΩ rhigh shunt (a fifteenth of it) through a transmission gate,
    and the 84 MΩ divider gets two of the same units in series. Both poles then move up 16 times,
    and the divider keeps its ratio of two because every shunt is the same unit. Transmission
    gates are used because out sits at a rail in the recoveries that the window serves. With the
-   window closed each shunt hangs from one end, so it adds no noise, and the off gates leak fA
-   into nodes that see 42 MΩ.
+   window closed each shunt hangs from one end, so it adds no noise.
 
 Charge and leakage on ctl
-   Every switch that touches ctl is a PMOS, because an NMOS junction on ctl would add capacitance
-   to vss (design review, case 1). The fast pull-down reaches ctl through a 0.5/0.5 µm switch,
-   whose small channel lands little charge on ctl when the window closes. The fast pull-up has
-   its switch at the supply end. In the first cut its 1/10 µm switch lifted pull_up above vdd
-   with its channel charge at the window's end, xm_lo_fast passed that charge into ctl, and the
-   exit step at ff_hot grew from 2.2 to 4.1 mV. Each idle boost node is now held at vss by a weak
-   NMOS, which also keeps xm_lo_fast 1 V off ctl. The first pass of the noise bench at tt and
-   15 µA had found no operating point from any start of ctl while those nodes floated.
+   Every switch that touches ctl is a 0.5/0.5 µm PMOS. An NMOS junction on ctl would add
+   capacitance to vss (design review, case 1), and the switch's channel charge lands on ctl when
+   the window closes. Both 30 µm fast pull devices sit behind their switches, and with the window
+   closed a weak NMOS holds each idle pull node at vss, so each switch sits 1 V off. A first cut
+   had xm_lo_fast's drain on ctl and its switch at the supply end. The leakage of that 30 µm
+   drain junction moved the output DC by 1.6 mV at ff_hot and 30 µA (dc bench), and with a
+   1/10 µm switch its channel charge lifted pull_up above vdd when the window closed, which
+   xm_lo_fast passed into ctl (exit step 4.1 mV at ff_hot).
+
+Newton's start from zero
+   The first pass of the two-pass benches, from zero, is sensitive to small changes anywhere in
+   the circuit. With the new bias line and the original OTA, the noise bench's first pass at tt
+   and 15 µA (schematic) found no point from any of its three starts of ctl, and so did two
+   schematic cases with 0.5/4 µm holds. With the 0.5/8 µm holds, 80 first passes (noise, psrr,
+   loop, servo, psrr_paths, dc, aux_loop, aux_dc, aux_noise and aux_off at every corner and bias
+   on the extracted core, and 17 schematic runs of the servo, noise, psrr, dc and fast_step
+   benches) each found a point, two of them from the second start.
 
 The open window's operating point
    A bench first opened the window by altering vfast_level before its operating point. Newton
-   then started from the closed window's state, and failed at every corner. modes_off.spice now
-   takes the window's level from fast_on, so that the two passes find the open window's point
-   from zero. With the window open on the extracted core, Newton also circled about the point at
-   ss_cold and ff_hot (15 µA), moving the probe's branch current by about 0.6 pA each pass. The
-   servo bench therefore sets abstol to 1 pA with the window open, under a thousandth of its
-   tail. The servo bench's i_tail_pa is now the pair's current in the mode of the run, which in
-   normal mode reads 1.6 times the diode current that it printed before.
+   then started from the closed window's state and failed at tt. modes_off.spice now takes the
+   window's level from fast_on, so that the two passes find the open window's point from zero.
+   With the window open on the extracted core, Newton also failed at ss_cold and ff_hot at 15 µA.
+   At ff_hot it circled about the point, moving the probe's branch current by about 0.6 pA each
+   pass. The servo bench therefore sets abstol to 1 pA with the window open, under a thousandth
+   of its tail. The servo bench's i_tail_pa is now the pair's current in the mode of the run,
+   which in normal mode reads 1.6 times the diode current that it printed before.
 
 The figures below are from ``signoff sim signoff/koksa.toml servo --schematic --at
 imic=15u,30u`` with ``--at fast_on=1`` for the open window, and from ``signoff sim
@@ -646,18 +654,18 @@ exit step is the largest move of out after the window closes.
 =============================  ============  ============  ============
 Figure                         ss_cold       tt            ff_hot
 =============================  ============  ============  ============
-Tail, normal and open          98.8, 1580    120.5, 1929   158.4, 2522
-(pA)
+Tail, normal and open (pA)     98.8, 1580    120.5, 1929   158.4, 2522
 Servo margin, open (°)         74.1, 73.1    75.0, 73.9    76.8, 75.7
 f_L, open (Hz)                 92.6, 98.1    116.6, 124.4  155.4, 167.5
-Tail's 90 % time (µs)          15.0 to 15.1  14.2 to 14.3  12.7
-Fast path into the tail,       0.005         0.009         0.028
-closed (pA)
+Tail's 90 % time (µs)          14.8 to 15.0  14.0 to 14.2  12.7
+Fast path into the tail,       0.005         0.008 to      0.027 to
+closed (pA)                                  0.009         0.028
 Leakage into ctl, closed (pA)  0.00002       0.0009        0.061
-Recovery within 10 mV (ms)     16.2          12.5          9.3
-Exit step (mV)                 +1.1          +1.0          +1.6
+Recovery within 10 mV (ms)     16.2          12.5          9.2
+Exit step (mV)                 +1.1          +1.1          +1.6
 =============================  ============  ============  ============
 
 Pairs of figures are at 15 and 30 µA. With the window closed, f_L, the servo's margin, the
-noise and the supply rejection agree with the circuit before the fast window within 0.04 %,
-0.03°, 0.001 µVrms and 0.03 dB at tt, and f_L within 0.03 % at ff_hot.
+noise and the supply rejection agree with the circuit before the fast window within 0.03 %,
+0.03°, 0.001 µVrms and 0.03 dB at tt, and f_L within 0.03 % at ff_hot. The output DC moved by
+0.11 mV at ff_hot and 30 µA, mostly through the power-down pull's leakage.
