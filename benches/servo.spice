@@ -41,8 +41,8 @@ vtone tone 0 dc 0 ac 0
 .control
 * expect the fast window open if fast_on asks for it
 * With the window open Newton circles about the point on the extracted core, moving the probe's
-* branch current by about 1 pA each pass, so the open window takes a 1 pA abstol. That is under
-* a thousandth of its 2 nA tail.
+* branch current by about 0.6 pA each pass, so the open window takes a 1 pA abstol. That is
+* under a thousandth of its 1.6 to 2.5 nA tail.
 if fast_on eq 1
   set fast_intended = 1
   option abstol=1e-12

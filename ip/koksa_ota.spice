@@ -26,7 +26,7 @@ xr_div6 div_e vref vss rhigh w=0.5u l=70u b=66
 * two on the divider, which therefore keeps its two. Transmission gates stay on with out at
 * either rail.
 xm_fast_in1_n out fast fast_in1 vss sg13_hv_nmos w=2u l=1u ng=1      ; small against 2.8 Mohm, little charge on the nodes
-xm_fast_in1_p out fast_n fast_in1 vdd sg13_hv_pmos w=2u l=1u ng=1
+xm_fast_in1_p out fast_n fast_in1 vdd sg13_hv_pmos w=2u l=1u ng=1      ; as large as the NMOS, so their edge charges roughly cancel
 xr_fast_in1 fast_in1 in_1 vss rhigh w=0.5u l=67u b=13                ; 2.8 Mohm, 42 Mohm / 15
 xm_fast_in2_n in_1 fast fast_in2 vss sg13_hv_nmos w=2u l=1u ng=1
 xm_fast_in2_p in_1 fast_n fast_in2 vdd sg13_hv_pmos w=2u l=1u ng=1
@@ -60,7 +60,7 @@ xm_fast steer ifast vss vss sg13_hv_nmos w=4u l=8u ng=4           ; twice ifast,
 * With the window closed the dump leg holds steer about 1 V above the tail node, so the tail
 * leg's gate sits 0.5 V below the tail node and its leakage stays in the fA.
 xm_steer_tail tail fast steer vss sg13_hv_nmos w=1u l=2u ng=1     ; long enough to keep DIBL out of the off leg
-xm_steer_dump vdd fast_n steer vss sg13_hv_nmos w=1u l=2u ng=1
+xm_steer_dump vdd fast_n steer vss sg13_hv_nmos w=1u l=2u ng=1     ; twin of the tail leg, held 0.5 V off in the window as that leg is outside it
 
 * input pair, out on the inverting side
 xm_in_ref mirror vref tail vss sg13_hv_nmos w=2u l=40u ng=1       ; low W/L drops the tail node for ctl range, large area for offset
@@ -117,7 +117,7 @@ xm_hi_pull ctl dead_hi vss vss sg13_hv_nmos w=2u l=4u ng=2       ; up to 8 nA, C
 * and open a supply path around C_int. It is kept small, because the charge that it releases
 * onto ctl when the window closes reaches out through the gain of M_c.
 xm_hi_fast pull_down dead_hi vss vss sg13_hv_nmos w=30u l=4u ng=30    ; 15 times xm_hi_pull
-xm_hi_switch ctl fast_n pull_down vdd sg13_hv_pmos w=0.5u l=0.5u ng=1   ; held 1 V off by ctl below vdd, still passes uA in the window
+xm_hi_switch ctl fast_n pull_down vdd sg13_hv_pmos w=0.5u l=0.5u ng=1   ; held 1 V off by ctl below vdd, ample for the 0.1 uA pull
 xm_hi_hold pull_down fast_n vss vss sg13_hv_nmos w=0.5u l=8u ng=1      ; weak, it only pins the idle node for the operating point
 
 * detect sense above vref
@@ -135,10 +135,10 @@ xm_lo_pull ctl dead_lo vdd vdd sg13_hv_pmos w=2u l=4u ng=2
 * drain junction on ctl moved out by 1.6 mV at ff_hot. With the window closed xm_lo_hold takes
 * pull_up to vss, so the switch sits 1 V off.
 xm_lo_fast pull_up dead_lo vdd vdd sg13_hv_pmos w=30u l=4u ng=30      ; 15 times xm_lo_pull
-xm_lo_switch ctl fast_n pull_up vdd sg13_hv_pmos w=0.5u l=0.5u ng=1   ; small junction and channel on ctl, still passes uA in the window
+xm_lo_switch ctl fast_n pull_up vdd sg13_hv_pmos w=0.5u l=0.5u ng=1   ; small junction and channel on ctl, ample for the 0.1 uA pull
 xm_lo_hold pull_up fast_n vss vss sg13_hv_nmos w=0.5u l=8u ng=1        ; weak, it only pins the idle node and sinks the leakage of xm_lo_fast
 
 * hold ctl at vdd in power-down
-xm_pd_ctl ctl pd_n vdd vdd sg13_hv_pmos w=1u l=10u ng=1            ; W/L 0.1 leaks 0.06 pA at zero V_GS at ff_hot and still empties C_int in tens of us
+xm_pd_ctl ctl pd_n vdd vdd sg13_hv_pmos w=1u l=10u ng=1            ; W/L 0.1 leaks 0.06 pA at zero V_GS at ff_hot, still strong enough to empty C_int in tens of us
 
 .ends koksa_ota
