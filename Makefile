@@ -14,7 +14,7 @@ GDS := build/layout/koksa_core.gds
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
 .PHONY: typ corners mc test check pending gds layout drc lvs pex layout-png crossings restart levels \
-	mic-check psrr-paths noise-contributors void-check wrong-tap-check model no-mic ctrl flow run-cost
+	mic-check psrr-paths noise-contributors void-check wrong-tap-check model no-mic modes ctrl flow run-cost
 
 # function bench at typical, both microphone biases
 typ: $(GDS)
@@ -116,6 +116,16 @@ wrong-tap-check:
 no-mic: $(GDS)
 	for corner in $(CORNERS); do \
 	  $(SIGNOFF) sim $(BLOCKS) no_mic --corner $$corner --out build/runs/no_mic_$$corner || exit 1; \
+	done
+
+# recorded runs of the modes: the restart after 1 s of power-down at ss_cold, the wake without a
+# microphone, a settle edge under a loud tone, and the start-up without the window at every corner
+modes: $(GDS)
+	$(SIGNOFF) sim $(CONFIG) window --corner ss_cold --at imic=30u --at wake=1 --at t_trigger=1 --out build/runs/modes/restart
+	$(SIGNOFF) sim $(CONFIG) window --corner tt --at imic=30u --at wake=1 --at with_mic=0 --at t_after=150m --out build/runs/modes/no_mic
+	$(SIGNOFF) sim $(CONFIG) window --corner tt --at imic=30u --at wake=0 --at tone_mv=80 --at step_ua=0 --out build/runs/modes/tone
+	for corner in $(CORNERS); do \
+	  $(SIGNOFF) sim $(CONFIG) function --corner $$corner --at imic=30u --at window=0 --at t_stop=0.35 --at t_tone=0.3 --out build/runs/modes/no_window_$$corner || exit 1; \
 	done
 
 # the ten longest runs of the last whole-circuit sign-off and its count of transient operating points
