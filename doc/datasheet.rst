@@ -16,6 +16,8 @@ Preamplifier", Sections III and IV).
 An auxiliary voltage input is summed into the same sense node through a tapped rppd string.
 The control logic koksa_ctrl, on the platform's 1.2 V supply, sets its gain from 0 to 18 dB in
 3 dB steps and moves one step a millisecond, closing each new tap before it opens the old one.
+The same logic opens a fast-settle window after reset, after power-down and on each rising edge
+of settle, in which the servo runs about 16 times faster, and powers the macro down on pd.
 
 Block diagram
 -------------
@@ -39,7 +41,7 @@ Block diagram
                S1     S2           S7     HV NMOS switches to sense, gates from level shifters
     sense ─────┴──────┴────────────┘
     sense ── R_sink, 800 kΩ of rhigh to vss
-    aux_gain[2:0], clk, rst_n ── koksa_ctrl ── tap_on[6:0] ── level shifters (dvdd to vdd)
+    aux_gain[2:0], settle, pd, clk, rst_n ── koksa_ctrl ── tap_on[6:0], fast, sleep ── level shifters
 
 The drawn core holds the op-amp, its feedback network and the cancellation source (492.2 ×
 317.1 µm). The servo OTA, the bias and the auxiliary input are schematics with estimated wire
@@ -61,6 +63,8 @@ dvdd           supply        1.2 V ±10 %, the logic and the level shifters' inp
 clk            input, dvdd   32.768 kHz, clocks koksa_ctrl
 rst_n          input, dvdd   reset, active low, asynchronous, opens every tap
 aux_gain[2:0]  input, dvdd   0 turns aux off, 1 to 7 give 0 to 18 dB, asynchronous
+settle         input, dvdd   a rising edge opens the fast-settle window, asynchronous
+pd             input, dvdd   power-down, active high, asserted at once, released on clk
 =============  ============  =========================================================
 
 Operating conditions

@@ -128,20 +128,50 @@ def plot_psrr(records):
 
 
 def plot_startup(records):
-    figure, axes = new_plot("Start-up from a supply ramp, 30 uA", "Time (s)", "Output (V)")
+    figure, axes = new_plot("Start-up from a supply ramp with the window, 30 uA", "Time (ms)", "Output (V)")
     axes.axhspan(REFERENCE - 0.1, REFERENCE + 0.1, color="gold", alpha=0.2, label="reference +/-100 mV")
     axes.axhline(REFERENCE, **LIMIT)
     for corner, record in records.items():
-        axes.plot(record["time"], record["out"], color=CORNERS[corner], label=corner)
-    axes.set_xlim(0, 0.6)
+        axes.plot(1e3 * record["time"], record["out"], color=CORNERS[corner], label=corner)
+    axes.set_xlim(0, 1e3 * max(record["time"][-1] for record in records.values()))
     axes.legend(loc="lower right")
     save(figure, "startup.png")
 
 
+def load_without(root):
+    """Cold starts without the window, from the runs of make modes."""
+    records = {}
+    for corner in CORNERS:
+        path = os.path.join(root, f"no_window_{corner}", "spec", "function",
+                            f"{corner}_imic_{BIAS}_t_stop_0.35_t_tone_0.3_window_0.0", "cold.txt")
+        if not os.path.isfile(path):
+            raise RecordError(f"{path}: not found, run make modes")
+        print(f"reading {path}", flush=True)
+        records[corner] = read_record(path, ["time", "out"])
+    return records
+
+
+def plot_window(with_window, without_window):
+    figure, axes = new_plot("Start-up from a supply ramp, cold microphone, 30 uA", "Time (ms)", "Output (V)")
+    axes.axhline(REFERENCE, **LIMIT)
+    for corner, record in without_window.items():
+        axes.plot(1e3 * record["time"], record["out"], color=CORNERS[corner], linestyle=":",
+                  label=f"{corner}, window held closed")
+    for corner, record in with_window.items():
+        axes.plot(1e3 * record["time"], record["out"], color=CORNERS[corner], label=f"{corner}, with the window")
+    axes.set_xlim(0, 350)
+    axes.legend(loc="upper right", fontsize="small")
+    save(figure, "window.png")
+
+
 def main():
-    roots = sys.argv[1:]
+    arguments = sys.argv[1:]
+    modes_root = None
+    if len(arguments) > 1 and arguments[0] == "--modes":
+        modes_root, arguments = arguments[1], arguments[2:]
+    roots = arguments
     if not roots:
-        print("usage: plot_datasheet.py RUN_ROOT [RUN_ROOT ...]", file=sys.stderr)
+        print("usage: plot_datasheet.py [--modes MODES_ROOT] RUN_ROOT [RUN_ROOT ...]", file=sys.stderr)
         return 2
     for root in roots:
         if not os.path.isdir(root):
@@ -156,6 +186,7 @@ def main():
         stair = load(roots, "model", "stair.txt", ["level_vrms", "thd_pct"])
         psrr = load(roots, "psrr", "psrr.txt", ["frequency", "atten_db"], ["frequency"])
         startup = load(roots, "function", "cold.txt", ["time", "out"])
+        without_window = load_without(modes_root) if modes_root else None
     except RecordError as error:
         print(f"plot_datasheet: {error}", file=sys.stderr)
         return 1
@@ -167,6 +198,8 @@ def main():
     plot_thd(sweep, stair)
     plot_psrr(psrr)
     plot_startup(startup)
+    if without_window:
+        plot_window(startup, without_window)
     return 0
 
 
