@@ -64,6 +64,8 @@ rclock clock_c clk 100
 .control
 set wr_singlescale
 set wr_vecnames
+* Write 15 digits, so that the steps near a late edge stay apart in the record.
+set numdgt=15
 set fast_node = xdut.fast_shifted
 set pd_node = xdut.pd_shifted
 set fast_intended = 0

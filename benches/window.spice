@@ -80,6 +80,8 @@ rclock clock_c clk 100
 .control
 set wr_singlescale
 set wr_vecnames
+* Write 15 digits, so that the steps near a late edge stay apart in the record.
+set numdgt=15
 * Run one transient alone, because d_cosim's Icarus run serves a single analysis.
 tran 2u $&t_stop 0 $&t_max
 

@@ -2,7 +2,7 @@
 
 KOKSA is a current-mode preamplifier for a JFET-buffered electret microphone, a hard macro in IHP SG13G2 for a 2.6 to 3.0 V supply and 0 to 70 °C. The microphone's drain sits on a sense node that a two-stage op-amp holds at the 1.2 V reference. The op-amp's feedback, 200 kΩ of rppd in parallel with 40 pF of cap_cmim, turns the microphone's signal current into the output voltage, so the gain from the buffer's source voltage is Rf/Rs = 20 dB up to a 20 kHz corner. A slow servo cancels the microphone's 15 to 30 µA of DC current with a source-degenerated PMOS current source, so the feedback resistor carries signal only and the output sits at the reference. Every bias line of a current source is filtered to the rail it refers to, and the servo's integrating capacitor returns to vdd, so the supply does not reach the output (Baker and Sarpeshkar, "A Low-Power High-PSRR Current-Mode Microphone Preamplifier", Sections III and IV).
 
-An auxiliary voltage input is summed into the same virtual ground through a tapped rppd string, so its gain is a ratio of rppd and follows Rf over corners. The control logic koksa_ctrl, in the platform's 1.2 V domain, sets the gain from 0 to 18 dB in 3 dB steps, one step a millisecond, and closes each new tap before it opens the old one.
+An auxiliary voltage input is summed into the same virtual ground through a tapped rppd string, so its gain is a ratio of rppd and follows Rf over corners. The control logic koksa_ctrl, in the platform's 1.2 V domain, sets the gain from 0 to 18 dB in 3 dB steps, one step a millisecond, and closes each new tap before it opens the old one. The same logic opens a fast-settle window after reset, after power-down and on each rising edge of settle, in which the servo runs about 16 times faster, and powers the macro down on pd.
 
 ```
  vdd ──────┬───────────────────────────┬──────────────────────────────
@@ -24,7 +24,7 @@ An auxiliary voltage input is summed into the same virtual ground through a tapp
             S1     S2           S7     HV NMOS switches to sense, gates from level shifters
  sense ─────┴──────┴────────────┘
  sense ── R_sink, 800 kΩ of rhigh to vss
- aux_gain[2:0], clk, rst_n ── koksa_ctrl ── tap_on[6:0] ── level shifters (dvdd to vdd)
+ aux_gain[2:0], settle, pd, clk, rst_n ── koksa_ctrl ── tap_on[6:0], fast, sleep ── level shifters
 ```
 
 ## Results
@@ -129,10 +129,11 @@ Run the tests, both sign-off configurations and the list of open items, as CI do
 | `make check` | the tests, the model's testbench, the operating-point and wrong-tap guard checks, both sign-off configurations, the rule scripts and the pending list |
 | `make mic-check`, `make psrr-paths`, `make noise-contributors`, `make void-check`, `make wrong-tap-check` | the recorded runs of the design review |
 | `make no-mic` | the whole circuit with only the pad on the mic node, at every corner |
+| `make modes` | the recorded runs of the modes: the restart after 1 s of power-down at ss_cold, the wake without a microphone, a settle edge under a loud tone, and the start-up without the window at every corner |
 
 The output of every recorded run is quoted with its command in Recorded runs.
 
-The datasheet's plots are redrawn from a sign-off run's records with `python3 tools/plot_datasheet.py build/signoff/koksa`, which needs matplotlib. CI does not redraw them, so it does not install matplotlib.
+The datasheet's plots are redrawn from a sign-off run's records with `python3 tools/plot_datasheet.py --modes build/runs/modes build/signoff/koksa`, which needs matplotlib and the runs of `make modes` for the start-up without the window. CI does not redraw them, so it does not install matplotlib.
 
 ## Layout
 
@@ -154,8 +155,10 @@ layout/koksa_core.py draws the core (op-amp, feedback network, cancellation sour
 | clk | input, dvdd | 32.768 kHz from the platform's always-on oscillator |
 | rst_n | input, dvdd | reset, active low, asserted at power-up |
 | aux_gain[2:0] | input, dvdd | 0 turns the auxiliary input off, 1 to 7 give 0 to 18 dB in 3 dB steps, asynchronous to clk |
+| settle | input, dvdd | a rising edge opens the fast-settle window, asynchronous to clk |
+| pd | input, dvdd | power-down, active high, asserted at once and released on the second clock |
 
-The analog top level ip/koksa.spice takes the seven tap controls tap1 to tap7 (koksa_ctrl's tap_on[0] to tap_on[6]) in place of clk, rst_n and aux_gain, because the logic runs in Icarus beside ngspice.
+The analog top level ip/koksa.spice takes the seven tap controls tap1 to tap7 (koksa_ctrl's tap_on[0] to tap_on[6]) and koksa_ctrl's fast and sleep outputs (its ports fast and pd) in place of clk, rst_n, aux_gain, settle and pd, because the logic runs in Icarus beside ngspice.
 
 ## Files
 
@@ -165,7 +168,7 @@ The analog top level ip/koksa.spice takes the seven tap controls tap1 to tap7 (k
 | rtl/ | koksa_ctrl.sv, the control logic |
 | flow/ | the stock OpenROAD flow's configuration for koksa_ctrl, its SDC and run.sh |
 | layout/ | the core's layout script, its drawing helpers and the PNG plotter |
-| benches/ | the sign-off benches with their two-pass runner (two_pass.py), the two bench microphones, the logic's driver cells and its d_cosim wrapper, the model bench (model.py with its block decks in benches/model/), and benches/blocks/ with each block's own benches, corners.toml and the scripts of the recorded runs |
+| benches/ | the sign-off benches with their two-pass runner (two_pass.py), the two bench microphones, the logic's driver cells and its d_cosim wrapper, the function bench's runner (function.py), the window bench, the mode drivers and the mode guard, the model bench (model.py with its block decks in benches/model/), and benches/blocks/ with each block's own benches, corners.toml and the scripts of the recorded runs |
 | model/ | the SystemVerilog real-number model koksa.sv with its auxiliary input, its self-checking testbench, the driver that the model bench runs, and koksa_ctrl_tb.sv, the control logic's testbench around the model |
 | signoff/ | koksa.toml, koksa_core.toml, the locked limits, and pending |
 | tools/ | the record measurements (gain, THD with drift, settling, noise contributors, THD against level, noise integration, dynamic range), the model's parameters and runs, the datasheet's plot script, the LU.b and wide-line spacing scripts, the batch runner, and run_cost.py, which lists a sign-off run's longest runs and its transient operating points |
