@@ -61,19 +61,29 @@ cgain0 gain0 0 5f
 cgain1 gain1 0 5f
 cgain2 gain2 0 5f
 
-* Clock only around each code change, 40 clocks a burst, so that one step and a full
-* dwell fit, and hold the clock low in between to keep the time points few.
+* Clock only around each code change, 40 clocks a burst, so that one step and a full dwell
+* fit, with the crystal oscillator's sine, each burst a whole number of periods of two sines that
+* cancel, because a sine sets no breakpoint. The clock node has no capacitance, because with one
+* the error control holds the step near 1 us, and the step cap of 5 us lets the bridge see
+* every edge.
 vclock0 clock_a 0 pwl(0 {dvdd} 1u {dvdd} 1.005u 0)
-vburst0 clock_b clock_a pulse(0 {dvdd} 10u 5n 5n {t_clock/2} {t_clock} 6)
-vburst1 clock_c clock_b pulse(0 {dvdd} {t_first} 5n 5n {t_clock/2} {t_clock} 40)
-vburst2 clock_d clock_c pulse(0 {dvdd} {t_first + t_code} 5n 5n {t_clock/2} {t_clock} 40)
-vburst3 clock_e clock_d pulse(0 {dvdd} {t_first + 2*t_code} 5n 5n {t_clock/2} {t_clock} 40)
-vburst4 clock_f clock_e pulse(0 {dvdd} {t_first + 3*t_code} 5n 5n {t_clock/2} {t_clock} 40)
-vburst5 clock_g clock_f pulse(0 {dvdd} {t_first + 4*t_code} 5n 5n {t_clock/2} {t_clock} 40)
-vburst6 clock_h clock_g pulse(0 {dvdd} {t_first + 5*t_code} 5n 5n {t_clock/2} {t_clock} 40)
-vburst7 clock_i clock_h pulse(0 {dvdd} {t_first + 6*t_code} 5n 5n {t_clock/2} {t_clock} 40)
-rclock clock_i clk 100
-cclock clk 0 5f
+vburst0_on clock_0_on clock_a sin({dvdd/2} {dvdd/2} {1/t_clock} {10u} 0 -90)
+vburst0_off clock_0_off clock_0_on sin({-dvdd/2} {-dvdd/2} {1/t_clock} {10u + 6*t_clock} 0 -90)
+vburst1_on clock_1_on clock_0_off sin({dvdd/2} {dvdd/2} {1/t_clock} {t_first} 0 -90)
+vburst1_off clock_1_off clock_1_on sin({-dvdd/2} {-dvdd/2} {1/t_clock} {t_first + 40*t_clock} 0 -90)
+vburst2_on clock_2_on clock_1_off sin({dvdd/2} {dvdd/2} {1/t_clock} {t_first + 1*t_code} 0 -90)
+vburst2_off clock_2_off clock_2_on sin({-dvdd/2} {-dvdd/2} {1/t_clock} {t_first + 1*t_code + 40*t_clock} 0 -90)
+vburst3_on clock_3_on clock_2_off sin({dvdd/2} {dvdd/2} {1/t_clock} {t_first + 2*t_code} 0 -90)
+vburst3_off clock_3_off clock_3_on sin({-dvdd/2} {-dvdd/2} {1/t_clock} {t_first + 2*t_code + 40*t_clock} 0 -90)
+vburst4_on clock_4_on clock_3_off sin({dvdd/2} {dvdd/2} {1/t_clock} {t_first + 3*t_code} 0 -90)
+vburst4_off clock_4_off clock_4_on sin({-dvdd/2} {-dvdd/2} {1/t_clock} {t_first + 3*t_code + 40*t_clock} 0 -90)
+vburst5_on clock_5_on clock_4_off sin({dvdd/2} {dvdd/2} {1/t_clock} {t_first + 4*t_code} 0 -90)
+vburst5_off clock_5_off clock_5_on sin({-dvdd/2} {-dvdd/2} {1/t_clock} {t_first + 4*t_code + 40*t_clock} 0 -90)
+vburst6_on clock_6_on clock_5_off sin({dvdd/2} {dvdd/2} {1/t_clock} {t_first + 5*t_code} 0 -90)
+vburst6_off clock_6_off clock_6_on sin({-dvdd/2} {-dvdd/2} {1/t_clock} {t_first + 5*t_code + 40*t_clock} 0 -90)
+vburst7_on clock_7_on clock_6_off sin({dvdd/2} {dvdd/2} {1/t_clock} {t_first + 6*t_code} 0 -90)
+vburst7_off clock_7_off clock_7_on sin({-dvdd/2} {-dvdd/2} {1/t_clock} {t_first + 6*t_code + 40*t_clock} 0 -90)
+rclock clock_7_off clk 100
 
 .options method=gear reltol=1e-4 abstol=1e-14 rshunt=1e14 gmin=1e-15
 .control

@@ -59,14 +59,18 @@ cgain0 gain0 0 5f
 cgain1 gain1 0 5f
 cgain2 gain2 0 5f
 
-* Clock only through each ramp, seven steps of 32 clocks and the synchronisers, and hold
-* it low in between to keep the time points few.
+* Clock only through each ramp, seven steps of 32 clocks and the synchronisers, with the crystal
+* oscillator's sine, each burst a whole number of periods of two sines that cancel, because a sine
+* sets no breakpoint. The clock node has no capacitance, because with one the error control holds
+* the step near 1 us, and the step cap of 5 us lets the bridge see every edge.
 vclock0 clock_a 0 pwl(0 {dvdd} 1u {dvdd} 1.005u 0)
-vburst0 clock_b clock_a pulse(0 {dvdd} 10u 5n 5n {t_clock/2} {t_clock} 6)
-vburst1 clock_c clock_b pulse(0 {dvdd} {t_up} 5n 5n {t_clock/2} {t_clock} 240)
-vburst2 clock_d clock_c pulse(0 {dvdd} {t_down} 5n 5n {t_clock/2} {t_clock} 240)
-rclock clock_d clk 100
-cclock clk 0 5f
+vburst0_on clock_b clock_a sin({dvdd/2} {dvdd/2} {1/t_clock} {10u} 0 -90)
+vburst0_off clock_c clock_b sin({-dvdd/2} {-dvdd/2} {1/t_clock} {10u + 6*t_clock} 0 -90)
+vburst1_on clock_d clock_c sin({dvdd/2} {dvdd/2} {1/t_clock} {t_up} 0 -90)
+vburst1_off clock_e clock_d sin({-dvdd/2} {-dvdd/2} {1/t_clock} {t_up + 240*t_clock} 0 -90)
+vburst2_on clock_f clock_e sin({dvdd/2} {dvdd/2} {1/t_clock} {t_down} 0 -90)
+vburst2_off clock_g clock_f sin({-dvdd/2} {-dvdd/2} {1/t_clock} {t_down + 240*t_clock} 0 -90)
+rclock clock_g clk 100
 
 .options method=gear reltol=1e-4 abstol=1e-14 rshunt=1e14 gmin=1e-15
 .control
