@@ -15,6 +15,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 # own shunt, so the shunt then rises toward it in steps that Newton alone can follow, each
 # from the last one's state. Where stepping fails from one start of ctl, the next is tried.
 FIRST_SHUNT = 1e12
+FINER_SHUNTS = (1e13, 1e14)
 BENCH_SHUNT = 1e14
 FIRST_PASS_TOLERANCES = "reltol=1e-3 abstol=1e-10"
 CTL_BELOW_VDD = (1.0, 0.6, 1.4)
@@ -121,6 +122,23 @@ def without_control(body):
     return lines
 
 
+def logic_supply_held(lines):
+    """The lines with the logic supply's source made behavioural, which source stepping leaves whole.
+
+    Source stepping scales every independent source together. With dvdd below the threshold of a
+    level shifter's pull-down and vdd still up, the shifter's latch flips, and the step stalls at
+    that fold, so the first pass keeps dvdd at its full value throughout.
+    """
+    held = []
+    for line in lines:
+        match = re.match(r"^(v\S*)\s+dvdd\s+0\s+(?:dc\s+)?(\{[^}]*\}|[^\s{}]+)\s*$", line, flags=re.IGNORECASE)
+        if match:
+            held.append(f"b{match.group(1)[1:]} dvdd 0 v={match.group(2)}")
+        else:
+            held.append(line)
+    return held
+
+
 def ctl_node(body):
     """The servo's integrator node: inside the whole preamplifier, or at the top of a bench that joins its blocks."""
     top = []
@@ -176,34 +194,39 @@ def ngspice_failure(text):
     return None
 
 
-def first_pass(run_dir, stem, title, header, netlist, body, known=None):
+def first_pass(run_dir, stem, title, header, netlist, body, known=None, first_start=0,
+               first_shunt=FIRST_SHUNT):
     """Find the state in steps of the shunt; every state reached, the nearest to the bench's first.
 
-    A known state of the same circuit from another deck is tried alone, by Newton.
+    A known state of the same circuit from another deck is tried alone, by Newton. The starts of
+    ctl are tried from first_start on, and the index after the one that was used comes back with
+    the states.
     """
     node = ctl_node(body)
-    netlist_body = without_control(body)
+    netlist_body = logic_supply_held(without_control(body))
     if known:
         state = operating_point(run_dir, stem, "known", title, header, netlist, netlist_body,
                                 BENCH_SHUNT, known, NEWTON_ONLY)
-        return [state] if state else []
+        return ([state] if state else []), 0
 
     # from zero with every aid but the transient, from one start of ctl after another
     attempt = 0
     state = None
-    for below in CTL_BELOW_VDD if node else (None,):
+    next_start = first_start
+    for below in CTL_BELOW_VDD[first_start:] if node else (None,):
         attempt += 1
+        next_start += 1
         start = [f".nodeset v({node})={{vdd - {below}}}"] if node else []
         state = operating_point(run_dir, stem, attempt, title, header, netlist, start + netlist_body,
-                                FIRST_SHUNT, None, NO_FALLBACK)
+                                first_shunt, None, NO_FALLBACK)
         if state:
             break
     if state is None:
-        raise BenchError(f"no operating point with rshunt {FIRST_SHUNT:g}, see {stem}_first{attempt}.log")
+        raise BenchError(f"no operating point with rshunt {first_shunt:g}, see {stem}_first{attempt}.log")
     states = [state]
 
     # raise the shunt to the bench's own, halving a step that Newton cannot follow
-    shunt = FIRST_SHUNT
+    shunt = first_shunt
     while shunt < BENCH_SHUNT:
         target = BENCH_SHUNT
         while True:
@@ -217,8 +240,8 @@ def first_pass(run_dir, stem, title, header, netlist, body, known=None):
             target = (shunt*target) ** 0.5
             if target/shunt < SMALLEST_STEP:
                 print(f"two_pass: {stem}, Newton stops at rshunt {shunt:g}", file=sys.stderr, flush=True)
-                return states
-    return states
+                return states, next_start
+    return states, next_start
 
 
 def operating_point(run_dir, stem, attempt, title, header, netlist, lines, shunt, state, fallback):
@@ -296,8 +319,40 @@ def run(run_dir, stem, title, body, header, netlist, known=None):
     state is run again from the next, up to STARTS states.
     """
     failure = None
+    next_start = 0
     for start in ([known, None] if known else [None]):
-        for state in first_pass(run_dir, stem, title, header, netlist, body, start)[:STARTS]:
+        states, next_start = first_pass(run_dir, stem, title, header, netlist, body, start)
+        for state in states[:STARTS]:
+            try:
+                return second_pass(run_dir, stem, title, header, netlist, body, state), state
+            except NoOperatingPoint as error:
+                failure = error
+
+    # Where the bench fails from every state of one start of ctl, the states of the next start
+    # are tried, because Newton's stepping can end on a shunt that the bench cannot leave.
+    while ctl_node(body) and 0 < next_start < len(CTL_BELOW_VDD):
+        try:
+            states, next_start = first_pass(run_dir, f"{stem}_start{next_start}", title, header,
+                                            netlist, body, None, next_start)
+        except BenchError as error:
+            failure = error
+            break
+        for state in states[:STARTS]:
+            try:
+                return second_pass(run_dir, stem, title, header, netlist, body, state), state
+            except NoOperatingPoint as error:
+                failure = error
+
+    # Where the coarse shunt moves out too far for Newton to come back, as without a microphone
+    # and with aux off vref, the first pass starts again at a finer shunt.
+    for first_shunt in FINER_SHUNTS if failure else ():
+        try:
+            states, _ = first_pass(run_dir, f"{stem}_shunt{first_shunt:g}", title, header, netlist,
+                                   body, None, 0, first_shunt)
+        except BenchError as error:
+            failure = error
+            continue
+        for state in states[:STARTS]:
             try:
                 return second_pass(run_dir, stem, title, header, netlist, body, state), state
             except NoOperatingPoint as error:

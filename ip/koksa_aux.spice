@@ -58,6 +58,7 @@ xmp_hold_copy  hold_level hold_gate vdd vdd sg13_hv_pmos w=0.5u l=200u ; 1/20 of
 xmn_hold_sense hold_gate hold_level sense vss sg13_hv_nmos w=5u l=2u   ; weak inversion at 30 nA per square
 xmn_hold_level hold_level hold_level vref vss sg13_hv_nmos w=5u l=4u   ; half the W/L at a twentieth of the current
 xmp_hold_off   hold_gate pd vdd vdd sg13_hv_pmos w=1u l=1u             ; only holds a gate, leaks fA against 64 nA in power-down
+xmn_hold_idle  hold_level pd_n vss vss sg13_hv_nmos w=0.5u l=4u       ; pins the idle comparison node at vss, where only leakage held it
 
 * trickle-bias the op-amp in power-down
 * Unbiased, the op-amp's output stage is held only by leakage on its 13 pF Miller capacitor, and
@@ -66,6 +67,7 @@ xmp_hold_off   hold_gate pd vdd vdd sg13_hv_pmos w=1u l=1u             ; only ho
 * sits below vref) and holds the output stage off.
 xmp_trickle       trickle hold_gate vdd vdd sg13_hv_pmos w=0.5u l=400u ; 1/40 of the diode, 1.8 nA at 30 uA
 xmn_trickle_diode trickle trickle vss vss sg13_hv_nmos w=1u l=10u     ; weak inversion, mirrored 1:1
+xmn_trickle_idle  trickle pd_n vss vss sg13_hv_nmos w=0.5u l=4u      ; pins the idle trickle line at vss in normal mode
 xmn_trickle       iop trickle vss vss sg13_hv_nmos w=1u l=10u         ; the op-amp then draws about 9 times this from vdd
 
 * start the hold

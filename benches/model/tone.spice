@@ -21,7 +21,7 @@ echo "tone_v = $&amplitude"
 alter @vtone[sin] = [ 0 $&amplitude 1k ]
 
 * record the last ten of thirty periods
-tran 2u 30m 19.9m 2u
+tran 2u 30m 19.9m 5u
 let out = v(out)
 let source = v(xmic.s)
 set wr_singlescale
