@@ -29,7 +29,7 @@ echo "tone_v = $&amplitude"
 alter @vtone[sin] = [ 0 $&amplitude 100 ]
 
 * Play the tone for 0.4 s and average the last ten periods, then the ten before them for the drift.
-tran 100u 0.4 0.2 100u
+tran 100u 0.4 0.2 200u
 meas tran out_mean avg v(out) from=0.3 to=0.4
 meas tran out_before avg v(out) from=0.2 to=0.3
 meas tran reference avg v(vref) from=0.3 to=0.4

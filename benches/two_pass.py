@@ -321,7 +321,10 @@ def run(run_dir, stem, title, body, header, netlist, known=None):
     failure = None
     next_start = 0
     for start in ([known, None] if known else [None]):
-        states, next_start = first_pass(run_dir, stem, title, header, netlist, body, start)
+        try:
+            states, next_start = first_pass(run_dir, stem, title, header, netlist, body, start)
+        except BenchError as error:
+            failure, states, next_start = error, [], len(CTL_BELOW_VDD)
         for state in states[:STARTS]:
             try:
                 return second_pass(run_dir, stem, title, header, netlist, body, state), state
@@ -343,8 +346,8 @@ def run(run_dir, stem, title, body, header, netlist, known=None):
             except NoOperatingPoint as error:
                 failure = error
 
-    # Where the coarse shunt moves out too far for Newton to come back, as without a microphone
-    # and with aux off vref, the first pass starts again at a finer shunt.
+    # Where the coarse shunt finds no point, or moves out too far for Newton to come back, as
+    # without a microphone and with aux off vref, the first pass starts again at a finer shunt.
     for first_shunt in FINER_SHUNTS if failure else ():
         try:
             states, _ = first_pass(run_dir, f"{stem}_shunt{first_shunt:g}", title, header, netlist,

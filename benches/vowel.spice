@@ -37,7 +37,7 @@ alter @vtone[sin] = [ 0 $amplitude_1 100 0 0 0 ]
 alter @vtone_2[sin] = [ 0 $&amplitude_2 200 0 0 $&phase_source_2 ]
 
 * Play the signal for 0.6 s and average the last ten periods, then the ten before them for the drift.
-tran 100u 0.6 0.4 100u
+tran 100u 0.6 0.4 200u
 meas tran out_mean avg v(out) from=0.5 to=0.6
 meas tran out_before avg v(out) from=0.4 to=0.5
 meas tran reference avg v(vref) from=0.5 to=0.6

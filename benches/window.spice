@@ -2,7 +2,7 @@ KOKSA fast-settle window after a step in the microphone's current, or after powe
 .include ip/koksa.spice
 .include benches/mic_jfet.spice
 .param imic=30u wake=0 with_mic=1 step_ua=15 tone_mv=0
-.param t_clock=30.52u fast_clocks=850 t_trigger=100u t_after=30m
+.param t_clock=30.52u fast_clocks=850 t_trigger=100u t_after=20m
 .param t_window={fast_clocks*t_clock}
 .param t_stop={t_trigger + t_window + t_after}
 .csparam t_stop={t_stop} wake={wake} with_mic={with_mic} t_max={t_clock/3}

@@ -868,3 +868,33 @@ The cold microphone at ss_cold and 30 µA
    cold start, 13.3 mV from vref after 70 ms). The window's length does not change that,
    because the error is the normal mode's own floor. The warm start at the same corner settles
    in 18.6 ms with a 1.1 mV exit step, and the cold start at 15 µA in 23.0 ms.
+
+The level shifters stalled the first pass
+   With the modes in, the first pass found no operating point in 10 runs of the first clean-clone
+   sign-off run with them (S10: 7 dc samples, servo and aux_dc at ss_cold), from any of its
+   three starts of ctl. Source stepping scales every independent source together, so dvdd fell
+   below the threshold of the fast shifter's pull-down while vdd was still up, its latch flipped
+   to the window's side, and the step stalled at that fold (ss_cold, 65 % of the sources). The
+   first pass now holds dvdd in a behavioural source, which source stepping leaves whole. The
+   10 first passes then converged, and 9 of the 10 benches ran from their states (the dc samples
+   read 0.63 to 5.95 mV). The bench keeps its own dvdd source. Nodesets on the shifters' outputs
+   or on out and mic converged one of eight such first passes, and more gmin or source steps
+   none. A start at rshunt 1e11 converged all of them, but with out at its bottom rail, from
+   where Newton could not raise the shunt.
+
+Without a microphone the coarse shunt moves out too far
+   aux_dc without a microphone, at ss_cold and 20 mV above vref, left out 223 mV low at
+   rshunt 1e12, and Newton could neither raise the shunt from there nor start the bench, from
+   any start of ctl. Started at 1e13 the first pass reaches the bench's own shunt at once, so the
+   first pass now tries the next start of ctl and then 1e13 and 1e14 where the bench cannot leave
+   a state. The same run then read 1.98 mV. The hold's idle comparison node and the trickle line
+   are also pinned at vss in normal mode (xmn_hold_idle, xmn_trickle_idle), where only leakage
+   held them.
+
+Sine clocks for the code ramps
+   aux_gain and aux_ramp clocked their bursts with 5 ns pulses, whose breakpoints took most of
+   their time points. With the same bursts as sines that cancel after a whole number of periods,
+   an aux_ramp run at tt took 94 to 99 s of CPU against 251 to 264 s, and aux_gain 67 s against
+   187 s, with their figures within 0.1 mV and 0.001 dB (0.841 and 0.482 mV, 0.0198 dB). The
+   model bench's 1 kHz tone now caps its step at 5 µs (200 points a period), which halves its
+   time (102 to 50 s at tt) and moves its amplitude error from 0.00379 to 0.00378 dB.

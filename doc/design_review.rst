@@ -390,8 +390,8 @@ of signoff/koksa.toml or by a recorded run.
        line, take over 100 ms to recover and leak 17 to 30 pA into the tail node in normal
        mode.
      - blocks the fast timing rows, degrades margin
-     - The fast tail comes from its own 0.9 nA line (xmp_fast in the bias) into a small
-       diode, and a steering pair switches it into the tail node or to vdd. With the window
+     - The fast tail comes from its own 1 nA line (xmp_fast, a copy of tail1 in the bias) into a
+       small diode, and a steering pair switches it into the tail node or to vdd. With the window
        closed the dump leg holds the pair's common source about 1 V above the tail node.
      - the servo bench prints the tail in both modes, its 90 % time after the window opens and
        the fast path's leakage into the tail node (i_off_pa), at every corner; the

@@ -767,3 +767,44 @@ runs of the drawn core's loop bench in ``signoff run signoff/koksa_core.toml`` t
 CPU, also with no transient operating point. The model bench is now among the longest: at tt
 and 15 µA its clip stair took 133 s of CPU and its 1 kHz tone 91 s, and its three small-signal
 block simulations and their first passes 16 s together.
+
+Fast settle and power-down
+--------------------------
+
+These runs back the modes beyond their rows. The window bench and the function bench run
+koksa_ctrl through d_cosim on the extracted core, as the rows do, and ``make modes`` repeats them.
+Each run names the commit it was made at. The commits after it changed the circuit only by
+the two idle pins of koksa_aux (Design notes, Without a microphone the coarse shunt moves out
+too far), which are off in power-down.
+
+Restart after 1 s of power-down at ss_cold (2.6 V, 0 °C), 30 µA, from the operating point in
+power-down with the microphone's gate at its relaxed DC charge, commit a6f4505. The output is
+back within 10 mV of vref 17.6 ms after pd falls, as after the 100 µs power-down of the
+pd_wake row at the same corner, because the hold keeps the microphone's gate charge::
+
+   signoff sim signoff/koksa.toml window --corner ss_cold --at imic=30u --at wake=1 --at t_trigger=1
+   window ss_cold imic=30u t_trigger=1.0 wake=1.0: fast_close=1.026, fast_v=4.2371e-12, pd_v=4.3732e-12, window_ms=25.948, settle_ms=17.602, exit_mv=0.80875, end_err_mv=0.57783
+
+The bias alone with its loads, after 1 s of power-down at the same corner, commit a6f4505 (iop
+and itail within 1 % of their final values, in ms)::
+
+   signoff sim benches/blocks/corners.toml bias_wake --corner ss_cold
+   bias_wake ss_cold: ... iop_final_ua=0.82729, itail_final_pa=61.722, t_iop_ms=0.13, t_itail_ms=5.732
+
+Without a microphone, at tt, waking from power-down, commit 0fe312e. ctl travels from vdd at
+the fast tail's slew, the window closes with out still 250 mV from vref, and the normal servo
+brings it within 10 mV after 168 ms. This case is recorded and not judged::
+
+   signoff sim signoff/koksa.toml window --corner tt --at imic=30u --at wake=1 --at with_mic=0 --at t_after=150m
+   window tt imic=30u t_after=150m wake=1.0 with_mic=0.0: fast_close=0.026116, fast_v=2.3354e-11, pd_v=2.4399e-11, window_ms=25.947, settle_ms=167.82, exit_mv=249.6, end_err_mv=6.8685
+
+A settle edge under a loud tone, at tt and 30 µA, with 80 mV peak at 1 kHz on the electret
+(359 mVrms at the output) and no step in the current, commit 0fe312e. The bench judges the
+output's mean over each tone period. Inside the window the mean stays within 7.5 mV of vref.
+When the window closes the mean moves to +35.7 mV 6.4 ms later and is back within 10 mV
+25.3 ms after the close (51.3 ms after the edge). The mean had already moved by 20 mV 1 ms
+after the close, and the cause of that jump was not traced. You should therefore pulse settle
+while the microphone is quiet::
+
+   signoff sim signoff/koksa.toml window --corner tt --at imic=30u --at wake=0 --at tone_mv=80 --at step_ua=0
+   window tt imic=30u step_ua=0.0 tone_mv=80.0 wake=0.0: fast_close=0.026118, pd_highest=6.2993e-08, fast_v=2.356e-09, pd_v=2.4398e-11, window_ms=26.031, settle_ms=51.349, exit_mv=6.9692, end_err_mv=5.7524

@@ -28,7 +28,7 @@ let scale = sqrt(2)/mag(v(out))
 alter vscale dc = $&scale
 
 * record every step
-tran 2u 33m 0 2u
+tran 2u 33m 0 3u
 let out = v(out)
 set wr_singlescale
 set wr_vecnames
