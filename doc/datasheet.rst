@@ -166,12 +166,61 @@ testbench around the model with no failure and no unknown output after reset, an
 flow routes it with no DRC violation and 0.365 ns and 0.125 ns of worst slack (hold) at the
 slow and fast corners with a 5 % derate (run S5).
 
+Fast settle and power-down
+--------------------------
+
+The window opens on the third clock edge after rst_n rises, pd falls or settle rises, and lasts
+850 clocks. pd asserts power-down at once and is released on the second clock edge after it
+falls. Figures come from run S12 (``signoff run signoff/koksa.toml`` within ``.ci/run`` on a
+clean clone of commit e6705e4), with koksa_ctrl in Icarus through d_cosim, the extracted core and
+the schematics of the other blocks, at every corner and both biases. The supply ramp starts a
+microphone whose gate is discharged (cold) and one charged to its bias (warm).
+
+=======================  ==========================================  ==============================
+Event                    Logic                                       Output within 10 mV of vref
+=======================  ==========================================  ==============================
+Supply ramp (1 ms)       reset released at 1.2 ms, window follows    12.5 to 18.6 ms (see below)
+Settle edge, 15 µA step  window restarts, 850 clocks                 8.8 to 15.6 ms
+pd released              sleep falls on the 2nd clock, window 3rd    11.3 to 17.6 ms
+=======================  ==========================================  ==============================
+
+============================================  ===================  =====================  ==============  ==========
+Parameter                                     Typical              Range                  Limit           Source
+============================================  ===================  =====================  ==============  ==========
+Servo phase margin, window open               72.6°                71.4 to 76.3°          at least 60°    extracted
+Low corner, window open                       133 Hz               101 to 174 Hz                          extracted
+Servo tail, window closed and open            120 pA, 2.12 nA      98.8 pA to 2.65 nA                     extracted
+Tail's 90 % time after the window opens       13.3 µs              12.2 to 13.4 µs                        extracted
+Fast path into the tail, window closed        0.009 pA             at most 0.028 pA                       extracted
+Output within 10 mV after the supply ramp     16.1 ms              12.5 to 70 ms          at most 30 ms   extracted
+Output within 10 mV after a 15 µA step        11.3 ms              8.8 to 15.6 ms         at most 30 ms   extracted
+Exit step of the mean after start-up          3.9 mV               0.34 to 12.7 mV        at most 5 mV    extracted
+Output within 10 mV after pd is released      13.9 ms              11.3 to 17.6 ms        at most 30 ms   extracted
+Supply current in power-down, less I_mic      20.9 nA              10.1 to 21.8 nA        at most 100 nA  extracted
+Sense in power-down                           1.133 V              1.123 to 1.141 V                       extracted
+Output in power-down                          1.142 V              1.129 to 1.149 V                       extracted
+============================================  ===================  =====================  ==============  ==========
+
+Typical is tt at 30 µA, with the cold microphone for the start-up figures. The model bench of
+the same run reads the low corner with the window open as 101 to 174 Hz, which the real-number
+model takes as f_low_fast_hz. The model holds its output at 1.14 V in power-down, the output
+read at tt above.
+
+The ranges above 30 ms and 5 mV come from one case alone, the cold start at ss_cold and 30 µA,
+which misses both start-up rows, and signoff/pending lists them. Every other corner, bias and
+start settles within 18.6 ms with an exit step of at most 3.9 mV. The cold microphone draws
+about 39 µA after the ramp there, M_c then needs ctl near 0.59 V, and once the
+window closes the normal tail cannot hold ctl that low (Design notes, The modes through the
+logic). A restart after 1 s of power-down at ss_cold, the case without a microphone (168 ms at
+tt) and a settle edge under a loud tone are in Recorded runs.
+
 Main curves
 -----------
 
-The curves are drawn by ``python3 tools/plot_datasheet.py`` from the records of run S3, at 30 µA,
-which was made before the auxiliary input and R_sink were fitted. They were not drawn again from
-run S5, whose figures are in the table above.
+The curves are drawn by ``python3 tools/plot_datasheet.py`` at 30 µA. The gain, noise, THD and
+supply plots come from the records of run S3, which was made before the auxiliary input and
+R_sink were fitted, and were not drawn again. The two start-up plots come from run S12 and the
+runs of ``make modes`` at commit e6705e4.
 
 .. image:: plots/gain.png
 
@@ -203,9 +252,16 @@ Supply-to-output attenuation with the bench microphone (extracted core, run S3).
 
 .. image:: plots/startup.png
 
-Output from a supply ramp at 0 V in 1 ms with the bench microphone (extracted core, run S3).
-The output runs to the upper rail while the servo charges C_int, then slews to the
-reference and enters the 100 mV band after 180 to 276 ms.
+Output from a supply ramp at 0 V in 1 ms with the bench microphone, its gate discharged, and
+the fast window after reset (extracted core, run S12). The output runs to the upper rail while
+the boost pulls ctl down, then slews to the reference in the window, and enters the 100 mV band
+after 12.0 to 21.9 ms. At ss_cold it then drifts 12.7 mV away once the window closes.
+
+.. image:: plots/window.png
+
+The same start-up with the window held closed (dotted, reset held to the end, ``make modes``)
+against the run above (solid). Without the window the output enters the 100 mV band after
+180 to 277 ms.
 
 .. image:: koksa_core_layout.png
 

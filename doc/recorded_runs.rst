@@ -808,3 +808,50 @@ while the microphone is quiet::
 
    signoff sim signoff/koksa.toml window --corner tt --at imic=30u --at wake=0 --at tone_mv=80 --at step_ua=0
    window tt imic=30u step_ua=0.0 tone_mv=80.0 wake=0.0: fast_close=0.026118, pd_highest=6.2993e-08, fast_v=2.356e-09, pd_v=2.4398e-11, window_ms=26.031, settle_ms=51.349, exit_mv=6.9692, end_err_mv=5.7524
+
+The windowed runs cost most of the sign-off's new time. In run S12 (``.ci/run`` on a clean
+clone of commit e6705e4, ``make run-cost`` on its folder) the window bench's wake run at tt and
+30 µA took 101 s of CPU, 72 s of it in the transient with the clock running for 876 clocks and
+29 s in the first passes, and the function bench at the same corner 189 s (cold start 90 s and
+warm start 99 s, run at once). These are the ten longest runs of S12:
+
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - CPU s
+     - transient operating points
+   * - function, ff_hot, 15 µA
+     - 218.1
+     - 0
+   * - function, ff_hot, 30 µA
+     - 213.0
+     - 0
+   * - function, ss_cold, 30 µA
+     - 205.3
+     - 0
+   * - function, tt, 15 µA
+     - 198.9
+     - 0
+   * - model, ss_cold, 15 µA
+     - 194.0
+     - 0
+   * - function, ss_cold, 15 µA
+     - 193.8
+     - 0
+   * - model, ff_hot, 15 µA
+     - 193.3
+     - 0
+   * - function, tt, 30 µA
+     - 189.2
+     - 0
+   * - model, ss_cold, 30 µA
+     - 187.5
+     - 0
+   * - model, tt, 30 µA
+     - 185.6
+     - 0
+
+The 331 runs took 9858 s of CPU in all, and no log holds a transient operating point. 44 Newton
+attempts of the first passes and shunt steps failed, and in every run a later attempt converged. The spec phase took
+1321 s of wall time, the faults 304 s, and the whole of ``.ci/run`` 1776 s.

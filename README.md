@@ -29,46 +29,52 @@ An auxiliary voltage input is summed into the same virtual ground through a tapp
 
 ## Results
 
-Every figure below comes from run S8, the `signoff run signoff/koksa.toml` inside `.ci/run` on a clean clone of commit 139d7f4 on 2026-12-25, with an empty HOME and nothing else running, unless its row says otherwise. The core (op-amp, feedback network, cancellation source) is simulated from its extraction, and the servo OTA, the bias and the auxiliary input from their schematics with estimated wire loads. The model rows come from the real-number model, whose parameters the same run took from block simulations at each corner and bias. The corners are tt (2.8 V, 27 °C, dvdd 1.2 V), ss_cold (ss, 2.6 V, 0 °C, resistors and capacitors at wcs, dvdd 1.08 V) and ff_hot (ff, 3.0 V, 70 °C, bcs, dvdd 1.32 V), each at microphone bias 15 and 30 µA where the row says so. The worst value over corners and biases is shown, with where it occurred.
+Every figure below comes from run S12, the `signoff run signoff/koksa.toml` inside `.ci/run` on a clean clone of commit e6705e4 on 2026-12-25, with an empty HOME and nothing else running, unless its row says otherwise. The core (op-amp, feedback network, cancellation source) is simulated from its extraction, and the servo OTA, the bias and the auxiliary input from their schematics with estimated wire loads. The model rows come from the real-number model, whose parameters the same run took from block simulations at each corner and bias. The corners are tt (2.8 V, 27 °C, dvdd 1.2 V), ss_cold (ss, 2.6 V, 0 °C, resistors and capacitors at wcs, dvdd 1.08 V) and ff_hot (ff, 3.0 V, 70 °C, bcs, dvdd 1.32 V), each at microphone bias 15 and 30 µA where the row says so. The worst value over corners and biases is shown, with where it occurred.
 
-S8 met every row and caught all four planted faults of the whole circuit (the C_int, servo-filter and C_int-at-a-tenth circuit faults and the break-before-make logic fault), and `signoff run signoff/koksa.toml` ended SIGNOFF PASS. `signoff run signoff/koksa_core.toml` ended SIGNOFF PASS too, with zero DRC errors, an LVS match, the core's phase margin met on the extraction and its layout fault caught. Every bench that starts from an operating point runs through two passes (benches/two_pass.py): the first finds the circuit's state, and the bench then starts from every node of it with the transient fallback switched off, so no run of S8 took its operating point from a transient. The whole `.ci/run` took 1321 s on 8 cores, within the 30 minutes that CI aims at. Runs S5 to S7, before the two passes, took 2899 to 3624 s. Recorded runs lists the longest runs before and after, and doc/datasheet.rst gives the typical figures.
+S12 met every row but two and caught all five planted faults of the whole circuit (the C_int, servo-filter, C_int-at-a-tenth and fast-leg circuit faults and the break-before-make logic fault), and `signoff run signoff/koksa.toml` ended SIGNOFF OPEN: the two rows it missed are on the pending list. Both miss in one case, the start-up at ss_cold and 30 µA with a microphone whose gate is discharged (fast_startup and fast_exit below). `signoff run signoff/koksa_core.toml` ended SIGNOFF PASS, with zero DRC errors, an LVS match, the core's phase margin met on the extraction and its layout fault caught. No run of S12 took its operating point from a transient. The whole `.ci/run` took 1776 s on 8 cores, within the 30 minutes that CI aims at. Run S9, a clean-clone CI run of commit 2120adf before the modes, took 1333 s and ended SIGNOFF PASS on both configurations. Recorded runs lists the longest runs, and doc/datasheet.rst gives the typical figures.
 
 | row | limit | worst | where | source | run |
 |---|---|---|---|---|---|
-| gain at 1 kHz, typical | 19 to 21 dB | 19.949 dB | tt, 30 µA | extracted core | S8 |
-| gain at 1 kHz, every corner | 18 to 22 dB | 19.109 dB (up to 20.736 dB) | ff_hot, 30 µA | extracted core | S8 |
-| output DC after start-up from 0 V | at most 100 mV | 4.46 mV (slowest settling 283 ms) | ss_cold, 30 µA | extracted core | S8 |
-| output DC, 30 mismatch samples | at most 100 mV | 7.11 mV | ss_cold, 30 µA, sample 15 | extracted core | S8 |
-| THD at 300 mVrms, 1 kHz | at most 1 % | 0.00029 % | ss_cold, 30 µA | extracted core | S8 |
-| output level of the THD row | at least 300 mVrms | 309.97 mVrms | ss_cold, 15 µA | extracted core | S8 |
-| output noise, 100 Hz to 10 kHz | at most 30 µVrms | 25.3 µVrms (R_sink's share 3.8 µVrms there) | ff_hot, 30 µA | extracted core | S8 |
-| supply attenuation at 1 kHz | at least 50 dB | 55.8 dB | ff_hot, 30 µA | extracted core | S8 |
-| fast-loop phase margin | at least 50° | 70.1° | ff_hot, 15 µA | extracted core | S8 |
-| servo low corner | at most 80 Hz | 9.8 Hz (5.9 Hz least) | ff_hot, 30 µA | extracted core | S8 |
-| servo phase margin | at least 50° | 72.1° | ss_cold, 30 µA | extracted core | S8 |
-| power less the microphone current | at most 200 µW | 107.4 µW | tt, 15 µA | extracted core | S8 |
-| supply attenuation 2 to 25 MHz (stretch) | at least 40 dB | 56.1 dB | ss_cold, 15 µA | extracted core | S8 |
-| dynamic range at 1 % THD over the noise (stretch) | at least 83 dB | 90.686 dB (up to 92.229 dB) | ff_hot, 30 µA | model | S8 |
-| model's 1 kHz amplitude against the transistors' | at most 0.5 dB | 0.0068 dB | ss_cold, 15 µA | model against extracted core | S8 |
-| control logic's testbench around the model, failed checks | 0 | 0 | Icarus | logic | S8 |
-| control logic's outputs unknown after reset | 0 | 0 | Icarus | logic | S8 |
-| routed DRC violations of koksa_ctrl | 0 | 0 | stock flow | routed logic | S8 |
-| worst slack at the slow corner, 5 % derate | at least 0 ns | 0.365 ns (hold) | stock flow | routed logic | S8 |
-| worst slack at the fast corner, 5 % derate | at least 0 ns | 0.125 ns (hold) | stock flow | routed logic | S8 |
-| output DC under a 10 kHz tone at 300 mVrms | at most 100 mV | 1.89 mV | ff_hot, 15 µA | extracted core | S8 |
-| output DC under a 100 Hz tone at 300 mVrms | at most 50 mV | 3.81 mV | ff_hot, 15 µA | extracted core | S8 |
-| output DC under a lopsided 100 Hz signal at 300 mVrms | at most 50 mV | 3.15 mV | ff_hot, 30 µA | extracted core | S8 |
-| bias start-up from a 1 µs and a 10 ms ramp | at most 10 % | 0.00025 % | ff_hot | schematic (bias) | S8 |
-| aux gain at 1 kHz, codes 1 to 7, error from 3(k − 1) dB | at most 0.5 dB | 0.069 dB | ss_cold, 30 µA | extracted core, logic in Icarus | S8 |
-| aux output noise at code 7, with and without the microphone | at most 85 µVrms | 48.5 µVrms (41.8 µVrms without, ff_hot) | ff_hot, 30 µA | extracted core | S8 |
-| aux output noise at every code, with the microphone | at most 85 µVrms | 48.5 µVrms | ff_hot, code 7 | extracted core | S8 |
-| aux THD at 300 mVrms out, codes 1 and 7 | at most 1 % | 0.0033 % | ss_cold, code 7 | extracted core | S8 |
-| aux output DC at code 7, aux at vref ± 20 mV | at most 100 mV | 2.34 mV | ff_hot, +20 mV, no microphone | extracted core | S8 |
-| fast-loop phase margin at code 7 | at least 50° | 79.8° | ff_hot, no microphone | extracted core | S8 |
-| step of the output's mean while the code ramps 0 to 7 and back | at most 5 mV | 1.56 mV | ff_hot, with the tone | extracted core, logic in Icarus | S8 |
-| aux to out at code 0 against code 1, 1 kHz | at least 80 dB | 176.3 dB | ss_cold | extracted core | S8 |
+| gain at 1 kHz, typical | 19 to 21 dB | 19.951 dB | tt, 30 µA | extracted core | S12 |
+| gain at 1 kHz, every corner | 18 to 22 dB | 19.111 dB (up to 20.74 dB) | ff_hot, 30 µA | extracted core | S12 |
+| output DC after start-up from 0 V, with the window | at most 100 mV | 12.6 mV (slowest into 100 mV 21.9 ms) | ss_cold, 30 µA, cold microphone | extracted core, logic in Icarus | S12 |
+| output DC, 30 mismatch samples | at most 100 mV | 9.02 mV | ss_cold, 30 µA, sample 28 | extracted core | S12 |
+| THD at 300 mVrms, 1 kHz | at most 1 % | 0.00029 % | ss_cold, 30 µA | extracted core | S12 |
+| output level of the THD row | at least 300 mVrms | 309.97 mVrms | ss_cold, 15 µA | extracted core | S12 |
+| output noise, 100 Hz to 10 kHz | at most 30 µVrms | 25.3 µVrms (R_sink's share 3.8 µVrms there) | ff_hot, 30 µA | extracted core | S12 |
+| supply attenuation at 1 kHz | at least 50 dB | 55.8 dB | ff_hot, 30 µA | extracted core | S12 |
+| fast-loop phase margin | at least 50° | 70.1° | ff_hot, 15 µA | extracted core | S12 |
+| servo low corner | at most 80 Hz | 9.8 Hz (5.9 Hz least) | ff_hot, 30 µA | extracted core | S12 |
+| servo phase margin | at least 50° | 72.1° | ss_cold, 30 µA | extracted core | S12 |
+| power less the microphone current | at most 200 µW | 107.4 µW | tt, 15 µA | extracted core | S12 |
+| supply attenuation 2 to 25 MHz (stretch) | at least 40 dB | 56.0 dB | ss_cold, 15 µA | extracted core | S12 |
+| dynamic range at 1 % THD over the noise (stretch) | at least 83 dB | 90.688 dB (up to 92.23 dB) | ff_hot, 30 µA | model | S12 |
+| model's 1 kHz amplitude against the transistors' | at most 0.5 dB | 0.0067 dB | ss_cold, 15 µA | model against extracted core | S12 |
+| control logic's testbench around the model, failed checks | 0 | 0 | Icarus | logic | S12 |
+| control logic's outputs unknown after reset | 0 | 0 | Icarus | logic | S12 |
+| routed DRC violations of koksa_ctrl | 0 | 0 | stock flow | routed logic | S12 |
+| worst slack at the slow corner, 5 % derate | at least 0 ns | 0.376 ns (hold) | stock flow | routed logic | S12 |
+| worst slack at the fast corner, 5 % derate | at least 0 ns | 0.129 ns (hold) | stock flow | routed logic | S12 |
+| servo phase margin with the fast window open | at least 60° | 71.4° (f_L 101 to 174 Hz) | ss_cold, 30 µA | extracted core | S12 |
+| time from the supply ramp until out stays within 10 mV, cold and warm microphone | at most 30 ms | missed: 70 ms, the record's length (18.6 ms with the rest) | ss_cold, 30 µA, cold microphone | extracted core, logic in Icarus | S12 |
+| time until out is back within 10 mV after a 15 µA step, settle pulsed | at most 30 ms | 15.6 ms | ss_cold, 15 µA | extracted core, logic in Icarus | S12 |
+| step of the output's mean when the window ends after start-up | at most 5 mV | missed: 12.7 mV (3.9 mV with the rest) | ss_cold, 30 µA, cold microphone | extracted core, logic in Icarus | S12 |
+| supply current in power-down less the microphone's | at most 100 nA | 21.8 nA | ss_cold, 30 µA | extracted core | S12 |
+| time from pd released until out stays within 10 mV, relaxed gate | at most 30 ms | 17.6 ms | ss_cold, 30 µA | extracted core, logic in Icarus | S12 |
+| output DC under a 10 kHz tone at 300 mVrms | at most 100 mV | 1.86 mV | ff_hot, 15 µA | extracted core | S12 |
+| output DC under a 100 Hz tone at 300 mVrms | at most 50 mV | 3.78 mV | ff_hot, 15 µA | extracted core | S12 |
+| output DC under a lopsided 100 Hz signal at 300 mVrms | at most 50 mV | 3.20 mV | ff_hot, 30 µA | extracted core | S12 |
+| bias start-up from a 1 µs and a 10 ms ramp | at most 10 % | 0.0004 % | ff_hot | schematic (bias) | S12 |
+| aux gain at 1 kHz, codes 1 to 7, error from 3(k − 1) dB | at most 0.5 dB | 0.070 dB | ss_cold, 30 µA | extracted core, logic in Icarus | S12 |
+| aux output noise at code 7, with and without the microphone | at most 85 µVrms | 48.5 µVrms (41.8 µVrms without, ff_hot) | ff_hot, 30 µA | extracted core | S12 |
+| aux output noise at every code, with the microphone | at most 85 µVrms | 48.5 µVrms | ff_hot, code 7 | extracted core | S12 |
+| aux THD at 300 mVrms out, codes 1 and 7 | at most 1 % | 0.0033 % | ss_cold, code 7 | extracted core | S12 |
+| aux output DC at code 7, aux at vref ± 20 mV | at most 100 mV | 2.44 mV | ff_hot, +20 mV, no microphone | extracted core | S12 |
+| fast-loop phase margin at code 7 | at least 50° | 79.8° | ff_hot, no microphone | extracted core | S12 |
+| step of the output's mean while the code ramps 0 to 7 and back | at most 5 mV | 1.28 mV | ff_hot, with the tone | extracted core, logic in Icarus | S12 |
+| aux to out at code 0 against code 1, 1 kHz | at least 80 dB | 176.3 dB | ss_cold | extracted core | S12 |
 
-The rows from the output DC under a 10 kHz tone down to the aux rows are the project's own, beside the locked rows of the specification and its logic. They guard the servo's input filter against loud treble, its linearity under loud and lopsided bass, the bias's own start-up and the auxiliary input, which the specification's rows do not exercise. The aux rows are each judged at every corner, with the microphone at the bias that each row names (30 µA, and 15 µA for aux_dc). The crossings of the specification's ranges, start-up from slow ramps and brown-outs, output DC and THD against level, and mismatch beyond the DC row are recorded runs outside CI, quoted in Recorded runs; they were made before the auxiliary input was fitted.
+The six rows of the fast window and power-down, from the servo's margin with the window open to the wake from pd, are the project's own too, judged at every corner and both biases. The rows from the output DC under a 10 kHz tone down to the aux rows are the project's own, beside the locked rows of the specification and its logic. They guard the servo's input filter against loud treble, its linearity under loud and lopsided bass, the bias's own start-up and the auxiliary input, which the specification's rows do not exercise. The aux rows are each judged at every corner, with the microphone at the bias that each row names (30 µA, and 15 µA for aux_dc). The crossings of the specification's ranges, start-up from slow ramps and brown-outs, output DC and THD against level, and mismatch beyond the DC row are recorded runs outside CI, quoted in Recorded runs; they were made before the auxiliary input was fitted.
 
 ## Auxiliary input
 
@@ -89,6 +95,20 @@ The code table gives each code's gain from aux to out at 1 kHz, stepped by koksa
 You must hold aux's DC within 20 mV of vref. The servo takes the offset's current back at its low corner, but each code change first steps the output by the new gain times the offset. With aux 20 mV above vref and no microphone, a ramp from code 0 to 7 moves the output's mean by 152.6 mV, and it is back within 10 mV 115 ms after the ramp began (Recorded runs, Offset on aux without a microphone, schematic). With aux at vref the ramp moves the mean by at most the aux_ramp row's figure above.
 
 koksa_ctrl (rtl/koksa_ctrl.sv) samples aux_gain through a two-flop synchroniser a bit, accepts a code when two consecutive samples agree, and steps one tap every 32 clocks (0.98 ms at 32.768 kHz) toward it, so a change from 0 to 18 dB takes seven steps. Each step closes the new tap one clock before it opens the old one, and from code 0 tap 7 closes first. tap_on comes straight from flip-flops. rst_n asserts asynchronously, releases through a two-flop synchroniser, and opens every tap. The stock OpenROAD flow routes it for ihp-sg13g2 (`make flow`) with clk at 10 MHz and the slow and fast corners derated by 5 %.
+
+## Fast settle and power-down
+
+koksa_ctrl opens a fast-settle window of 850 clocks (25.9 ms at 32.768 kHz) on the third clock after reset is released, after pd is released and after each rising edge of settle, and a settle edge inside a window starts it again. In the window the servo's tail is about 16 times larger, its input filter runs 16 times faster with its divider of two kept, and the boost's pull devices are 15 times stronger, so f_L rises to 101 to 174 Hz with at least 71° of phase margin. The fast tail comes from its own 1 nA line into a small diode and is steered into the pair's tail or to vdd, so with the window closed it leaks under 0.03 pA into the tail. Every row of the specification is judged with the window closed and pd low.
+
+pd powers the macro down at once and is released on the second clock. The bias opens its reference loop and holds every gate line at its off rail, ctl goes to vdd, R_sink's foot opens, and a pd-only hold sources the microphone's current from vdd with sense 60 to 80 mV below vref, so the microphone's gate keeps its charge. The kick of the bias's start-up path waits behind a switch, so the bias restarts at once when pd falls, and the window then brings the output back.
+
+| event | logic | output within 10 mV of vref, worst (run S12) |
+|---|---|---|
+| supply ramp, reset released at 1.2 ms | window from the third clock after reset | 18.6 ms, but 70 ms or more for a discharged microphone at ss_cold and 30 µA |
+| 15 µA step in the microphone's current, settle pulsed at the step | window restarts from the settle edge | 15.6 ms |
+| pd released after a power-down from the relaxed gate | sleep falls on the second clock, window on the third | 17.6 ms |
+
+Without a microphone, and for a settle edge under a loud tone, the output takes longer (Recorded runs, Fast settle and power-down). You should pulse settle while the microphone is quiet.
 
 ## Use
 
@@ -173,6 +193,6 @@ The analog top level ip/koksa.spice takes the seven tap controls tap1 to tap7 (k
 | signoff/ | koksa.toml, koksa_core.toml, the locked limits, and pending |
 | tools/ | the record measurements (gain, THD with drift, settling, noise contributors, THD against level, noise integration, dynamic range), the model's parameters and runs, the datasheet's plot script, the LU.b and wide-line spacing scripts, the batch runner, and run_cost.py, which lists a sign-off run's longest runs and its transient operating points |
 | tests/ | their tests, cases/ with the records they read and their generator, faults/ with the planted bugs |
-| doc/ | datasheet.rst with its plots in doc/plots/ (generated by tools/plot_datasheet.py from run S3), design_review.rst, design_notes.rst, recorded_runs.rst, the layout PNG |
+| doc/ | datasheet.rst with its plots in doc/plots/ (generated by tools/plot_datasheet.py, the start-up plots from run S12 and `make modes`, the others from run S3), design_review.rst, design_notes.rst, recorded_runs.rst, the layout PNG |
 
 signoff/pending lists every open item, and CI prints that list.
