@@ -62,7 +62,7 @@ cgain2 gain2 0 5f
 * Clock only through each ramp, seven steps of 32 clocks and the synchronisers, with the crystal
 * oscillator's sine, each burst a whole number of periods of two sines that cancel, because a sine
 * sets no breakpoint. The clock node has no capacitance, because with one the error control holds
-* the step near 1 us, and the step cap of 10 us, a third of a period, lets the bridge see every edge.
+* the step near 1 us, and the step cap of 5 us lets the bridge see every edge.
 vclock0 clock_a 0 pwl(0 {dvdd} 1u {dvdd} 1.005u 0)
 vburst0_on clock_b clock_a sin({dvdd/2} {dvdd/2} {1/t_clock} {10u} 0 -90)
 vburst0_off clock_c clock_b sin({-dvdd/2} {-dvdd/2} {1/t_clock} {10u + 6*t_clock} 0 -90)
@@ -81,7 +81,7 @@ if with_mic eq 0
   option reltol=1e-3 abstol=1e-10
 end
 * Run one transient alone, because d_cosim's Icarus run serves a single analysis.
-tran 2u $&t_stop 0 10u
+tran 2u $&t_stop 0 5u
 
 * void a false operating point at the start
 let sense_err = abs(v(mic)[0] - v(vref)[0])
