@@ -122,9 +122,18 @@ Model against transistors, 1 kHz           0.004 dB     at most 0.007 dB       a
 The output level at 1 % THD is read by the model bench on the transistors' stair of tones, and
 the upper corner on the fast loop's transimpedance. The typical DC error with mismatch is the
 worst of the 30 samples at tt and 30 µA. Under a 300 mVrms tone at 100 Hz, at 10 kHz or with a
-lopsided 100 Hz signal, the output DC stays within 3.9 mV of the reference (run S5). R_sink
-adds 2.7 to 3.9 µVrms to the output noise, of which its 1/f part is 1.8 µVrms at ff_hot and
-30 µA (the noise bench's share lines, run S5).
+lopsided 100 Hz signal, the output DC stays within 3.9 mV of the reference (run S5).
+
+THD is given at 1 kHz, where the specification sets its limit, and it rises below 100 Hz. The
+servo sees the output through its 30 to 54 Hz input filter and its divider of two, so near the
+low corner a loud tone drives the servo's subthreshold OTA past its linear range, and its share
+of the response distorts. At 20 Hz a 300 mVrms output exceeds 1 % THD. At 100 Hz THD stays at
+most 0.19 % up to 0.8 Vrms out (ff_hot, 30 µA; Recorded runs, Output DC and THD against level,
+extracted core before the auxiliary input was fitted); the project's level runs go no lower
+than 100 Hz.
+
+R_sink adds 2.7 to 3.9 µVrms to the output noise, of which its 1/f part is 1.8 µVrms at ff_hot
+and 30 µA (the noise bench's share lines, run S5).
 
 Auxiliary input
 ---------------
@@ -211,8 +220,8 @@ which misses both start-up rows, and signoff/pending lists them. Every other cor
 start settles within 18.6 ms with an exit step of at most 3.9 mV. The cold microphone draws
 about 39 µA after the ramp there, M_c then needs ctl near 0.59 V, and once the
 window closes the normal tail cannot hold ctl that low (Design notes, The modes through the
-logic). A restart after 1 s of power-down at ss_cold, the case without a microphone (168 ms at
-tt) and a settle edge under a loud tone are in Recorded runs.
+logic). A restart after 1 s of power-down at ss_cold, the wake from pd without a microphone
+(168 ms at tt) and a settle edge under a loud tone are in Recorded runs.
 
 Main curves
 -----------
@@ -287,8 +296,10 @@ Driving the reference
 Without a microphone
    With only the pad on the mic node, the servo turns the cancellation source off and the
    output settles at the reference. The fast loop keeps 56.3 to 62.0° of phase margin over the
-   three corners, and a start from a supply ramp ends within 0.5 mV of vref (Recorded runs,
-   Without a microphone, extracted core).
+   three corners (Recorded runs, Without a microphone, extracted core). Without a microphone a
+   start from a supply ramp settles much more slowly than with one, slowest at ss_cold. At tt
+   the output is within 2 mV of vref 1.5 s after the ramp (Recorded runs, Without a
+   microphone for 1.5 s, extracted core).
 
 Driving the auxiliary input
    Drive aux from a source whose DC lies within 20 mV of vref, and whose AC stays under the
