@@ -126,8 +126,8 @@ lopsided 100 Hz signal, the output DC stays within 3.9 mV of the reference (run 
 
 THD is given at 1 kHz, where the specification sets its limit, and it rises below 100 Hz. The
 servo sees the output through its 30 to 54 Hz input filter and its divider of two, so near the
-low corner a loud tone drives the servo's subthreshold OTA past its linear range, and its share
-of the response distorts. At 20 Hz a 300 mVrms output exceeds 1 % THD. At 100 Hz THD stays at
+low corner a loud tone drives its subthreshold OTA past its linear range, and its share of the
+response distorts. At 20 Hz a 300 mVrms output exceeds 1 % THD. At 100 Hz THD stays at
 most 0.19 % up to 0.8 Vrms out (ff_hot, 30 µA; Recorded runs, Output DC and THD against level,
 extracted core before the auxiliary input was fitted); the project's level runs go no lower
 than 100 Hz.
@@ -296,10 +296,10 @@ Driving the reference
 Without a microphone
    With only the pad on the mic node, the servo turns the cancellation source off and the
    output settles at the reference. The fast loop keeps 56.3 to 62.0° of phase margin over the
-   three corners (Recorded runs, Without a microphone, extracted core). Without a microphone a
-   start from a supply ramp settles much more slowly than with one, slowest at ss_cold. At tt
-   the output is within 2 mV of vref 1.5 s after the ramp (Recorded runs, Without a
-   microphone for 1.5 s, extracted core).
+   three corners (Recorded runs, Without a microphone, extracted core). A start from a supply
+   ramp settles much more slowly than with a microphone, slowest at ss_cold. At tt the output
+   is within 2 mV of vref 1.5 s after the ramp (Recorded runs, Without a microphone for 1.5 s,
+   extracted core).
 
 Driving the auxiliary input
    Drive aux from a source whose DC lies within 20 mV of vref, and whose AC stays under the
