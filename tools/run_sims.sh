@@ -29,7 +29,7 @@ run_one() {
 }
 export -f run_one
 
-# run the batch, each run on one ngspice thread
+# run the batch, each run in one ngspice process
 xargs -P "$jobs" -L 1 bash -c 'run_one "$0" "$@"' "$out" < "$out/list.txt" | sort -k2,2n | tee "$out/summary.txt"
 failed=$(grep -c '^FAIL' "$out/summary.txt")
 echo "$name: $(( total - failed )) of $total runs printed their figures, $failed failed (see $out/summary.txt)"

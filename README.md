@@ -31,7 +31,7 @@ An auxiliary voltage input is summed into the same virtual ground through a tapp
 
 Every figure below comes from run S12, the `signoff run signoff/koksa.toml` inside `.ci/run` on a clean clone of commit e6705e4 on 2026-12-25, with an empty HOME and nothing else running, unless its row says otherwise. The core (op-amp, feedback network, cancellation source) is simulated from its extraction, and the servo OTA, the bias and the auxiliary input from their schematics with estimated wire loads. The model rows come from the real-number model, whose parameters the same run took from block simulations at each corner and bias. The corners are tt (2.8 V, 27 °C, dvdd 1.2 V), ss_cold (ss, 2.6 V, 0 °C, resistors and capacitors at wcs, dvdd 1.08 V) and ff_hot (ff, 3.0 V, 70 °C, bcs, dvdd 1.32 V), each at microphone bias 15 and 30 µA where the row says so. The worst value over corners and biases is shown, with where it occurred.
 
-S12 met every row but two and caught all five planted faults of the whole circuit (the C_int, servo-filter, C_int-at-a-tenth and fast-leg circuit faults and the break-before-make logic fault), and `signoff run signoff/koksa.toml` ended SIGNOFF OPEN: the two rows it missed are on the pending list. Both miss in one case, the start-up at ss_cold and 30 µA with a microphone whose gate is discharged (fast_startup and fast_exit below). `signoff run signoff/koksa_core.toml` ended SIGNOFF PASS, with zero DRC errors, an LVS match, the core's phase margin met on the extraction and its layout fault caught. No run of S12 took its operating point from a transient. The whole `.ci/run` took 1776 s on 8 cores, within the 30 minutes that CI aims at. Run S9, a clean-clone CI run of commit 2120adf before the modes, took 1333 s and ended SIGNOFF PASS on both configurations. Recorded runs lists the longest runs, and doc/datasheet.rst gives the typical figures.
+S12 met every row but two and caught all five planted faults of the whole circuit (the C_int, servo-filter, C_int-at-a-tenth and fast-leg circuit faults and the break-before-make logic fault), and `signoff run signoff/koksa.toml` ended SIGNOFF OPEN: the two rows it missed are on the pending list. Both miss in one case, the start-up at ss_cold and 30 µA with a microphone whose gate is discharged (fast_startup and fast_exit below). `signoff run signoff/koksa_core.toml` ended SIGNOFF PASS, with zero DRC errors, an LVS match, the core's phase margin met on the extraction and its layout fault caught. No run of S12 took its operating point from a transient. The whole `.ci/run` took 1776 s on 8 cores, within the 30 minutes that CI aims at. Run S9, a clean-clone CI run of commit 2120adf before the modes, took 1333 s and ended SIGNOFF PASS on both configurations. Run S16, `.ci/run` on a clean clone of commit 5baf30d (S12's circuits and benches, with the documents changed since) and an empty HOME, printed the same figure for every row, caught the same five faults and ended as S12 did on both configurations, but took 3273 s, over the 30 minutes: every run of it used about twice the CPU that S12's took (19145 s in all against 9858 s). ngspice on that machine runs two OpenMP threads a simulation unless num_threads is set, and the whole-circuit decks do not set it, so the parallel runs share the cores two threads each (eight runs of a short PSP transient took 169 s side by side at the default and 16 s at one thread each, a check made outside the project). Recorded runs lists the longest runs, and doc/datasheet.rst gives the typical figures.
 
 | row | limit | worst | where | source | run |
 |---|---|---|---|---|---|
